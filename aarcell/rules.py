@@ -1,0 +1,55 @@
+GRID = 0.005
+
+KITS = ("sky130",)
+
+MOSFETS = {
+    "nfet_01v8": {"polarity": "n", "w_min": 0.42, "l_min": 0.15},
+    "nfet_01v8_lvt": {"polarity": "n", "w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8": {"polarity": "p", "w_min": 0.42, "l_min": 0.15},
+}
+
+MIM = {"cap_mim_m3_1": {"w_min": 2.0, "l_min": 2.0, "w_max": 30.0, "l_max": 30.0}}
+
+TAPS = {
+    "ptap": {"diffusion": "psd", "contact": "psc", "well": None},
+    "ntap": {"diffusion": "nsd", "contact": "nsc", "well": "nwell"},
+}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise ParameterError(f"kit: {kit!r} is not supported, only {', '.join(KITS)}")
+
+
+def check_mosfet(name, model, w, l):
+    if model not in MOSFETS:
+        raise ParameterError(f"{name}.model: unknown device {model!r}")
+    limits = MOSFETS[model]
+    if w < limits["w_min"]:
+        raise ParameterError(f"{name}.w: {w} um is under the minimum {limits['w_min']} um of {model}")
+    if l < limits["l_min"]:
+        raise ParameterError(f"{name}.l: {l} um is under the minimum {limits['l_min']} um of {model}")
+
+
+def check_mim(name, model, w, l):
+    if model not in MIM:
+        raise ParameterError(f"{name}.model: unknown capacitor {model!r}")
+    limits = MIM[model]
+    for key, value in (("w", w), ("l", l)):
+        if value < limits[f"{key}_min"]:
+            raise ParameterError(f"{name}.{key}: {value} um is under the minimum {limits[key + '_min']} um of {model}")
+        if value > limits[f"{key}_max"]:
+            raise ParameterError(f"{name}.{key}: {value} um is over the maximum {limits[key + '_max']} um of {model}")
+
+
+def check_tap(name, kind):
+    if kind not in TAPS:
+        raise ParameterError(f"{name}.kind: unknown tap kind {kind!r}, expected ptap or ntap")

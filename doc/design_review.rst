@@ -1,0 +1,136 @@
+Design review findings
+======================
+
+This page lists the findings D1 to D10 of the design review of the neuron
+plan, with the case that failed, its severity, the fix the plan now carries
+and the test or run that covers it. Steps refer to "Order of work" in the
+neuron architecture, and the status is the one after the weight_hold cell,
+the first signed-off cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 24 18 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1. Capacitor and feedback faults could not fail full scale
+     - With Ifb at 80 nA, Dout = 1 needed only 0.4 V on CAP. A doubled feedback
+       mirror still read 0.986 to 0.996 and a halved C read 1.0 at tt and ff,
+       so neither fault failed reliably.
+     - High
+     - Ifb is raised to 120 nA. A doubled Ifb then caps Dout at 0.67 and a
+       halved C keeps it below 0.83 at every corner.
+     - Faults feedback_mirror_double and integration_cap_short, on the
+       schematic at the four corners before layout, then as fault entries on
+       the extracted neuron.
+     - Not built yet. Comes with the feedback and integrator, steps 4 and 5.
+   * - D2. A saturated output voided the run
+     - At Din = ±1 OUT has no edge in the low phase, so ``meas when`` fails and
+       signoff voids the run. dout_fullscale failed at every corner.
+     - High
+     - The sign is read from SIGN in the middle of the low phase and tout is
+       the integral of OUT at that level over the low phase, T/2 when there is
+       no edge.
+     - A bench test comparing the integral with a ``meas when`` edge in an
+       unsaturated case, and a Din = +1 case that must read Dout within 0.01
+       of 1.
+     - Not built yet. Comes with the first neuron bench (offset, full
+       scale) at step 5.
+   * - D3. Off switches on CAP leaked the offset away at hot corners
+     - A 0.42/0.15 pfet switch with 0.99 V across it leaks 6.9 nA at ff_hot.
+       The five switches on CAP together gave Dout of about +0.77 at Din = 0.
+     - High
+     - Every device whose channel touches CAP is at least 0.5 µm long, idle
+       currents are steered into a VMID branch, and the offset budget gains a
+       leakage line from the extracted CAP net.
+     - A schematic offset run at ff_hot before the top cell is laid out, then
+       the offset row.
+     - Not built yet. Steps 3 to 5.
+   * - D4. Minimum-length logic leaked the supply away at ff_hot
+     - With pfets at 0.15 µm a gate leaks about 75 nA on average at ff_hot,
+       and about sixty gates bring the supply to 15.7 µA against 15 µA.
+     - High
+     - Every pfet in logic, latches and transmission gates is at least 0.35 µm
+       long, and the supply budget takes its logic line from the extracted top
+       cell at ff_hot.
+     - The supply row, and a test of the logic primitives that reads their
+       leakage at ff_hot.
+     - Not built yet. Comes with the logic primitives issue. The weight_hold
+       cell already draws its pfets at that length.
+   * - D5. An input change at the rising edge raced the input latch
+     - At Din = 0 IN_k changes at the rising edge. The latch took the new level
+       at ff_hot and ss_hot, and with all four inputs flipped Dout read ±1
+       against ±0.02.
+     - High
+     - IN_k reaches the latch and the stop logic through a replica of the reset
+       delay chain, longer than the clock insertion delay and hold time at
+       every corner.
+     - A synapse bench with IN_k switching at the rising edge at the four
+       corners, then the offset row.
+     - Not built yet. Comes with the synapse at step 3.
+   * - D6. The reset pulse overlapped the start of integration
+     - The synapses start while the reset still ties CAP to VMID. At ss_hot
+       with a 200 ns pulse the slope error was −20 % against ±5 %, with a dead
+       zone for Din within ±0.02.
+     - Medium
+     - The same replica delay moves the stop of each synapse by the reset
+       length, so the window on CAP is tin long at every corner.
+     - The sigmoid bench and its eq5_error row at every corner.
+     - Not built yet. Step 7.
+   * - D7. The charge step could not cancel a slow comparator at Din = 0
+     - At Din = 0 the comparator sees a step of its own overdrive instead of a
+       ramp, which leaves about 0.41 of its delay in tout. The offset budget
+       has about 50 ns for this term.
+     - Medium
+     - The comparator delay is held to 120 ns at ss_hot for a 0.06 V/µs ramp
+       and for a 1 mV step, and the comparator is benched before the feedback
+       is designed.
+     - The comparator delay bench at every corner with a project row on it, and
+       the offset row.
+     - Not built yet. Step 4.
+   * - D8. The weight line did not settle at small weights
+     - At IW = 4 nA the diode has gm near 0.12 µS, so the 1 pF weight capacitor
+       settles with τ of about 8 µs, too slow for the 10 µs low phase.
+     - Medium
+     - The weight-line diode is ten times MN1 and IW runs up to 400 nA. Every
+       bench writes its weights from a stated start state.
+     - The write bench at ss_hot, IW from 0 to 400 nA and from 400 to 40 nA,
+       with the written current within 1 % after one low phase.
+     - Not built yet. Comes with the weight line at step 2 and the synapse.
+   * - D9. The CI run did not fit in 60 minutes on two cores
+     - Benches at ``.tran 1n`` spent 128 CPU minutes on the offset row alone,
+       and one 1 ms droop run took about 34 minutes. Even at a 50 ns step the
+       whole run came to 57 to 63 minutes on two cores.
+     - High
+     - Each bench states its maximum step and period count, mismatch rows run
+       at the typical corner only, and each issue that adds a bench records a
+       two-core run against a 45 minute guard.
+     - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
+       that adds a bench.
+     - Runs from now. The weight_hold issue records the first one, with the
+       hold bench of weight_hold at its 200 ns maximum step.
+   * - D10. The jitter budget was thin and the noise sources read low
+     - One synapse at Din = +1 gave 7.9 ns of jitter against 10 ns, where the
+       plan had 4.9 ns. The trnoise and held weight sources read 15 to 30 % low
+       and hid the thin margin.
+     - Medium
+     - MN1 and the weight-line diode are long (about 0.42/20), the jitter case
+       is two synapses at Din = +0.75, trnoise is scaled by √(3/2), and the
+       weight noise is a Gaussian trrandom held from one write to the next.
+     - The static noise case (noise.sizing_ratio) and the jitter row.
+     - Not built yet. Step 6.
+
+Correction to the droop run
+---------------------------
+
+The droop run of the first draft held VMID at 0.9 V with a 1.98 V supply.
+Redone with VMID at 0.99 V at ff_hot, the held voltage moved −0.51 mV over
+1 ms with an nfet alone on the capacitor side, against +1.03 mV with a
+transmission gate there, so the plan now uses the nfet alone. The droop row
+of the weight_hold cell, hold_droop, which allows at most 2 mV at ss_hot and
+ff_hot, and its pulldown_removed fault are where this droop plan is first
+checked.

@@ -1,0 +1,186 @@
+from pathlib import Path
+
+from aarcell import GuardRing, Layout, render
+from aarcell.layout import Box
+from aarcell.rules import check_mim, check_mosfet, snap
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+PORTS = ["LINE", "W", "SEL", "VMID", "VDD", "VSS"]
+
+DEFAULTS = {
+    "inverter_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
+    "inverter_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
+    "line_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
+    "line_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
+    "cap_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
+    "mid_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
+    "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},
+}
+
+PFET_L_MIN = 0.35
+RING = 0.5
+TRACK_PITCH = 0.56
+TRACK_WIDTH = 0.26
+STUB = 0.23
+
+
+class WeightHold:
+    name = "weight_hold"
+
+    def __init__(self, kit="sky130", **sizes):
+        unknown = set(sizes) - set(DEFAULTS)
+        if unknown:
+            raise ValueError(f"weight_hold: unknown parameter {sorted(unknown)[0]!r}")
+        self.kit = kit
+        self.sizes = {key: dict(value, **sizes.get(key, {})) for key, value in DEFAULTS.items()}
+        for key, size in self.sizes.items():
+            if key == "capacitor":
+                check_mim(key, size["model"], size["w"], size["l"])
+            else:
+                check_mosfet(key, size["model"], size["w"], size["l"])
+                if size["model"].startswith("pfet") and size["l"] < PFET_L_MIN:
+                    raise ValueError(f"{key}.l: a pfet in a transmission gate or logic needs L of at least {PFET_L_MIN} um")
+        self.layout = Layout(self.name, kit)
+
+    def netlist(self):
+        return render("weight_hold.sp.j2", [TEMPLATES], **self.sizes)
+
+    def draw(self):
+        lay = self.layout
+        s = self.sizes
+        dummy_n = dict(s["inverter_n"])
+        dummy_p = dict(s["inverter_p"])
+        pitch = max(1.8, snap(max(size["l"] for key, size in s.items() if key != "capacitor") + 1.4))
+
+        # nfet row and pfet row share the channel line y = 0
+        nrow = [("dummy_n_left", dummy_n, "VSS", "VSS", "VSS"),
+                ("inverter_n", s["inverter_n"], "VSS", "SELB", "SEL"),
+                ("mid_n", s["mid_n"], "VMID", "MID", "SELB"),
+                ("line_n", s["line_n"], "MID", "LINE", "SEL"),
+                ("cap_n", s["cap_n"], "MID", "W", "SEL"),
+                ("dummy_n_right", dummy_n, "VSS", "VSS", "VSS")]
+        prow = [("dummy_p_left", dummy_p, "VDD", "VDD", "VDD"),
+                ("inverter_p", s["inverter_p"], "VDD", "SELB", "SEL"),
+                ("line_p", s["line_p"], "MID", "LINE", "SELB"),
+                ("dummy_p_right", dummy_p, "VDD", "VDD", "VDD")]
+
+        placed = []
+        for index, (name, size, left, right, gate) in enumerate(nrow):
+            device = lay.mosfet(name, size["model"], size["w"], size["l"], index * pitch, 0)
+            placed.append((device, left, right, gate))
+        nring_inner_x2 = snap((len(nrow) - 1) * pitch + 1.0)
+        pfet_x0 = snap(nring_inner_x2 + 2 * RING + 1.5 + 1.0)
+        for index, (name, size, left, right, gate) in enumerate(prow):
+            device = lay.mosfet(name, size["model"], size["w"], size["l"], pfet_x0 + index * pitch, 0)
+            placed.append((device, left, right, gate))
+
+        # tracks on met2, gates above and drains and sources below
+        gate_top = max(device.terminal("gate").y2 for device, *_ in placed)
+        above = {"SEL": snap(gate_top + 0.5), "SELB_HIGH": snap(gate_top + 0.5 + TRACK_PITCH)}
+        below = {net: snap(-0.6 - index * TRACK_PITCH)
+                 for index, net in enumerate(["MID", "LINE", "SELB", "VMID", "W"])}
+        inner_y1 = snap(below["W"] - 0.75)
+        inner_y2 = snap(above["SELB_HIGH"] + 0.75)
+
+        nring = GuardRing("ptap", Box(-1.0, inner_y1, nring_inner_x2, inner_y2), "VSS", RING).draw(lay)
+        pring = GuardRing("ntap",
+                          Box(snap(pfet_x0 - 1.0), inner_y1, snap(pfet_x0 + (len(prow) - 1) * pitch + 1.0), inner_y2),
+                          "VDD", RING).draw(lay)
+
+        reach = {}
+        for device, left, right, gate in placed:
+            ring = nring if device.polarity == "n" else pring
+            supply = ring.supply
+            for side, net in (("left", left), ("right", right)):
+                terminal = device.terminal(side)
+                x = terminal.cx
+                if net == supply:
+                    lay.wire("m1", x, terminal.y2, x, ring.inner.y1, STUB)
+                    continue
+                y = below[net]
+                lay.wire("m1", x, terminal.y2, x, y, STUB)
+                lay.via1(x, y)
+                reach.setdefault(net, []).append(x)
+            terminal = device.terminal("gate")
+            x = terminal.cx
+            if gate == supply:
+                lay.wire("m1", x, terminal.y1, x, ring.inner.y2, STUB)
+                continue
+            track = "SEL" if gate == "SEL" else "SELB_HIGH"
+            y = above[track]
+            lay.wire("m1", x, terminal.y1, x, y, STUB)
+            lay.via1(x, y)
+            reach.setdefault(track, []).append(x)
+
+        # inverter output jumper between the two SELB tracks
+        inverter = placed[1][0]
+        jumper = snap(inverter.x + pitch / 2)
+        lay.wire("m1", jumper, below["SELB"], jumper, above["SELB_HIGH"], STUB)
+        lay.via1(jumper, below["SELB"])
+        lay.via1(jumper, above["SELB_HIGH"])
+        reach["SELB"].append(jumper)
+        reach["SELB_HIGH"].append(jumper)
+
+        port_x = snap(pring.outer.x2 + 1.5)
+        tracks = dict(below, **above)
+        for net, xs in reach.items():
+            if net == "W":
+                continue
+            x2 = port_x if net in ("SEL", "LINE", "VMID") else max(xs) + 0.16
+            lay.wire("m2", min(xs) - 0.16, tracks[net], x2, tracks[net], TRACK_WIDTH)
+
+        # weight capacitor in its own ring below the switch
+        cap = s["capacitor"]
+        ring_top = snap(nring.outer.y1 - 1.8)
+        cap_top = snap(ring_top - RING - 1.0)
+        height = snap(cap["l"] + 0.4)
+        capacitor = lay.capacitor("weight", cap["model"], cap["w"], cap["l"], -0.5, snap(cap_top - height))
+        plate = capacitor.bottom_plate
+        cring = GuardRing("ptap", Box(plate.x1 - 1.0, plate.y1 - 1.0, plate.x2 + 1.0, plate.y2 + 1.0), "VSS", RING)
+        cring.draw(lay)
+
+        # rings joined on met1, bottom plate to VSS through the ring
+        lay.rect("m1", 0.0, cring.inner.y2, RING, nring.inner.y1)
+        for x in (plate.x1 + 2.0, plate.cx, plate.x2 - 4.0):
+            y = cring.sides()["south"].cy
+            lay.rect("m3", x - 0.4, y - 0.25, x + 0.4, plate.y1 + 0.5)
+            lay.stack(x, y, "m1", "m3")
+
+        # top plate to the capacitor-side switch on met4, met3 and met2
+        w_x = reach["W"][0]
+        w_y = snap((nring.outer.y1 + cring.outer.y2) / 2)
+        top = capacitor.top_plate
+        lay.wire("m4", w_x, top.y2 - 0.5, w_x, w_y + 0.25, 0.5)
+        lay.stack(w_x, w_y, "m2", "m4")
+        lay.wire("m2", w_x, below["W"] + 0.13, w_x, w_y, 0.3)
+
+        # ports
+        for net in ("LINE", "SEL", "VMID"):
+            y = tracks[net]
+            lay.label(net, "m2", Box(snap(port_x - 0.3), snap(y - 0.13), port_x, snap(y + 0.13)), PORTS.index(net) + 1)
+        lay.label("W", "m2", Box(snap(w_x - 0.15), snap(w_y - 0.25), snap(w_x + 0.15), snap(w_y + 0.25)), PORTS.index("W") + 1)
+        pring.label(lay, PORTS.index("VDD") + 1)
+        nring.label(lay, PORTS.index("VSS") + 1)
+        return lay
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m neuron.weight_hold")
+    parser.add_argument("view", choices=["netlist", "layout"])
+    parser.add_argument("output")
+    parser.add_argument("--folder", help="Magic run folder for the layout")
+    args = parser.parse_args(argv)
+    cell = WeightHold()
+    if args.view == "netlist":
+        text = cell.netlist()
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(text)
+    else:
+        cell.draw().build(args.folder or Path("build/magic") / cell.name, args.output)
+
+
+if __name__ == "__main__":
+    main()
