@@ -5,15 +5,31 @@ import jinja2
 LIBRARY_TEMPLATES = Path(__file__).parent / "templates"
 
 
+SUFFIXES = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")]
+
+
+def spice_number(value):
+    value = float(value)
+    if value == 0:
+        return "0"
+    scale, suffix = SUFFIXES[0]
+    for candidate, name in SUFFIXES:
+        if abs(value) >= candidate * 0.9999999:
+            scale, suffix = candidate, name
+    return f"{value / scale:.6g}{suffix}"
+
+
 def environment(*folders):
     search = [str(Path(folder)) for folder in folders] + [str(LIBRARY_TEMPLATES)]
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(search),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+    env.filters["spice"] = spice_number
+    return env
 
 
 def render(template, folders=(), **parameters):

@@ -13,8 +13,9 @@ DEFAULTS = {
     "inverter_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
     "line_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
     "line_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
-    "cap_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
+    "cap_n": {"model": "nfet_01v8", "w": 0.5, "l": 0.15},
     "mid_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
+    "leak_p": {"model": "pfet_01v8", "w": 0.42, "l": 2.0},
     "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},
 }
 
@@ -23,6 +24,7 @@ RING = 0.5
 TRACK_PITCH = 0.56
 TRACK_WIDTH = 0.26
 STUB = 0.23
+DEVICE_SPACE = 1.65
 
 
 class WeightHold:
@@ -43,6 +45,16 @@ class WeightHold:
                     raise ValueError(f"{key}.l: a pfet in a transmission gate or logic needs L of at least {PFET_L_MIN} um")
         self.layout = Layout(self.name, kit)
 
+    def place(self, row, x, placed):
+        previous = None
+        for name, size, left, right, gate in row:
+            if previous is not None:
+                x = snap(x + previous / 2 + size["l"] / 2 + DEVICE_SPACE)
+            device = self.layout.mosfet(name, size["model"], size["w"], size["l"], x, 0)
+            placed.append((device, left, right, gate))
+            previous = size["l"]
+        return snap(x + previous / 2 + 1.0)
+
     def netlist(self):
         return render("weight_hold.sp.j2", [TEMPLATES], **self.sizes)
 
@@ -51,7 +63,6 @@ class WeightHold:
         s = self.sizes
         dummy_n = dict(s["inverter_n"])
         dummy_p = dict(s["inverter_p"])
-        pitch = max(1.8, snap(max(size["l"] for key, size in s.items() if key != "capacitor") + 1.4))
 
         # nfet row and pfet row share the channel line y = 0
         nrow = [("dummy_n_left", dummy_n, "VSS", "VSS", "VSS"),
@@ -63,17 +74,13 @@ class WeightHold:
         prow = [("dummy_p_left", dummy_p, "VDD", "VDD", "VDD"),
                 ("inverter_p", s["inverter_p"], "VDD", "SELB", "SEL"),
                 ("line_p", s["line_p"], "MID", "LINE", "SELB"),
+                ("leak_p", s["leak_p"], "VDD", "W", "VDD"),
                 ("dummy_p_right", dummy_p, "VDD", "VDD", "VDD")]
 
         placed = []
-        for index, (name, size, left, right, gate) in enumerate(nrow):
-            device = lay.mosfet(name, size["model"], size["w"], size["l"], index * pitch, 0)
-            placed.append((device, left, right, gate))
-        nring_inner_x2 = snap((len(nrow) - 1) * pitch + 1.0)
+        nring_inner_x2 = self.place(nrow, 0.0, placed)
         pfet_x0 = snap(nring_inner_x2 + 2 * RING + 1.5 + 1.0)
-        for index, (name, size, left, right, gate) in enumerate(prow):
-            device = lay.mosfet(name, size["model"], size["w"], size["l"], pfet_x0 + index * pitch, 0)
-            placed.append((device, left, right, gate))
+        pring_inner_x2 = self.place(prow, pfet_x0, placed)
 
         # tracks on met2, gates above and drains and sources below
         gate_top = max(device.terminal("gate").y2 for device, *_ in placed)
@@ -85,7 +92,7 @@ class WeightHold:
 
         nring = GuardRing("ptap", Box(-1.0, inner_y1, nring_inner_x2, inner_y2), "VSS", RING).draw(lay)
         pring = GuardRing("ntap",
-                          Box(snap(pfet_x0 - 1.0), inner_y1, snap(pfet_x0 + (len(prow) - 1) * pitch + 1.0), inner_y2),
+                          Box(snap(pfet_x0 - 1.0), inner_y1, pring_inner_x2, inner_y2),
                           "VDD", RING).draw(lay)
 
         reach = {}
@@ -114,8 +121,8 @@ class WeightHold:
             reach.setdefault(track, []).append(x)
 
         # inverter output jumper between the two SELB tracks
-        inverter = placed[1][0]
-        jumper = snap(inverter.x + pitch / 2)
+        inverter, neighbour = placed[1][0], placed[2][0]
+        jumper = snap((inverter.x + neighbour.x) / 2)
         lay.wire("m1", jumper, below["SELB"], jumper, above["SELB_HIGH"], STUB)
         lay.via1(jumper, below["SELB"])
         lay.via1(jumper, above["SELB_HIGH"])
@@ -124,11 +131,11 @@ class WeightHold:
 
         port_x = snap(pring.outer.x2 + 1.5)
         tracks = dict(below, **above)
-        for net, xs in reach.items():
-            if net == "W":
-                continue
-            x2 = port_x if net in ("SEL", "LINE", "VMID") else max(xs) + 0.16
-            lay.wire("m2", min(xs) - 0.16, tracks[net], x2, tracks[net], TRACK_WIDTH)
+        for net in ("SEL", "LINE", "VMID"):
+            lay.wire("m2", nring.inner.x1 + 0.3, tracks[net], port_x, tracks[net], TRACK_WIDTH)
+        for net in ("MID", "SELB", "SELB_HIGH", "W"):
+            xs = reach[net]
+            lay.wire("m2", min(xs) - 0.16, tracks[net], max(xs) + 0.16, tracks[net], TRACK_WIDTH)
 
         # weight capacitor in its own ring below the switch
         cap = s["capacitor"]
@@ -148,7 +155,7 @@ class WeightHold:
             lay.stack(x, y, "m1", "m3")
 
         # top plate to the capacitor-side switch on met4, met3 and met2
-        w_x = reach["W"][0]
+        w_x = min(reach["W"])
         w_y = snap((nring.outer.y1 + cring.outer.y2) / 2)
         top = capacitor.top_plate
         lay.wire("m4", w_x, top.y2 - 0.5, w_x, w_y + 0.25, 0.5)

@@ -1,0 +1,46 @@
+from pathlib import Path
+
+from aarcell import render
+
+TEMPLATES = Path(__file__).parent / "benches"
+
+HOLD_WRITE = 1e-6
+HOLD_OPEN = 10e-6
+HOLD_TIME = 1e-3
+
+# the droop is read from 10 us after the switch opens, once the charge
+# that the opening injects has settled, as in the neuron architecture
+BENCHES = {
+    "hold": {
+        "weight": 0.5,
+        "hold": HOLD_TIME,
+        "step": 200e-9,
+        "edge": 10e-9,
+        "write": HOLD_WRITE,
+        "open": HOLD_OPEN,
+        "line_high": HOLD_OPEN + 1e-6,
+        "high_start": HOLD_OPEN + 10e-6,
+        "line_low": HOLD_OPEN + 11e-6 + HOLD_TIME,
+        "low_start": HOLD_OPEN + 20e-6 + HOLD_TIME,
+        "stop": HOLD_OPEN + 20e-6 + 2 * HOLD_TIME,
+    },
+}
+
+
+def deck(name):
+    return render(f"{name}.sp.j2", [TEMPLATES], **BENCHES[name])
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m neuron.benches")
+    parser.add_argument("name", choices=sorted(BENCHES))
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(deck(args.name))
+
+
+if __name__ == "__main__":
+    main()
