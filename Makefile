@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := weight_hold
-BENCHES := hold
+BENCHES := hold hold_low hold_high
 CONFIGS := neuron
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -22,7 +22,7 @@ build/spice/%.spice: neuron/%.py neuron/templates/%.sp.j2 $(LIBRARY)
 build/gds/%.gds: neuron/%.py $(LIBRARY)
 	$(PYTHON) -m neuron.$* layout $@ --folder build/magic/$*
 
-build/benches/%.sp: neuron/benches/%.sp.j2 neuron/benches.py $(LIBRARY)
+build/benches/%.sp: $(wildcard neuron/benches/*.sp.j2) neuron/benches.py $(LIBRARY)
 	$(PYTHON) -m neuron.benches $* $@
 
 signoff: all

@@ -13,7 +13,7 @@ DEFAULTS = {
     "inverter_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
     "line_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
     "line_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
-    "cap_n": {"model": "nfet_01v8", "w": 0.5, "l": 0.15},
+    "cap_n": {"model": "nfet_01v8", "w": 0.55, "l": 0.5},
     "mid_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
     "leak_p": {"model": "pfet_01v8", "w": 0.42, "l": 2.0},
     "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},

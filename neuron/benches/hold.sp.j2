@@ -3,6 +3,10 @@ weight_hold hold bench, {{ weight }} V write from VSS, then {{ (hold * 1e3) | ro
 
 .param vmid = {vdd/2}
 
+* the default gmin of 1e-12 S across each junction on W would leak about
+* 1 pA, half the limit, so it is lowered to a value that no junction reaches
+.option gmin=1e-15
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vref reference 0 {vmid}

@@ -1,0 +1,2 @@
+{% from "inverter.sp.j2" import inverter %}
+{{ inverter("inv", p, n) }}
