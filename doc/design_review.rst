@@ -134,3 +134,49 @@ transmission gate there, so the plan now uses the nfet alone. The droop row
 of the weight_hold cell, hold_droop, which allows at most 2 mV at ss_hot and
 ff_hot, and its pulldown_removed fault are where this droop plan is first
 checked.
+
+Findings from the weight_hold sign-off
+--------------------------------------
+
+Two cases turned up when weight_hold was first extracted. The fix of the
+first changes the plan, so it went through a separate design review with
+schematic runs of its own before it was built, and that review found the
+second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The weight leaked through the capacitor-side drain junction
+     - The plan's droop table was run without diffusion areas. On the
+       extracted cell the n+ drain of the capacitor-side nfet on W, 0.12 µm²
+       with a 1.42 µm perimeter, discharged the weight by 8.1 mV at ss_hot and
+       6.5 mV at ff_hot over 1 ms against 2 mV. Most of it is the perimeter
+       term.
+     - High
+     - The capacitor side stays an nfet alone, now 0.55/0.5. One always-off
+       pfet of 0.42/2.0 with its drain on W and gate, source and bulk on VDD
+       charges W through its p+ junction by about what the n+ junction takes.
+       Its 2 µm length keeps its channel out of the balance. The plan's reason
+       for the nfet alone no longer holds as written, because a p+ junction
+       on W is now wanted; the rule that no switch pfet touches W stands.
+     - Rows hold_droop, hold_droop_low and hold_droop_high, weights of 0.5,
+       0.1 and 0.8 V at ss_hot and ff_hot, and the fault pulldown_removed.
+   * - The simulator's gmin read as leakage
+     - ngspice puts 1e-12 S across each junction, which on W at 0.5 V is
+       about 1 mV over 1 ms, half the limit. The plan's droop table mostly
+       measured this.
+     - Medium
+     - The hold benches set gmin to 1e-15 S.
+     - The hold benches of weight_hold.
+
+With the compensation pfet, a weight capacitor that was never written no
+longer rests at VSS but drifts up, so every bench and every use of the
+synapse writes its weights before it reads them. The balance of the two junctions rests on the
+kit's junction models, which fix the n+ and p+ leakage together at each
+corner, so silicon may balance them less well than the corners show.
