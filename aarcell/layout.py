@@ -103,7 +103,6 @@ class Layout:
         self.cell = cell
         self.kit = kit
         self.lines = []
-        self.devices = []
 
     def rect(self, layer, x1, y1, x2, y2):
         if layer not in LAYERS:
@@ -159,7 +158,6 @@ class Layout:
             f"magic::gencell sky130::sky130_fd_pr__{model} {name} "
             f"w {w} l {l} nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1"
         )
-        self.devices.append(device)
         return device
 
     def capacitor(self, name, model, w, l, x, y):
@@ -167,7 +165,6 @@ class Layout:
         capacitor = Capacitor(name, model, w, l, snap(x), snap(y))
         self.lines.append(f"box {capacitor.x}um {capacitor.y}um {capacitor.x}um {capacitor.y}um")
         self.lines.append(f"magic::gencell sky130::sky130_fd_pr__{model} {name} w {w} l {l} nx 1 ny 1")
-        self.devices.append(capacitor)
         return capacitor
 
     def label(self, text, layer, box, port=None):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from aarcell import GuardRing, Layout, render
 from aarcell.layout import Box
-from aarcell.rules import check_mim, check_mosfet, snap
+from aarcell.rules import ParameterError, check_mim, check_mosfet, snap
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -33,7 +33,7 @@ class WeightHold:
     def __init__(self, kit="sky130", **sizes):
         unknown = set(sizes) - set(DEFAULTS)
         if unknown:
-            raise ValueError(f"weight_hold: unknown parameter {sorted(unknown)[0]!r}")
+            raise ParameterError(f"weight_hold: unknown parameter {sorted(unknown)[0]!r}")
         self.kit = kit
         self.sizes = {key: dict(value, **sizes.get(key, {})) for key, value in DEFAULTS.items()}
         for key, size in self.sizes.items():
@@ -42,7 +42,7 @@ class WeightHold:
             else:
                 check_mosfet(key, size["model"], size["w"], size["l"])
                 if size["model"].startswith("pfet") and size["l"] < PFET_L_MIN:
-                    raise ValueError(f"{key}.l: a pfet in a transmission gate or logic needs L of at least {PFET_L_MIN} um")
+                    raise ParameterError(f"{key}.l: a pfet in a transmission gate or logic needs L of at least {PFET_L_MIN} um")
         self.layout = Layout(self.name, kit)
 
     def place(self, row, x, placed):

@@ -65,12 +65,19 @@ def test_ring_is_closed():
     assert sides["east"].x2 == 5.5
 
 
-def test_pfet_length_under_rule_fails(tmp_path):
-    with pytest.raises(ValueError, match="line_p.l"):
+def test_pfet_length_under_rule_fails():
+    with pytest.raises(ParameterError, match="line_p.l"):
         WeightHold(line_p={"l": 0.345})
+
+
+def test_cell_device_under_minimum_fails():
     with pytest.raises(ParameterError, match="cap_n.w"):
         WeightHold(cap_n={"w": 0.415})
-    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_cell_parameter_fails():
+    with pytest.raises(ParameterError, match="switch_n"):
+        WeightHold(switch_n={"w": 1.0})
 
 
 def test_paint_on_unknown_layer_fails():
