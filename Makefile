@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 
 CELLS := weight_hold
 BENCHES := hold hold_low hold_high
-CONFIGS := neuron
+CONFIGS := neuron primitives
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
