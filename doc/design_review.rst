@@ -180,3 +180,61 @@ longer rests at VSS but drifts up, so every bench and every use of the
 synapse writes its weights before it reads them. The balance of the two junctions rests on the
 kit's junction models, which fix the n+ and p+ leakage together at each
 corner, so silicon may balance them less well than the corners show.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification raised five cases. None
+could be simulated yet, because each lies in a part that is not built. Each
+holds for the plan as written, so each part carries the rule below in its
+row of signoff/pending until it is built and benched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 38 16
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Part
+   * - 1
+     - A neuron driving IN_k of a neuron on the inverted clock shows its new
+       sign on OUT only from its falling edge, which is the other neuron's
+       rising edge. The input latch there holds the old level, so a result
+       of +0.5 reads as Din = 0 whenever the sign changes.
+     - The sign latch is transparent while CLK is high, with the stop latch
+       held clear, so OUT carries the sign before the falling edge. A
+       two-neuron bench on inverted clocks gates it.
+     - feedback, top
+   * - 2
+     - Near Din = 0 the comparator can switch just after SIGN is latched and
+       before the stop latch is released. The feedback then drives CAP away
+       from VMID, no further edge comes, and Dout reads −1 instead of 0.
+     - The stop latch is set by level, whenever the comparator output differs
+       from the settled SIGN while CLK is low, and only after SIGN has
+       settled.
+     - feedback
+   * - 3
+     - A reset that leaves the residue of a saturated period on CAP passes
+       every planned row, because each bench follows a period that already
+       ends near VMID. After a saturated period Din = 0 would read 0.33.
+     - A gating row at the four corners runs one saturated period of each
+       polarity, each followed by a period at Din = 0 that must read within
+       ±0.02.
+     - top
+   * - 4
+     - A second IN_k edge while CLK is high makes the synapse comparison match
+       again, so the synapse charges CAP a second time although Din counts
+       only the first edge.
+     - Each synapse gets a stop latch, set by the first difference of the
+       delayed IN_k from the latched level and cleared while CLK is low. A
+       bench drives one input with two edges in a period.
+     - synapse
+   * - 5
+     - An ignored WSIGN_k, an inverted output or one dead synapse each passes
+       every gating row and LVS, because dout_fs takes magnitudes and three
+       synapses still give SUM = Ifb.
+     - dout_fs is the smaller of Dout at Din = +1 and −Dout at Din = −1, and
+       a gating row runs each synapse alone with both signs of Din and WSIGN
+       against a signed Dout of ±0.33.
+     - top
