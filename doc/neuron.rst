@@ -163,7 +163,7 @@ Sign-off run time
 -----------------
 
 The whole sign-off, ``taskset -c 0,1 signoff run signoff/neuron.toml``,
-took 8.4 s of wall time (11.7 s of CPU) on two cores of an 8-core build
+took 7.7 s of wall time (10.9 s of CPU) on two cores of an 8-core build
 machine on 2026-12-23, after ``taskset -c 0,1 make -j2 all`` from a clean
 tree had built the netlist, layout and decks in 0.9 s. It ran DRC, LVS and
 extraction of weight_hold, the three hold benches at ss_hot and ff_hot and
