@@ -154,3 +154,35 @@ def test_weight_hold_builds_with_port_labels(tmp_path, magic_kit):
                 found.add(shape.text_string)
     assert found >= set(PORTS)
     assert os.path.getsize(gds) > 0
+
+
+def test_predicted_terminals_and_plates_match_the_generators(tmp_path, magic_kit):
+    layout = Layout("probe")
+    devices = [
+        layout.mosfet("n1", "nfet_01v8", 0.55, 0.5, 0, 0),
+        layout.mosfet("p1", "pfet_01v8", 0.42, 2.0, 6, 0),
+        layout.mosfet("n2", "nfet_01v8_lvt", 1.0, 0.15, 12, 0),
+    ]
+    capacitor = layout.capacitor("c1", "cap_mim_m3_1", 10.0, 12.0, 0, -20)
+    gds = layout.build(tmp_path / "run", tmp_path / "probe.gds")
+
+    read = klayout.db.Layout()
+    read.read(str(gds))
+    top = read.cell("probe")
+    dbu = read.dbu
+
+    def region(layer):
+        return klayout.db.Region(top.begin_shapes_rec(read.layer(layer, 20))).merged()
+
+    def inside(box, shapes):
+        wanted = klayout.db.Region(klayout.db.Box(round(box.x1 / dbu), round(box.y1 / dbu),
+                                                  round(box.x2 / dbu), round(box.y2 / dbu)))
+        return (wanted - shapes).is_empty()
+
+    met1 = region(68)
+    for device in devices:
+        for side in ("left", "right", "gate"):
+            assert inside(device.terminal(side), met1), (device.name, side)
+    assert inside(capacitor.top_plate, region(71))
+    assert inside(capacitor.bottom_plate, region(70))
+    assert region(70).bbox().width() * dbu == pytest.approx(capacitor.bottom_plate.x2 - capacitor.bottom_plate.x1)
