@@ -26,16 +26,15 @@ HOLD = {
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
-    "hold": dict(HOLD, weight=0.5),
-    "hold_low": dict(HOLD, weight=0.1),
-    "hold_high": dict(HOLD, weight=0.8),
+    "hold": ("hold.sp.j2", dict(HOLD, weight=0.5)),
+    "hold_low": ("hold.sp.j2", dict(HOLD, weight=0.1)),
+    "hold_high": ("hold.sp.j2", dict(HOLD, weight=0.8)),
 }
-
-TEMPLATE_OF = {"hold": "hold", "hold_low": "hold", "hold_high": "hold"}
 
 
 def deck(name):
-    return render(f"{TEMPLATE_OF[name]}.sp.j2", [TEMPLATES], **BENCHES[name])
+    template, parameters = BENCHES[name]
+    return render(template, [TEMPLATES], **parameters)
 
 
 def main(argv=None):

@@ -42,7 +42,7 @@ class WeightHold:
             else:
                 check_mosfet(key, size["model"], size["w"], size["l"])
                 if size["model"].startswith("pfet") and size["l"] < PFET_L_MIN:
-                    raise ParameterError(f"{key}.l: a pfet in a transmission gate or logic needs L of at least {PFET_L_MIN} um")
+                    raise ParameterError(f"{key}.l: every pfet of weight_hold needs L of at least {PFET_L_MIN} um")
         self.layout = Layout(self.name, kit)
 
     def place(self, row, x, placed):
@@ -61,8 +61,8 @@ class WeightHold:
     def draw(self):
         lay = self.layout
         s = self.sizes
-        dummy_n = dict(s["inverter_n"])
-        dummy_p = dict(s["inverter_p"])
+        dummy_n = s["inverter_n"]
+        dummy_p = s["inverter_p"]
 
         # nfet row and pfet row share the channel line y = 0
         nrow = [("dummy_n_left", dummy_n, "VSS", "VSS", "VSS"),

@@ -129,7 +129,7 @@ def test_pdk_missing_fails(tmp_path, monkeypatch):
         layout.build(tmp_path / "run", tmp_path / "cell.gds")
 
 
-def test_magic_error_fails_the_build(tmp_path, magic_kit):
+def test_magic_error_fails_the_build(tmp_path):
     layout = Layout("cell")
     layout.rect("m1", 0, 0, 1, 1)
     layout.lines.append("no_such_magic_command 1 2 3")
@@ -138,7 +138,7 @@ def test_magic_error_fails_the_build(tmp_path, magic_kit):
     assert not (tmp_path / "cell.gds").exists()
 
 
-def test_weight_hold_builds_with_port_labels(tmp_path, magic_kit):
+def test_weight_hold_builds_with_port_labels(tmp_path):
     gds = WeightHold().draw().build(tmp_path / "run", tmp_path / "weight_hold.gds")
     layout = klayout.db.Layout()
     layout.read(str(gds))
@@ -156,7 +156,7 @@ def test_weight_hold_builds_with_port_labels(tmp_path, magic_kit):
     assert os.path.getsize(gds) > 0
 
 
-def test_predicted_terminals_and_plates_match_the_generators(tmp_path, magic_kit):
+def test_predicted_terminals_and_plates_match_the_generators(tmp_path):
     layout = Layout("probe")
     devices = [
         layout.mosfet("n1", "nfet_01v8", 0.55, 0.5, 0, 0),

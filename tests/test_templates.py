@@ -55,10 +55,11 @@ def test_hold_deck_states_step_and_prints_figure():
 
 
 def test_hold_deck_missing_parameter_fails():
-    parameters = dict(BENCHES["hold"])
+    template, parameters = BENCHES["hold"]
+    parameters = dict(parameters)
     del parameters["step"]
     with pytest.raises(jinja2.UndefinedError):
-        render("hold.sp.j2", [TEMPLATES], **parameters)
+        render(template, [TEMPLATES], **parameters)
 
 
 @pytest.mark.parametrize("value, text", [
