@@ -3,10 +3,14 @@ GRID = 0.005
 KITS = ("sky130",)
 
 MOSFETS = {
-    "nfet_01v8": {"polarity": "n", "w_min": 0.42, "l_min": 0.15},
+    "nfet_01v8": {"polarity": "n", "w_min": 0.42, "l_min": 0.15, "narrow_l_max": 18.0},
     "nfet_01v8_lvt": {"polarity": "n", "w_min": 0.42, "l_min": 0.15},
-    "pfet_01v8": {"polarity": "p", "w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8": {"polarity": "p", "w_min": 0.42, "l_min": 0.15, "narrow_l_max": 18.0},
 }
+
+# the ss model of the narrow bin has a negative Pclm from L = 19 um (nfet)
+# and 20 um (pfet), and ngspice stops on it
+NARROW_W = 0.55
 
 MIM = {"cap_mim_m3_1": {"w_min": 2.0, "l_min": 2.0, "w_max": 30.0, "l_max": 30.0}}
 
@@ -37,6 +41,9 @@ def check_mosfet(name, model, w, l):
         raise ParameterError(f"{name}.w: {w} um is under the minimum {limits['w_min']} um of {model}")
     if l < limits["l_min"]:
         raise ParameterError(f"{name}.l: {l} um is under the minimum {limits['l_min']} um of {model}")
+    if "narrow_l_max" in limits and w < NARROW_W and l > limits["narrow_l_max"]:
+        raise ParameterError(f"{name}.l: {l} um is over the maximum {limits['narrow_l_max']} um of {model} "
+                             f"narrower than {NARROW_W} um, where the ss model stops ngspice")
 
 
 def check_mim(name, model, w, l):

@@ -186,3 +186,16 @@ def test_predicted_terminals_and_plates_match_the_generators(tmp_path):
     assert inside(capacitor.top_plate, region(71))
     assert inside(capacitor.bottom_plate, region(70))
     assert region(70).bbox().width() * dbu == pytest.approx(capacitor.bottom_plate.x2 - capacitor.bottom_plate.x1)
+
+
+@pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8"])
+def test_narrow_device_just_over_the_ss_model_length_fails(model):
+    with pytest.raises(ParameterError, match=r"\.l: 18\.005 .* narrower than 0\.55"):
+        Layout("cell").mosfet("m1", model, 0.545, 18.005, 0, 0)
+
+
+@pytest.mark.parametrize("model, w, l", [
+    ("nfet_01v8", 0.42, 18.0), ("pfet_01v8", 0.545, 18.0), ("nfet_01v8", 0.55, 20.0),
+])
+def test_long_devices_outside_the_narrow_region_are_accepted(model, w, l):
+    Layout("cell").mosfet("m1", model, w, l, 0, 0)
