@@ -2,18 +2,23 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := weight_hold
+PRIMITIVES := mirror_nfet_1_4 mirror_pfet_1_1_1_1 mirror_lvt_1_2 mirror_long_1_1
 BENCHES := hold hold_low hold_high
+PRIMITIVE_BENCHES := mirror mirror_pfet mirror_lvt mirror_long
 CONFIGS := neuron primitives
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
+PRIMITIVE_NETLISTS := $(PRIMITIVES:%=build/spice/%.spice)
+PRIMITIVE_LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
+PRIMITIVE_DECKS := $(PRIMITIVE_BENCHES:%=build/benches/%.sp)
 
 LIBRARY := $(wildcard aarcell/*.py aarcell/templates/*.j2)
 
-.PHONY: all signoff test clean
+.PHONY: all signoff test rings clean
 
-all: $(NETLISTS) $(LAYOUTS) $(DECKS)
+all: $(NETLISTS) $(LAYOUTS) $(DECKS) $(PRIMITIVE_NETLISTS) $(PRIMITIVE_LAYOUTS) $(PRIMITIVE_DECKS)
 
 build/spice/%.spice: neuron/%.py neuron/templates/%.sp.j2 $(LIBRARY)
 	$(PYTHON) -m neuron.$* netlist $@
@@ -25,12 +30,24 @@ build/gds/%.gds: neuron/%.py $(LIBRARY)
 build/benches/%.sp: $(wildcard neuron/benches/*.sp.j2) neuron/benches.py $(LIBRARY)
 	$(PYTHON) -m neuron.benches $* $@
 
+$(PRIMITIVE_NETLISTS): build/spice/%.spice: primitives/cells.py $(LIBRARY)
+	$(PYTHON) -m primitives.cells $* netlist $@
+
+$(PRIMITIVE_LAYOUTS): build/gds/%.gds: primitives/cells.py $(LIBRARY)
+	$(PYTHON) -m primitives.cells $* layout $@ --folder build/magic/$*
+
+$(PRIMITIVE_DECKS): build/benches/%.sp: $(wildcard primitives/benches/*.sp.j2) primitives/benches.py primitives/cells.py $(LIBRARY)
+	$(PYTHON) -m primitives.benches $* $@
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test:
+rings: $(LAYOUTS) $(PRIMITIVE_LAYOUTS)
+	$(PYTHON) -m aarcell.ring_check $(LAYOUTS) $(PRIMITIVE_LAYOUTS)
+
+test: rings
 	$(PYTHON) -m pytest -q tests
 
 clean:
