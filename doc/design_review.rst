@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-This page lists the findings D1 to D10 of the design review of the neuron
+This page lists the findings D1 to D11 of the design review of the neuron
 plan, with the case that failed, its severity, the fix the plan now carries
 and the test or run that covers it. Steps refer to "Order of work" in the
-neuron architecture, and the status is the one after the weight_hold cell,
-the first signed-off cell.
+neuron architecture, and the status is the one after the current mirror and
+the guard-ring and dummy check (step 2).
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,9 @@ the first signed-off cell.
      - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
        that adds a bench.
      - Runs from now. The weight_hold issue records the first one, with the
-       hold bench of weight_hold at its 200 ns maximum step.
+       hold bench of weight_hold at its 200 ns maximum step. The mirror issue
+       records the second, with its four operating-point benches and the 30
+       mismatch samples of mirror_ratio_sigma.
    * - D10. The jitter budget was thin and the noise sources read low
      - One synapse at Din = +1 gave 7.9 ns of jitter against 10 ns, where the
        plan had 4.9 ns. The trnoise and held weight sources read 15 to 30 % low
@@ -123,6 +125,19 @@ the first signed-off cell.
        weight noise is a Gaussian trrandom held from one write to the next.
      - The static noise case (noise.sizing_ratio) and the jitter row.
      - Not built yet. Step 6.
+   * - D11. The long MN1 stops ngspice at every ss_hot run
+     - nfet_01v8 at 0.42/19 or 0.42/20 and pfet_01v8 at 0.42/20 fail the ss
+       model check ("Pclm is not positive"), so a deck that holds them is void
+       at ss_hot.
+     - High
+     - MN1 and the weight-line diode are 0.42/18, and no nfet_01v8 or
+       pfet_01v8 narrower than 0.55 µm is longer than 18 µm.
+     - The library's parameter check, with tests just past the length and at
+       the width edge, and the long mirror mirror_long_1_1 at 0.42/18, whose
+       extracted ratio bench runs at ss_hot in every sign-off. An operating point of every rendered cell at
+       each process corner comes with the analog cells.
+     - In part. The check is in the library, the operating-point test comes
+       with step 4.
 
 Correction to the droop run
 ---------------------------

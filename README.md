@@ -2,7 +2,7 @@
 
 aarcell is a Python library of parameterised SKY130 analog layout primitives: guard rings, switches, current mirrors, matched pairs, MIM capacitor arrays and logic gates. Each primitive renders its SPICE subcircuit from a Jinja2 template and writes its layout as a Magic Tcl script, with devices from Magic's SKY130 generators and rings, wires, vias and port labels painted by the library.
 
-The library is proven on the clocked charge-and-discharge neuron, which integrates the charge of four synapse current sources on a capacitor while the clock is high and removes it with a fixed feedback current while the clock is low. Inputs and output are time-encoded edges. The first signed-off cell is `weight_hold`, the weight switch and 1 pF weight capacitor of one synapse. The datasheet is doc/neuron.rst and the findings of the design review with what covers each are in doc/design_review.rst.
+The library is proven on the clocked charge-and-discharge neuron, which integrates the charge of four synapse current sources on a capacitor while the clock is high and removes it with a fixed feedback current while the clock is low. Inputs and output are time-encoded edges. The first signed-off cell is `weight_hold`, the weight switch and 1 pF weight capacitor of one synapse. Four current mirrors are signed off as library instances. The datasheet is doc/neuron.rst and the findings of the design review with what covers each are in doc/design_review.rst.
 
 ## Commands
 
@@ -10,7 +10,8 @@ The library is proven on the clocked charge-and-discharge neuron, which integrat
 |---|---|
 | `make` | renders every netlist and bench and builds every layout into build/ |
 | `make signoff` | builds everything from source and signs it off with `signoff run` on each configuration in signoff/ |
-| `make test` | runs the tests |
+| `make rings` | builds every layout and runs the guard-ring and dummy check on each |
+| `make test` | runs the guard-ring and dummy check, then the tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While parts of the neuron are still missing, a run ends in `SIGNOFF OPEN` and signoff/pending lists what is not met or not built yet.
 
@@ -25,6 +26,8 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While parts of 
 | SKY130 PDK under `PDK_ROOT` (sky130A) | devices, rules and models |
 | `signoff` | sign-off of DRC, LVS, extraction, the specification rows and the planted faults |
 
+signoff does not judge guard rings or dummies. The project's own check, `python3 -m aarcell.ring_check`, does (doc/library.rst).
+
 `.ci/run` installs the Python packages and checks that the tools are present, then runs `make test` and `make signoff` and prints signoff/pending. Every package named in pyproject.toml is served by the package index, so none is replaced by another.
 
 ## Layout
@@ -33,6 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While parts of 
 |---|---|
 | aarcell/ | Tcl writer, device rules, Jinja2 environment, templates and library primitives |
 | neuron/ | one generator module per neuron cell, its templates and benches |
+| primitives/ | the library instances that signoff/primitives.toml signs off, and their benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs the project writes, faults/ for planted-fault patches |
 | doc/ | datasheet and design review table |
