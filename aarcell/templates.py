@@ -37,3 +37,14 @@ def render(template, folders=(), **parameters):
         return environment(*folders).get_template(template).render(**parameters)
     except jinja2.UndefinedError as error:
         raise jinja2.UndefinedError(f"{template}: {error.message}") from None
+
+
+def write_deck(prog, benches, deck, argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("name", choices=sorted(benches))
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(deck(args.name))

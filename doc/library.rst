@@ -189,8 +189,10 @@ mirror --schematic --samples 300`` at 1 µA gave these sigmas:
      - 0.478
 
 The instance uses 1.0/20 with one finger, 20 µm being the top of the length
-bins of the kit's nfet_01v8 model. On the extracted cell ``signoff run signoff/primitives.toml``, with
-its 30 fixed seeds, reads a sigma of 0.433 %, which meets the stretch row. The
+bins of the kit's nfet_01v8 model. On the extracted cell, the two-core ``signoff run
+signoff/primitives.toml`` of the neuron datasheet (section Sign-off run time),
+with its 30 fixed seeds, reads a sigma of 0.433 %, which meets the stretch
+row. The
 300-sample figure of the schematic, 0.478 %, is the better estimate of the
 true sigma and leaves 4 % of margin.
 

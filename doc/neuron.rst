@@ -162,11 +162,34 @@ leak_p charges it. Write every weight before the synapse uses it.
 Sign-off run time
 -----------------
 
-The whole sign-off, ``taskset -c 0,1 signoff run signoff/neuron.toml``,
-took 7.7 s of wall time (10.9 s of CPU) on two cores of an 8-core build
-machine on 2026-12-23, after ``taskset -c 0,1 make -j2 all`` from a clean
-tree had built the netlist, layout and decks in 0.9 s. It ran DRC, LVS and
-extraction of weight_hold, the three hold benches at ss_hot and ff_hot and
-the pulldown_removed fault copy, and ended in SIGNOFF OPEN with every
-remaining failure on signoff/pending. The droop figures above come from this
-run.
+The benches added so far are short, and the whole sign-off is far from the
+45 minute guard. The runs below were made on two cores of an 8-core build
+machine on 2026-12-23, each pinned with ``taskset -c 0,1``, after ``make
+clean``.
+
+.. list-table:: Two-core run times
+   :header-rows: 1
+
+   * - Command
+     - Wall time
+     - CPU time
+     - What it ran
+   * - ``make -j2 all``
+     - 3.3 s
+     - 6.2 s
+     - netlists, layouts and decks of weight_hold and the four mirrors
+   * - ``signoff run signoff/neuron.toml``
+     - 8.0 s
+     - 13.0 s
+     - DRC, LVS and extraction of weight_hold, the three hold benches at
+       ss_hot and ff_hot, and the fault copies of pulldown_removed and
+       guard_ring_deleted, ending in SIGNOFF OPEN with every failure on
+       signoff/pending
+   * - ``signoff run signoff/primitives.toml``
+     - 7.8 s
+     - 13.3 s
+     - DRC, LVS and extraction of the four mirrors, their ratio benches at
+       tt, ss_hot and ff_cold, and 30 mismatch samples of the 1:4 mirror at
+       tt, ending in SIGNOFF PASS
+
+The droop figures above come from the neuron run in this table.

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
+from aarcell.templates import write_deck
 
 TEMPLATES = Path(__file__).parent / "benches"
 
@@ -38,14 +39,7 @@ def deck(name):
 
 
 def main(argv=None):
-    import argparse
-
-    parser = argparse.ArgumentParser(prog="python3 -m neuron.benches")
-    parser.add_argument("name", choices=sorted(BENCHES))
-    parser.add_argument("output")
-    args = parser.parse_args(argv)
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(deck(args.name))
+    write_deck("python3 -m neuron.benches", BENCHES, deck, argv)
 
 
 if __name__ == "__main__":

@@ -68,3 +68,19 @@ def test_hold_deck_missing_parameter_fails():
 ])
 def test_spice_numbers(value, text):
     assert spice_number(value) == text
+
+
+def test_deck_command_writes_the_deck(tmp_path):
+    from neuron.benches import main
+
+    output = tmp_path / "benches" / "hold.sp"
+    main(["hold", str(output)])
+    assert output.read_text() == deck("hold")
+
+
+def test_deck_command_refuses_an_unknown_bench(tmp_path):
+    from primitives.benches import main
+
+    with pytest.raises(SystemExit):
+        main(["nobench", str(tmp_path / "deck.sp")])
+    assert list(tmp_path.iterdir()) == []

@@ -26,7 +26,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While parts of 
 | SKY130 PDK under `PDK_ROOT` (sky130A) | devices, rules and models |
 | `signoff` | sign-off of DRC, LVS, extraction, the specification rows and the planted faults |
 
-signoff does not judge guard rings or dummies. The project's own check, `python3 -m aarcell.ring_check`, does (doc/library.rst).
+signoff does not judge guard rings or dummies. The project's own check, `python3 -m aarcell.ring_check`, does (Library, section Guard-ring and dummy check).
 
 `.ci/run` installs the Python packages and checks that the tools are present, then runs `make test` and `make signoff` and prints signoff/pending. Every package named in pyproject.toml is served by the package index, so none is replaced by another.
 
