@@ -14,7 +14,8 @@ PRIMITIVE_NETLISTS := $(PRIMITIVES:%=build/spice/%.spice)
 PRIMITIVE_LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
 PRIMITIVE_DECKS := $(PRIMITIVE_BENCHES:%=build/benches/%.sp)
 
-LIBRARY := $(wildcard aarcell/*.py aarcell/templates/*.j2)
+# the ring check reads layouts and builds none, so it is no input to them
+LIBRARY := $(filter-out aarcell/ring_check.py,$(wildcard aarcell/*.py aarcell/templates/*.j2))
 
 .PHONY: all signoff test rings clean
 
