@@ -87,18 +87,18 @@ mirror and VDD for a pfet mirror.
 
 All devices stand in one row at one pitch, with a dummy of the same size at
 each end whose gate, source and drain are tied to the rail. The order of the
-row is mirrored about its middle whenever at most one group has an odd
-number of devices, so every group then shares the row's centroid. The 1:4
-mirror with one finger is laid out as O O R O O, with R for the reference and
-O for OUT1. With more than one odd
-group the groups are only spread evenly and do not share a centroid, so the
-1:1:1:1 mirror with one finger is laid out as R A B C (R for the reference,
-A to C for OUT1 to OUT3), and two fingers give the common-centroid
-R A B C C B A R. Every source goes down on met1 to the ring, every drain down to a
-met2 track of its group, and one met1 bar joins all gates and drops to the IN
-track beside the first reference device. The tracks cross the ring to the
-ports at the right-hand edge. A ptap ring on VSS encloses an nfet mirror and
-an ntap ring on VDD a pfet mirror. A row holds at most 64 devices.
+row is mirrored about its middle whenever at most one group has an odd number
+of devices, so every group then shares the row's centroid. The 1:4 mirror with
+one finger is laid out as O O R O O, with R for the reference and O for OUT1.
+With more than one odd group the groups are only spread evenly and do not
+share a centroid, so the 1:1:1:1 mirror with one finger is laid out as R A B C
+(R for the reference, A to C for OUT1 to OUT3), and two fingers give the
+common-centroid R A B C C B A R. Every source goes down on met1 to the ring,
+every drain down to a met2 track of its group, and one met1 bar joins all
+gates and drops to the IN track beside the first reference device. The tracks
+cross the ring to the ports at the right-hand edge. A ptap ring on VSS
+encloses an nfet mirror and an ntap ring on VDD a pfet mirror. A row holds at
+most 64 devices.
 
 The instances in primitives/cells.py are signed off by signoff/primitives.toml,
 each through DRC, LVS and extraction.
