@@ -39,8 +39,6 @@ def arrangement(counts):
 
 class Mirror:
     def __init__(self, device, w, l, ratios, fingers=1, name="mirror", kit="sky130"):
-        if device not in MOSFETS:
-            raise ParameterError(f"{name}.device: unknown device {device!r}")
         check_mosfet(name, device, w, l)
         if len(ratios) < 2:
             raise ParameterError(f"{name}.ratios: a mirror needs a reference and at least one output")

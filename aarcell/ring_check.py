@@ -368,13 +368,10 @@ def main(argv=None):
     parser.add_argument("--supply", action="append", metavar="NAME",
                         help="label an ntap ring must be tied to, VDD unless given; repeat for several")
     args = parser.parse_args(argv)
-    ground = args.ground or list(GROUND)
-    supply = args.supply or list(SUPPLY)
-    both = set(ground) & set(supply)
-    if both:
-        parser.error(f"{sorted(both)[0]} is named as both ground and supply")
-
-    results = check(args.gds, ground, supply)
+    try:
+        results = check(args.gds, args.ground or GROUND, args.supply or SUPPLY)
+    except ValueError as error:
+        parser.error(str(error))
     for result in results:
         print(result.line())
     return 0 if all(result.passed for result in results) else 1

@@ -97,10 +97,14 @@ def test_mirror_deck_states_its_analysis_and_prints_the_figure():
     assert "print ratio_error_pct" in text
 
 
-def ratio_error(tmp_path, stand_in):
+def ratio_error(tmp_path, stand_in, dropped=""):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    text = deck("mirror").replace("{vdd}", "1.8").replace(".end\n", stand_in + ".end\n")
+    text = deck("mirror").replace("{vdd}", "1.8")
+    if dropped:
+        assert dropped in text
+        text = text.replace(dropped, "")
+    text = text.replace(".end\n", stand_in + ".end\n")
     path = tmp_path / "mirror.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
@@ -121,6 +125,6 @@ def test_ratio_error_against_a_hand_calculation(tmp_path, share, expected):
 
 
 def test_missing_sense_source_fails(tmp_path):
-    stand_in = ".subckt mirror_nfet_1_4 IN OUT1 VSS\nRin IN VSS 100k\n.ends\n"
+    stand_in = ".subckt mirror_nfet_1_4 IN OUT1 VSS\nRin IN VSS 100k\nRout OUT1 VSS 25k\n.ends\n"
     with pytest.raises(AssertionError):
-        ratio_error(tmp_path, stand_in.replace("Rin IN VSS 100k\n", "") + "Vout1 badnode 0 0\n")
+        ratio_error(tmp_path, stand_in, dropped="Vout1 hold1 out1 0\n")
