@@ -13,8 +13,9 @@ Templates
 ``aarcell.render(template, folders, **parameters)`` renders a template with
 strict parameters, so a parameter that the template uses and the caller does
 not give fails with the template's name. The filter ``spice`` writes a number
-with its SPICE suffix (``2.03e-3`` becomes ``2.03m``). The inverter macro in
-inverter.sp.j2 is the project's inverter for any cell that needs one.
+with its SPICE suffix (``2.03e-3`` becomes ``2.03m``). logic.sp.j2 holds a macro for
+each logic gate, and inverter.sp.j2 passes its inverter on to the templates
+that import it from there, such as weight_hold's.
 
 Layout writer
 -------------
@@ -199,6 +200,230 @@ row. The
 300-sample figure of the schematic, 0.478 %, is the better estimate of the
 true sigma and leaves 4 % of margin.
 
+Logic gates
+-----------
+
+``Inverter``, ``Nand2``, ``Nor2``, ``TransmissionGate`` and ``Latch`` in
+aarcell/logic.py are static CMOS gates of nfet_01v8 and pfet_01v8. Each takes
+``n`` and ``p`` as (w, l) in µm, 0.42/0.35 and 0.42/0.5 unless given, and a
+``name`` for its subcircuit. Every pfet is at least 0.35 µm long (finding D4
+of the design review), so a shorter pfet raises ``ParameterError`` like any
+size outside the device limits. Every nfet bulk is on VSS and every pfet bulk
+on VDD. ``netlist()`` renders the gate's macro from
+aarcell/templates/logic.sp.j2, ``transistors()`` lists its devices as
+``Transistor`` records on the gate's own nets, and ``build(folder, gds)``
+lays the gate out alone.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Gate
+     - Ports
+     - Function
+   * - Inverter
+     - A Y VDD VSS
+     - Y is the complement of A
+   * - Nand2
+     - A B Y VDD VSS
+     - Y is low while A and B are high
+   * - Nor2
+     - A B Y VDD VSS
+     - Y is high while A and B are low
+   * - TransmissionGate
+     - A B EN ENB VDD VSS
+     - joins A and B while EN is high and ENB is low
+   * - Latch
+     - D EN Q QB VDD VSS
+     - Q follows D while EN is high and holds while EN is low, QB is the
+       complement of Q
+
+.. list-table:: Devices as drain, gate and source
+   :header-rows: 1
+
+   * - Gate
+     - pfets
+     - nfets
+   * - Inverter
+     - P Y A VDD
+     - N Y A VSS
+   * - Nand2
+     - P1 Y A VDD, P2 Y B VDD
+     - N1 Y A X, N2 X B VSS
+   * - Nor2
+     - P1 X A VDD, P2 Y B X
+     - N1 Y A VSS, N2 Y B VSS
+   * - TransmissionGate
+     - P A ENB B
+     - N A EN B
+   * - Latch
+     - PENABLE ENB EN VDD, PDATA P1 D VDD, PPASS QB ENB P1, PKEEP P3 Q VDD,
+       PHOLD QB EN P3, POUT Q QB VDD
+     - NENABLE ENB EN VSS, NPASS QB EN N2, NDATA N2 D VSS, NHOLD QB ENB N4,
+       NKEEP N4 Q VSS, NOUT Q QB VSS
+
+The latch is built from clocked inverters. An inverter makes ENB from EN.
+While EN is high the input stage (PDATA, PPASS, NPASS, NDATA) drives QB with
+the complement of D, and while EN is low the feedback stage (PKEEP, PHOLD,
+NHOLD, NKEEP) drives QB with the complement of Q. POUT and NOUT make Q from
+QB. The latch has 12 devices.
+
+``LogicCell(name, ports, instances, devices)`` joins gates into one cell. An
+instance is a name, a gate and a map from every gate port but VDD and VSS to
+a net of the cell. ``devices`` adds single ``Transistor`` records on the
+cell's nets, for example a MOS load capacitor with its gate on a node and its
+drain, source and bulk on VSS. The netlist holds one subcircuit for each
+distinct gate and then the cell's own, with an X line for each instance and a
+device line for each extra device. Two different gates of one name, a gate
+with the name of the cell, a map that misses or adds a port, a name used
+twice, a port on no device, a bulk off its supply, and an nfet terminal on
+VDD or a pfet terminal on VSS raise ``ParameterError``.
+
+The nfets stand in one row inside a ptap ring on VSS, and the pfets in one row
+above it inside an ntap ring on VDD. Each instance is a column, with its nfets
+under its pfets and the shorter of the two blocks padded, and the extra
+devices are columns of their own. The columns keep the devices of each
+instance together, but not the instance order. A column moves, alone or with
+up to three neighbours, while that lowers the largest number of nets that
+cross one place of the cell and then their total length, a port counting as a
+net that runs to the nearer edge.
+
+Within a gate the devices take one of the orders and orientations that share
+the most diffusion. The orders of both rows, the mirroring of each and the
+offset of the pfet block over the nfet block are chosen together, first for
+the most diffusion shared with the neighbouring columns, then for gate pads of
+one net over each other and sources or drains of one net in one column, and
+against gate pads of different nets that cannot stand 0.4 µm apart. Two
+neighbours share their source or drain region when the nets there are equal,
+the devices have one model and one width, and their gate contact pads keep the
+poly, npc, li and met1 spacings. A device of 0.15 µm never keeps these
+spacings, because its poly pad is 0.33 µm wide and two such pads come 0.11 µm
+apart against 0.21 µm. The default gates, with 0.35 µm nfets and 0.5 µm pfets,
+share in both rows. The gates of neighbours that do not share stand 0.85 µm
+apart, so that their diffusions, 0.29 µm beyond each gate, keep the spacing of
+0.27 µm, and 1.65 µm apart when their models differ. A block may move up to
+0.2 µm off its column's offset to share diffusion with the block before it.
+Each row has a dummy at each end with gate, source and drain on the supply, as
+wide as the end device and as long as it up to 1 µm, which shares with the end
+device where the supply faces it. The dummy's gate pad joins its outer source
+or drain on met1.
+
+The nfets have their gate contacts above the channel and the pfets below it
+(the generator's ``topc`` and ``botc``), so all gates face the channel between
+the rows. Sources and drains of the nfets use the channel below them and those
+of the pfets the channel above them. The ring sides that face each other carry
+tap, li and tap contacts but no met1, so that met1 stubs cross them, and the
+two rings stand 0.4 µm apart, the ntap ring's n-well 0.2 µm beyond its tap
+and 0.2 µm from the ptap ring against a minimum of 0.13 µm. The outer sides
+carry met1 as in ``GuardRing``.
+
+Every terminal off the supply reaches a met2 track of its net on a met1 stub,
+and terminals on the supply go straight to the outer side of their ring. A net
+in more than one channel has one met3 jumper, 0.8 µm at least from any other.
+Where the net has a source or drain in the jumper's column, the jumper lands
+on it with via1 and via2, so an output whose nfet and pfet drains stand in one
+column needs no track in the outer channels. Tracks are shared by the left
+edge rule. The nets of a channel, sorted by their left ends, fill the track
+nearest the row first, and two nets take one track when their spans, each
+stub 0.16 µm and each jumper 0.25 µm beyond its column, clear each other by
+the met2 spacing of 0.14 µm. In the middle channel stubs come from both rows,
+and where a stub from below and one from above of different nets stand closer
+than 0.4 µm the lower stub's net takes the lower track. Gate stubs first move
+inside their pads to stand clear. If these orders close a cycle, the shortest
+net on it is split in a dogleg, with one track for its stubs from below and one
+for those from above, joined by its jumper. A gate on the supply other than a
+dummy's has a track in the middle channel and a jumper to the outer side of
+its ring. Ports other than VDD and VSS run on one of their tracks to the
+nearer left or right edge of the cell and are labelled there on met2, VSS on
+the bottom side of the ptap ring and VDD on the top side of the ntap ring.
+Internal nets carry no label.
+
+The placement lives in aarcell/rows.py. ``Stack`` orders the columns and
+places both rows with their shared diffusion and dummies, ``Router`` places
+the stubs, jumpers and tracks, and ``Floorplan`` sets the heights of rows,
+channels and rings from the number of tracks and draws the cell.
+
+.. list-table:: Logic instances at the default sizes
+   :header-rows: 1
+
+   * - Cell
+     - Gate
+     - Devices and dummies
+     - Area (µm²)
+   * - logic_inverter
+     - Inverter
+     - 2 and 4
+     - 32.6
+   * - logic_nand2
+     - Nand2
+     - 4 and 4
+     - 36.0
+   * - logic_nor2
+     - Nor2
+     - 4 and 4
+     - 37.3
+   * - logic_tgate
+     - TransmissionGate
+     - 2 and 4
+     - 42.8
+   * - logic_latch
+     - Latch
+     - 12 and 4
+     - 79.3
+
+Like the mirrors, these instances in primitives/cells.py are signed off by
+signoff/primitives.toml through DRC, LVS and extraction.
+
+Leakage
+~~~~~~~
+
+Finding D4 of the design review allows about 0.2 nA for each gate at ff_hot,
+where a gate with 0.15 µm pfets leaks some 75 nA. Each leakage bench of
+primitives/benches holds one copy of its gate for every input state, each on
+a supply source of its own, with the inputs on ideal sources at VDD or VSS
+and the outputs open. A latch that holds is benched with Q held high and
+with Q held low, set by ``.nodeset``, and a transmission gate that is closed
+only with its ends at one level, since a closed switch between different
+levels conducts. A state's figure is the largest current of its sources, so
+the current through an open transmission gate counts as well as the supply
+current, and leakage_na is the largest over the states. The benches are
+operating points, so no time step or period applies. Rows leakage_inverter,
+leakage_nand2, leakage_nor2, leakage_tgate and leakage_latch of
+signoff/primitives.toml hold each extracted gate to at most 0.2 nA at
+ff_hot, a corner that the project adds to the locked ones there.
+
+.. list-table:: Leakage at ff_hot, extracted gates
+   :header-rows: 1
+
+   * - Gate
+     - States
+     - leakage_na
+   * - logic_inverter
+     - 2
+     - 0.060
+   * - logic_nand2
+     - 4
+     - 0.063
+   * - logic_nor2
+     - 4
+     - 0.112
+   * - logic_tgate
+     - 6
+     - 0.062
+   * - logic_latch
+     - 6
+     - 0.186
+
+The figures come from the ``signoff run signoff/primitives.toml`` recorded in
+doc/neuron.rst. An operating point of a hand-written nfet and pfet of the
+inverter's sizes, with the models and corner that signoff uses, drew
+0.053 nA with the input low, the state that sets the inverter's figure. The
+extracted cell adds its drain junctions. The default sizes come from a
+schematic study at ff_hot with the kit's ngspice corner library. With
+0.15 µm nfets and 0.35 µm pfets the inverter leaked 0.13 nA with its input
+low and the latch 0.44 nA. With 0.35 µm nfets and pfets the latch still
+leaked 0.22 nA, and with 0.5 µm pfets 0.15 nA. The latch has the least
+margin.
+
 Guard-ring and dummy check
 --------------------------
 
@@ -246,10 +471,17 @@ before the tests, so CI judges every cell. On the current tree it prints:
 .. code-block:: text
 
    weight_hold pass rings=3 transistors=11 rows=2 dummies=4 capacitors=1
+   reset_pulse pass rings=2 transistors=24 rows=2 dummies=4 capacitors=0
+   synapse_control pass rings=2 transistors=94 rows=2 dummies=4 capacitors=0
    mirror_nfet_1_4 pass rings=1 transistors=7 rows=1 dummies=2 capacitors=0
    mirror_pfet_1_1_1_1 pass rings=1 transistors=6 rows=1 dummies=2 capacitors=0
    mirror_lvt_1_2 pass rings=1 transistors=8 rows=1 dummies=2 capacitors=0
    mirror_long_1_1 pass rings=1 transistors=4 rows=1 dummies=2 capacitors=0
+   logic_inverter pass rings=2 transistors=6 rows=2 dummies=4 capacitors=0
+   logic_nand2 pass rings=2 transistors=8 rows=2 dummies=4 capacitors=0
+   logic_nor2 pass rings=2 transistors=8 rows=2 dummies=4 capacitors=0
+   logic_tgate pass rings=2 transistors=6 rows=2 dummies=4 capacitors=0
+   logic_latch pass rings=2 transistors=16 rows=2 dummies=4 capacitors=0
 
 The fault guard_ring_deleted of signoff/neuron.toml removes the ring around
 the weight capacitor of weight_hold, and the check then fails the cell

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from aarcell.logic import Inverter, Latch, Nand2, Nor2, TransmissionGate
 from aarcell.mirror import Mirror
 
 # the 1:4 nfet mirror is the one that the locked mirror_ratio_sigma row describes
@@ -8,6 +9,11 @@ CELLS = {
     "mirror_pfet_1_1_1_1": (Mirror, dict(device="pfet_01v8", w=2.0, l=1.0, fingers=1, ratios=[1, 1, 1, 1])),
     "mirror_lvt_1_2": (Mirror, dict(device="nfet_01v8_lvt", w=1.0, l=1.0, fingers=2, ratios=[1, 2])),
     "mirror_long_1_1": (Mirror, dict(device="nfet_01v8", w=0.42, l=18.0, fingers=1, ratios=[1, 1])),
+    "logic_inverter": (Inverter, {}),
+    "logic_nand2": (Nand2, {}),
+    "logic_nor2": (Nor2, {}),
+    "logic_tgate": (TransmissionGate, {}),
+    "logic_latch": (Latch, {}),
 }
 
 
