@@ -2,15 +2,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := weight_hold
+LOGIC_CELLS := reset_pulse synapse_control
 PRIMITIVES := mirror_nfet_1_4 mirror_pfet_1_1_1_1 mirror_lvt_1_2 mirror_long_1_1 \
 	logic_inverter logic_nand2 logic_nor2 logic_tgate logic_latch
-BENCHES := hold hold_low hold_high
+BENCHES := hold hold_low hold_high reset window race
 PRIMITIVE_BENCHES := mirror mirror_pfet mirror_lvt mirror_long \
 	leakage_inverter leakage_nand2 leakage_nor2 leakage_tgate leakage_latch
 CONFIGS := neuron primitives
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LOGIC_NETLISTS := $(LOGIC_CELLS:%=build/spice/%.spice)
+LOGIC_LAYOUTS := $(LOGIC_CELLS:%=build/gds/%.gds)
 DECKS := $(BENCHES:%=build/benches/%.sp)
 PRIMITIVE_NETLISTS := $(PRIMITIVES:%=build/spice/%.spice)
 PRIMITIVE_LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
@@ -21,13 +24,21 @@ LIBRARY := $(filter-out aarcell/ring_check.py,$(wildcard aarcell/*.py aarcell/te
 
 .PHONY: all signoff test rings clean
 
-all: $(NETLISTS) $(LAYOUTS) $(DECKS) $(PRIMITIVE_NETLISTS) $(PRIMITIVE_LAYOUTS) $(PRIMITIVE_DECKS)
+all: $(NETLISTS) $(LAYOUTS) $(LOGIC_NETLISTS) $(LOGIC_LAYOUTS) $(DECKS) $(PRIMITIVE_NETLISTS) $(PRIMITIVE_LAYOUTS) $(PRIMITIVE_DECKS)
 
 build/spice/%.spice: neuron/%.py neuron/templates/%.sp.j2 $(LIBRARY)
 	$(PYTHON) -m neuron.$* netlist $@
 
 # each cell gets its own Magic run folder, so make -j runs them side by side
 build/gds/%.gds: neuron/%.py $(LIBRARY)
+	$(PYTHON) -m neuron.$* layout $@ --folder build/magic/$*
+
+# the synapse control repeats the delay chain of the reset pulse, so both
+# cells follow both generators
+$(LOGIC_NETLISTS): build/spice/%.spice: $(LOGIC_CELLS:%=neuron/%.py) $(LIBRARY)
+	$(PYTHON) -m neuron.$* netlist $@
+
+$(LOGIC_LAYOUTS): build/gds/%.gds: $(LOGIC_CELLS:%=neuron/%.py) $(LIBRARY)
 	$(PYTHON) -m neuron.$* layout $@ --folder build/magic/$*
 
 build/benches/%.sp: $(wildcard neuron/benches/*.sp.j2) neuron/benches.py $(LIBRARY)
@@ -47,8 +58,8 @@ signoff: all
 		$(SIGNOFF) run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-rings: $(LAYOUTS) $(PRIMITIVE_LAYOUTS)
-	$(PYTHON) -m aarcell.ring_check $(LAYOUTS) $(PRIMITIVE_LAYOUTS)
+rings: $(LAYOUTS) $(LOGIC_LAYOUTS) $(PRIMITIVE_LAYOUTS)
+	$(PYTHON) -m aarcell.ring_check $(LAYOUTS) $(LOGIC_LAYOUTS) $(PRIMITIVE_LAYOUTS)
 
 test: rings
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-This page lists the findings D1 to D11 of the design review of the neuron
+This page lists the findings D1 to D14 of the design review of the neuron
 plan, with the case that failed, its severity, the fix the plan now carries
 and the test or run that covers it. Steps refer to "Order of work" in the
-neuron architecture, and the status is the one after the current mirror and
-the guard-ring and dummy check (step 2).
+neuron architecture, and the status is the one after the logic primitives,
+the reset pulse and the synapse control (step 3).
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,11 @@ the guard-ring and dummy check (step 2).
        cell at ff_hot.
      - The supply row, and a test of the logic primitives that reads their
        leakage at ff_hot.
-     - Not built yet. Comes with the logic primitives issue. The weight_hold
-       cell already draws its pfets at that length.
+     - In part. The library refuses a logic pfet under 0.35 µm and draws its
+       gates with 0.5 µm pfets and 0.35 µm nfets. Rows leakage_inverter,
+       leakage_nand2, leakage_nor2, leakage_tgate and leakage_latch of
+       signoff/primitives.toml hold each extracted gate under 0.2 nA at
+       ff_hot in every input state. The supply row comes with the neuron.
    * - D5. An input change at the rising edge raced the input latch
      - At Din = 0 IN_k changes at the rising edge. The latch took the new level
        at ff_hot and ss_hot, and with all four inputs flipped Dout read ±1
@@ -71,7 +74,12 @@ the guard-ring and dummy check (step 2).
        every corner.
      - A synapse bench with IN_k switching at the rising edge at the four
        corners, then the offset row.
-     - Not built yet. Comes with the synapse at step 3.
+     - In part. synapse_control latches IN after the replica of the reset
+       chain. Row synapse_race of signoff/neuron.toml counts the latched
+       signs with IN at the rising edge and 1 ns before and after it, both
+       ways, on the extracted cell at the four corners, and the fault
+       replica_bypassed, which feeds IN straight to the latch, fails it. The
+       offset row comes with the neuron.
    * - D6. The reset pulse overlapped the start of integration
      - The synapses start while the reset still ties CAP to VMID. At ss_hot
        with a 200 ns pulse the slope error was −20 % against ±5 %, with a dead
@@ -80,7 +88,10 @@ the guard-ring and dummy check (step 2).
      - The same replica delay moves the stop of each synapse by the reset
        length, so the window on CAP is tin long at every corner.
      - The sigmoid bench and its eq5_error row at every corner.
-     - Not built yet. Step 7.
+     - In part. The replica delay is built, and row synapse_window of
+       signoff/neuron.toml holds the enable within 50 ns of tin for tin of 0,
+       1, 5 and 9.9 µs at the four corners on the extracted reset_pulse and
+       synapse_control. The sigmoid bench comes at step 10.
    * - D7. The charge step could not cancel a slow comparator at Din = 0
      - At Din = 0 the comparator sees a step of its own overdrive instead of a
        ramp, which leaves about 0.41 of its delay in tout. The offset budget
@@ -138,6 +149,38 @@ the guard-ring and dummy check (step 2).
        each process corner comes with the analog cells.
      - In part. The check is in the library, the operating-point test comes
        with step 4.
+   * - D12. The weight line did not settle four weight capacitors at once
+     - With every WSEL high the line carries about 5 pF. A step of IW from
+       400 to 40 nA left the written current 27 % high at ss_hot and 35 % at
+       ff_hot after one low phase.
+     - High
+     - One synapse is written in a low phase, and every bench starts from an
+       operating point with every WSEL high and IW at its weight.
+     - The write bench with one synapse selected at ss_hot and ff_hot, and
+       the jitter bench from the settled start.
+     - Not built yet. Step 4.
+   * - D13. The synapse current through the reset gate offset CAP
+     - The synapses started at the rising edge, so their 160 nA flowed
+       through the reset gate during the pulse, and a 1 µm gate at ss_hot
+       released CAP 7.2 mV low, Dout −0.012.
+     - Medium
+     - A synapse starts only when the reset pulse ends, and the replica delay
+       keeps the window tin long.
+     - The residue row at the four corners, the window row of the synapse
+       control, and the offset row.
+     - In part. synapse_control opens its enable on CLKD, the delayed clock
+       whose rising edge ends the reset pulse in reset_pulse, and row
+       synapse_window holds the window to tin. The residue and offset rows
+       come with the neuron.
+   * - D14. The CI table left out four benches and passed its guard
+     - The table summed to 92 CPU minutes, 46 on two cores, and had no line
+       for the residue, each_synapse, two_edges and chain benches.
+     - Medium
+     - The offset bench runs one period from the settled start, three
+       benches share one deck a corner, and the table lists them all.
+     - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
+       that adds a bench.
+     - Runs from now, as D9.
 
 Correction to the droop run
 ---------------------------
@@ -253,3 +296,10 @@ row of signoff/pending until it is built and benched.
        a gating row runs each synapse alone with both signs of Din and WSIGN
        against a signed Dout of ±0.33.
      - top
+
+The stop latch of case 4 is built into synapse_control. The window bench
+drives IN with a second edge 2 µs after the first in the same high phase, in
+both directions, and row synapse_window holds that enable to the first edge
+at the four corners. The fault stop_latch_ignored takes the stop latch out
+of the enable and fails the row. The synapse cell around the control comes
+at step 4.

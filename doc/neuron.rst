@@ -159,6 +159,296 @@ Special cases
 A weight capacitor that has never been written does not rest at VSS, because
 leak_p charges it. Write every weight before the synapse uses it.
 
+reset_pulse
+-----------
+
+reset_pulse is the one-shot of the charge-and-discharge neuron paper, section
+IV.D (initialization circuit), which closes the reset switch of the
+integration capacitor after every rising clock edge. CLK runs through four
+slow inverters and two library inverters to CLKD, the clock delayed by the
+reset length. A nor2 of the inverted clock and CLKD makes RST, high from the
+rising edge of CLK to the rising edge of CLKD, and an inverter makes RSTB
+for the pfet half of the reset switch. The falling clock edge makes no
+pulse, because CLKD is still high when the inverted clock rises. CLKD also
+goes to the synapse controls, which start their synapses on it, so no
+synapse current flows while the reset switch is closed (finding D13).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - CLK
+     - digital input
+     - clock
+   * - RST
+     - digital output
+     - high for the reset pulse after each rising clock edge, gate of the
+       nfet half of the reset switch
+   * - RSTB
+     - digital output
+     - complement of RST
+   * - CLKD
+     - digital output
+     - CLK delayed by the reset length, to every synapse control
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+The four delay stages are inverters of a 0.42/12.6 nfet and a 0.42/4.2
+pfet. Each stage charges the gates of the next through a long channel, and
+the pfet a third as long as the nfet gives rising and falling edges the same
+delay through the chain, so that an input edge of either direction takes as
+long through the replica in synapse_control as the rising clock edge takes
+here. The other gates are library gates at their default sizes. The pulse
+follows the drive of the long devices, slowest at ss_hot and fastest at
+ff_cold, 2.8 times apart on the extracted cell.
+
+The reset bench runs one and a half clock periods from the low phase at a
+maximum step of 1 ns, with 1 ns clock edges. RST and RSTB each carry 20 fF,
+the gate of the reset switch of about 4 µm of n and p at L 0.5 µm, and CLKD
+8 fF for four synapse controls. It prints width_ns, the time RST stays above
+half the supply, and falling_edge_rst_v, the highest RST after the falling
+clock edge.
+
+.. list-table:: Extracted reset_pulse, reset bench
+   :header-rows: 1
+
+   * - Corner
+     - width_ns
+     - falling_edge_rst_v
+   * - tt
+     - 99.7
+     - 0.006
+   * - ss_hot
+     - 168.2
+     - 0.007
+   * - ff_cold
+     - 59.7
+     - 0.009
+   * - ff_hot
+     - 91.8
+     - 0.008
+
+Row reset_width holds the width between 50 and 200 ns at every corner.
+
+synapse_control
+---------------
+
+synapse_control makes the steering controls of one synapse, the PUP_ and
+PDN of the paper's Fig. 4, with the timing of the architecture (Timing of a
+synapse). IN runs through a replica of the delay chain of reset_pulse, the
+same four stages and two inverters, to IND. A latch that is transparent
+while CLK is low holds IND at the rising clock edge as HELD, the input sign.
+Because IND lags IN by the reset length, the latch holds the level from
+before the edge even when IN changes at the edge (finding D5). HELD and
+WSIGN select sourcing or sinking, and the enable opens at the rising edge of
+CLKD, when the reset pulse ends. It closes at the first difference of IND
+from HELD, which comes the reset length after the edge of IN, or at the
+falling clock edge, whichever is first. So the window on CAP is tin long at
+every corner (findings D6 and D13). A stop latch of three nor2 gates, set by
+the first difference of IND from HELD while CLK is high and cleared while CLK
+is low, keeps a second edge of IN in the same high phase from opening the
+window again (second review, case 4).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - IN
+     - digital input
+     - time-encoded input IN_k
+   * - WSIGN
+     - digital input
+     - weight sign, high is negative, held static while CLK is high
+   * - CLK
+     - digital input
+     - clock
+   * - CLKD
+     - digital input
+     - delayed clock from reset_pulse
+   * - PUP\_
+     - digital output
+     - low while the synapse sources into CAP
+   * - PUP
+     - digital output
+     - complement of PUP\_, for the source's VMID branch
+   * - PDN
+     - digital output
+     - high while the synapse sinks from CAP
+   * - PDN\_
+     - digital output
+     - complement of PDN, for the sink's VMID branch
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Steering while the window is open
+   :header-rows: 1
+
+   * - HELD (IN before the edge)
+     - WSIGN
+     - Product
+     - PUP\_
+     - PDN
+   * - high
+     - low
+     - positive
+     - low, sourcing
+     - low
+   * - low
+     - high
+     - positive
+     - low, sourcing
+     - low
+   * - high
+     - high
+     - negative
+     - high
+     - high, sinking
+   * - low
+     - low
+     - negative
+     - high
+     - high, sinking
+
+Outside the window PUP\_ is high and PDN low, so the current of the synapse
+goes to its VMID branch.
+
+Benches
+~~~~~~~
+
+Both benches drive the extracted synapse_control from one extracted
+reset_pulse on the same clock, with WSIGN low, so a rising IN case sinks and
+a falling one sources.
+
+The window bench runs one clock period from the low phase and 1 µs past the
+falling edge at a maximum step of 2 ns, with 1 ns edges, and holds ten
+synapse controls. Each IN switches once at tin of 0, 1, 5 or 9.9 µs after
+the rising edge, or at 2 µs and back at 4 µs, in both directions. The
+enable time is the integral of PUP and PDN over the run, divided by the
+supply. The falling clock edge stops every synapse, so the architecture
+takes the window as tin long up to the time from the end of the reset pulse
+to the falling clock edge, open_ns, and no longer. Each case is judged
+against that window, with open_ns measured on RST in the same run.
+window_error_ns is the largest difference.
+
+.. list-table:: Window bench, enable time in ns, extracted cells
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - IN rises at tin = 0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - IN rises at tin = 1 µs
+     - 994.2
+     - 993.6
+     - 995.7
+     - 996.3
+   * - IN rises at tin = 5 µs
+     - 4994.2
+     - 4993.8
+     - 4996.5
+     - 4996.9
+   * - IN rises at tin = 9.9 µs
+     - 9893.1
+     - 9822.9
+     - 9895.6
+     - 9896.9
+   * - IN rises at 2 µs and falls at 4 µs
+     - 1994.2
+     - 1993.8
+     - 1996.5
+     - 1997.2
+   * - IN falls at tin = 0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - IN falls at tin = 1 µs
+     - 998.7
+     - 994.4
+     - 1000.3
+     - 992.4
+   * - IN falls at tin = 5 µs
+     - 4998.7
+     - 4994.5
+     - 4999.2
+     - 4993.0
+   * - IN falls at tin = 9.9 µs
+     - 9893.9
+     - 9823.8
+     - 9900.2
+     - 9893.0
+   * - IN falls at 2 µs and rises at 4 µs
+     - 1998.7
+     - 1994.5
+     - 1999.2
+     - 1993.3
+   * - open_ns
+     - 9894.1
+     - 9823.5
+     - 9936.1
+     - 9904.5
+   * - window_error_ns
+     - 5.8
+     - 6.4
+     - 4.4
+     - 7.6
+
+Row synapse_window holds window_error_ns to at most 50 ns at every corner,
+the offset budget's share for the window. At 9.9 µs the window ends at the
+falling clock edge at ss_hot and tt, as the architecture intends, and
+against tin alone that case reads 77 ns short at ss_hot.
+
+The race bench switches IN 1 ns before, at and 1 ns after the rising clock
+edge, in both directions, with 100 ps edges on IN and CLK, and runs the low
+phase and half the high phase at a maximum step of 5 ns. It reads HELD 4 µs
+after the edge and counts wrong_signs, the latches that do not hold the level
+IN had before it switched. Row synapse_race holds the count at zero. It was
+zero at all four corners.
+
+Two planted faults guard these rows. replica_bypassed feeds IN straight to
+the input latch, as before finding D5, and fails synapse_race. A schematic
+study of that design with the kit's ngspice corner library counted one or
+two wrong signs at each corner.
+stop_latch_ignored takes the stop latch out of the enable, so the second
+edge opens the window again, and fails synapse_window.
+
+Special cases
+~~~~~~~~~~~~~
+
+An edge of IN up to one reset length before the rising clock edge reaches
+the latch only after the edge. The latch then holds the old level, the
+delayed edge comes before the window opens and sets the stop latch, and the
+synapse stays off for the period, as for Din = 0. By the definition of Din
+such an input has the new sign and tin of T/2, so it should give Din of ±1.
+An input that changes within 60 to 170 ns before a rising edge is therefore
+misread. The race bench counts the latched level against the level before
+the switch, which is this behaviour.
+
+WSIGN selects sourcing or sinking at once, so it must not change while CLK
+is high.
+
+Layout
+~~~~~~
+
+Both cells are LogicCells of the library, one nfet row in a ptap ring on
+VSS under one pfet row in an ntap ring on VDD. The delay chains place their
+long devices side by side in the rows. reset_pulse takes 493 µm² and
+synapse_control 1,031 µm², about twice the share of one synapse's control
+in the area budget of the architecture. The four delay stages alone take
+about half of the width of synapse_control.
+
 Sign-off run time
 -----------------
 

@@ -24,12 +24,50 @@ HOLD = {
     "stop": HOLD_OPEN + 20e-6 + 2 * HOLD_TIME,
 }
 
+# gate loads of the reset switch, about 4 um of n and p at L 0.5 um, and of
+# the four synapse controls on CLKD
+SWITCH_LOAD = 20e-15
+CLOCK_LOAD = 8e-15
+
+RESET = {"step": 1e-9, "edge": 1e-9, "switch_load": SWITCH_LOAD, "clock_load": CLOCK_LOAD}
+
+
+def window_cases():
+    cases = []
+    for before in (0, 1):
+        after = 1 - before
+        for tin in (0.0, 1e-6, 5e-6, 9.9e-6):
+            cases.append({"title": f"IN from {before} to {after} at tin = {tin * 1e6:g} us", "tin": tin,
+                          "edges": [tin], "levels": [before, after]})
+        cases.append({"title": f"IN from {before} to {after} at 2 us and back at 4 us, tin = 2 us", "tin": 2e-6,
+                      "edges": [2e-6, 4e-6], "levels": [before, after, before]})
+    for case in cases:
+        case["levels"] = ["{vdd}" if level else "0" for level in case["levels"]]
+    return cases
+
+
+WINDOW = {"step": 2e-9, "edge": 1e-9, "tail": 1e-6, "switch_load": SWITCH_LOAD, "cases": window_cases()}
+
+# IN and CLK switch in 100 ps, so an edge 1 ns away is clear of the clock edge
+RACE_OFFSET = 1e-9
+RACE = {
+    "step": 5e-9,
+    "edge": 100e-12,
+    "offset": RACE_OFFSET,
+    "read_after": 4e-6,
+    "cases": [{"before": before, "shift": shift}
+              for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
+}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
     "hold": ("hold.sp.j2", dict(HOLD, weight=0.5)),
     "hold_low": ("hold.sp.j2", dict(HOLD, weight=0.1)),
     "hold_high": ("hold.sp.j2", dict(HOLD, weight=0.8)),
+    "reset": ("reset.sp.j2", RESET),
+    "window": ("window.sp.j2", WINDOW),
+    "race": ("race.sp.j2", RACE),
 }
 
 

@@ -2,7 +2,7 @@
 
 aarcell is a Python library of parameterised SKY130 analog layout primitives: guard rings, switches, current mirrors, matched pairs, MIM capacitor arrays and logic gates. Each primitive renders its SPICE subcircuit from a Jinja2 template and writes its layout as a Magic Tcl script, with devices from Magic's SKY130 generators and rings, wires, vias and port labels painted by the library.
 
-The library is proven on the clocked charge-and-discharge neuron, which integrates the charge of four synapse current sources on a capacitor while the clock is high and removes it with a fixed feedback current while the clock is low. Inputs and output are time-encoded edges. The first signed-off cell is `weight_hold`, the weight switch and 1 pF weight capacitor of one synapse. Four current mirrors are signed off as library instances. The datasheet is doc/neuron.rst and the findings of the design review with what covers each are in doc/design_review.rst.
+The library is proven on the clocked charge-and-discharge neuron, which integrates the charge of four synapse current sources on a capacitor while the clock is high and removes it with a fixed feedback current while the clock is low. Inputs and output are time-encoded edges. The signed-off cells are `weight_hold`, the weight switch and 1 pF weight capacitor of one synapse, `reset_pulse`, the one-shot that resets the integration capacitor after each rising clock edge, and `synapse_control`, which turns one synapse's current on for its input window. Four current mirrors and the five logic gates (inverter, nand2, nor2, transmission gate and latch) are signed off as library instances. The datasheet is doc/neuron.rst and the findings of the design review with what covers each are in doc/design_review.rst.
 
 ## Commands
 
@@ -36,7 +36,7 @@ signoff does not judge guard rings or dummies. The project's own check, `python3
 |---|---|
 | aarcell/ | Tcl writer, device rules, Jinja2 environment, templates and library primitives |
 | neuron/ | one generator module per neuron cell, its templates and benches |
-| primitives/ | the library instances that signoff/primitives.toml signs off, and their benches |
+| primitives/ | the library instances that signoff/primitives.toml signs off, and their ratio and leakage benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs the project writes, faults/ for planted-fault patches |
 | doc/ | datasheet and design review table |
