@@ -8,7 +8,8 @@ NWELL_ENCLOSURE = 0.2
 
 
 class GuardRing:
-    def __init__(self, kind, inner, supply, width=WIDTH_MIN):
+    # a bare side carries tap and li but no met1, so met1 wires may cross it
+    def __init__(self, kind, inner, supply, width=WIDTH_MIN, bare=None):
         check_tap("guard_ring", kind)
         if width < WIDTH_MIN:
             raise ParameterError(f"guard_ring.width: {width} um is under the minimum {WIDTH_MIN} um")
@@ -16,7 +17,10 @@ class GuardRing:
             raise ParameterError("guard_ring.inner: the inner box must be at least 1 um on each side")
         if not supply:
             raise ParameterError("guard_ring.supply: a ring needs the name of its supply")
+        if bare not in (None, "south", "north", "west", "east"):
+            raise ParameterError(f"guard_ring.bare: unknown side {bare!r}")
         self.kind = kind
+        self.bare = bare
         self.inner = inner
         self.supply = supply
         self.width = snap(width)
@@ -47,16 +51,21 @@ class GuardRing:
         for name, side in self.sides().items():
             layout.rect(tap["diffusion"], side.x1, side.y1, side.x2, side.y2)
             layout.rect("li", side.x1, side.y1, side.x2, side.y2)
-            layout.rect("m1", side.x1, side.y1, side.x2, side.y2)
+            if name != self.bare:
+                layout.rect("m1", side.x1, side.y1, side.x2, side.y2)
             if name in ("south", "north"):
                 strip = (side.x1 + inset, side.cy - half, side.x2 - inset, side.cy + half)
             else:
                 strip = (side.cx - half, side.y1 + inset, side.cx + half, side.y2 - inset)
             layout.rect(tap["contact"], *strip)
-            layout.rect("mcon", *strip)
+            if name != self.bare:
+                layout.rect("mcon", *strip)
         return self
 
+    @property
+    def rail(self):
+        return self.sides()["north" if self.bare == "south" else "south"]
+
     def label(self, layout, port=None):
-        south = self.sides()["south"]
-        middle = south.cx
-        layout.label(self.supply, "m1", Box(snap(middle - 0.1), south.y1, snap(middle + 0.1), south.y2), port)
+        rail = self.rail
+        layout.label(self.supply, "m1", Box(snap(rail.cx - 0.1), rail.y1, snap(rail.cx + 0.1), rail.y2), port)

@@ -2,9 +2,9 @@ from dataclasses import dataclass, replace
 from functools import lru_cache
 from itertools import permutations, product
 
-from aarcell.guard_ring import CONTACT, CONTACT_INSET, NWELL_ENCLOSURE, GuardRing
+from aarcell.guard_ring import NWELL_ENCLOSURE, GuardRing
 from aarcell.layout import Box
-from aarcell.rules import MOSFETS, TAPS, ParameterError, check_mosfet, snap
+from aarcell.rules import MOSFETS, ParameterError, check_mosfet, snap
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 TAP = {"n": "ptap", "p": "ntap"}
@@ -509,41 +509,6 @@ def latest(*values):
     return max(given) if given else None
 
 
-class RowRing(GuardRing):
-    # the side that faces the other row carries tap and li only, so met1 crosses it
-    def __init__(self, kind, inner, supply, bare, width=RING):
-        super().__init__(kind, inner, supply, width)
-        self.bare = bare
-
-    def draw(self, layout):
-        tap = TAPS[self.kind]
-        outer = self.outer
-        if tap["well"]:
-            layout.rect(tap["well"], outer.x1 - NWELL_ENCLOSURE, outer.y1 - NWELL_ENCLOSURE,
-                        outer.x2 + NWELL_ENCLOSURE, outer.y2 + NWELL_ENCLOSURE)
-        half = CONTACT / 2
-        for name, side in self.sides().items():
-            layout.rect(tap["diffusion"], side.x1, side.y1, side.x2, side.y2)
-            layout.rect("li", side.x1, side.y1, side.x2, side.y2)
-            if name in ("south", "north"):
-                strip = (side.x1 + CONTACT_INSET, side.cy - half, side.x2 - CONTACT_INSET, side.cy + half)
-            else:
-                strip = (side.cx - half, side.y1 + CONTACT_INSET, side.cx + half, side.y2 - CONTACT_INSET)
-            layout.rect(tap["contact"], *strip)
-            if name != self.bare:
-                layout.rect("m1", side.x1, side.y1, side.x2, side.y2)
-                layout.rect("mcon", *strip)
-        return self
-
-    @property
-    def rail(self):
-        return self.sides()["north" if self.bare == "south" else "south"]
-
-    def label(self, layout, port=None):
-        rail = self.rail
-        layout.label(self.supply, "m1", Box(snap(rail.cx - 0.1), rail.y1, snap(rail.cx + 0.1), rail.y2), port)
-
-
 def assign_tracks(spans, below=None):
     # left edge: each track takes the leftmost nets that fit, and a net waits
     # until every net that must lie below it has a track
@@ -879,8 +844,8 @@ class Floorplan:
         top = (snap(self.levels["D"](counts["D"] - 1) + TRACK_MARGIN) if counts["D"]
                else snap(self.prow.top + ROW_CLEARANCE))
         self.rings = {
-            "n": RowRing(TAP["n"], Box(x1, bottom, x2, bar_top), SUPPLY["n"], "north"),
-            "p": RowRing(TAP["p"], Box(x1, bar_bottom, x2, top), SUPPLY["p"], "south"),
+            "n": GuardRing(TAP["n"], Box(x1, bottom, x2, bar_top), SUPPLY["n"], RING, bare="north"),
+            "p": GuardRing(TAP["p"], Box(x1, bar_bottom, x2, top), SUPPLY["p"], RING, bare="south"),
         }
         self.router = Router(pins(self.nrow, self.prow), ports, edges)
         self.ports = list(ports)

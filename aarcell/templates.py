@@ -48,3 +48,19 @@ def write_deck(prog, benches, deck, argv=None):
     args = parser.parse_args(argv)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(deck(args.name))
+
+
+def write_view(prog, make, argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("view", choices=["netlist", "layout"])
+    parser.add_argument("output")
+    parser.add_argument("--folder", help="Magic run folder for the layout")
+    args = parser.parse_args(argv)
+    cell = make()
+    if args.view == "netlist":
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(cell.netlist())
+    else:
+        cell.draw().build(args.folder or Path("build/magic") / cell.name, args.output)

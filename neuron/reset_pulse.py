@@ -1,6 +1,5 @@
-from pathlib import Path
-
 from aarcell.logic import Inverter, LogicCell, Nor2
+from aarcell.templates import write_view
 
 PORTS = ["CLK", "RST", "RSTB", "CLKD", "VDD", "VSS"]
 
@@ -33,20 +32,8 @@ def reset_pulse():
     return LogicCell("reset_pulse", PORTS, instances)
 
 
-def main(argv=None, cell=reset_pulse):
-    import argparse
-
-    parser = argparse.ArgumentParser(prog=f"python3 -m neuron.{cell.__name__}")
-    parser.add_argument("view", choices=["netlist", "layout"])
-    parser.add_argument("output")
-    parser.add_argument("--folder", help="Magic run folder for the layout")
-    args = parser.parse_args(argv)
-    built = cell()
-    if args.view == "netlist":
-        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text(built.netlist())
-    else:
-        built.build(args.folder or Path("build/magic") / built.name, args.output)
+def main(argv=None):
+    write_view("python3 -m neuron.reset_pulse", reset_pulse, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 from aarcell.logic import Latch, LogicCell, Nand2
-from neuron.reset_pulse import INVERTER, NOR, delay_chain, main as cell_main
+from aarcell.templates import write_view
+from neuron.reset_pulse import INVERTER, NOR, delay_chain
 
 PORTS = ["IN", "WSIGN", "CLK", "CLKD", "PUP_", "PUP", "PDN", "PDN_", "VDD", "VSS"]
 
@@ -49,7 +50,7 @@ def synapse_control():
 
 
 def main(argv=None):
-    cell_main(argv, synapse_control)
+    write_view("python3 -m neuron.synapse_control", synapse_control, argv)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ from pathlib import Path
 from aarcell import GuardRing, Layout, render
 from aarcell.layout import Box
 from aarcell.rules import ParameterError, check_mim, check_mosfet, snap
+from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -173,20 +174,7 @@ class WeightHold:
 
 
 def main(argv=None):
-    import argparse
-
-    parser = argparse.ArgumentParser(prog="python3 -m neuron.weight_hold")
-    parser.add_argument("view", choices=["netlist", "layout"])
-    parser.add_argument("output")
-    parser.add_argument("--folder", help="Magic run folder for the layout")
-    args = parser.parse_args(argv)
-    cell = WeightHold()
-    if args.view == "netlist":
-        text = cell.netlist()
-        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.output).write_text(text)
-    else:
-        cell.draw().build(args.folder or Path("build/magic") / cell.name, args.output)
+    write_view("python3 -m neuron.weight_hold", WeightHold, argv)
 
 
 if __name__ == "__main__":

@@ -65,6 +65,23 @@ def test_ring_is_closed():
     assert sides["east"].x2 == 5.5
 
 
+@pytest.mark.parametrize("bare, rail", [("north", "south"), ("south", "north")])
+def test_bare_side_has_no_metal_and_the_label_goes_opposite(bare, rail):
+    layout = Layout("probe")
+    ring = GuardRing("ptap", Box(0, 0, 5, 4), "VSS", bare=bare).draw(layout)
+    side = ring.sides()[bare]
+    metal = f"box {side.x1}um {side.y1}um {side.x2}um {side.y2}um\npaint metal1"
+    assert metal not in "\n".join(layout.lines)
+    assert ring.rail == ring.sides()[rail]
+    ring.label(layout)
+    assert layout.lines[-2] == f"box 2.4um {ring.rail.y1}um 2.6um {ring.rail.y2}um"
+
+
+def test_unknown_bare_side_fails():
+    with pytest.raises(ParameterError, match="bare"):
+        GuardRing("ptap", Box(0, 0, 5, 4), "VSS", bare="top")
+
+
 def test_pfet_length_under_rule_fails():
     with pytest.raises(ParameterError, match="line_p.l"):
         WeightHold(line_p={"l": 0.345})
