@@ -125,7 +125,9 @@ the reset pulse and the synapse control (step 3).
      - Runs from now. The weight_hold issue records the first one, with the
        hold bench of weight_hold at its 200 ns maximum step. The mirror issue
        records the second, with its four operating-point benches and the 30
-       mismatch samples of mirror_ratio_sigma.
+       mismatch samples of mirror_ratio_sigma, and the logic issue the third, with the
+       reset, window and race benches and the leakage benches, 19.7 minutes
+       for the neuron run on two cores.
    * - D10. The jitter budget was thin and the noise sources read low
      - One synapse at Din = +1 gave 7.9 ns of jitter against 10 ns, where the
        plan had 4.9 ns. The trnoise and held weight sources read 15 to 30 % low

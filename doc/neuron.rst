@@ -452,10 +452,10 @@ about half of the width of synapse_control.
 Sign-off run time
 -----------------
 
-The benches added so far are short, and the whole sign-off is far from the
-45 minute guard. The runs below were made on two cores of an 8-core build
-machine on 2026-12-23, each pinned with ``taskset -c 0,1``, after ``make
-clean``.
+The window bench and the two faults on the synapse control take most of the
+time, and the whole sign-off stays well under the 45 minute guard. The runs
+below were made on two cores of an 8-core build machine on 2026-12-24, each
+pinned with ``taskset -c 0,1``, after ``make clean``.
 
 .. list-table:: Two-core run times
    :header-rows: 1
@@ -465,21 +465,27 @@ clean``.
      - CPU time
      - What it ran
    * - ``make -j2 all``
-     - 3.3 s
-     - 6.2 s
-     - netlists, layouts and decks of weight_hold and the four mirrors
+     - 14.4 s
+     - 27.8 s
+     - netlists, layouts and decks of weight_hold, reset_pulse,
+       synapse_control, the four mirrors and the five logic gates
    * - ``signoff run signoff/neuron.toml``
-     - 8.0 s
-     - 13.0 s
-     - DRC, LVS and extraction of weight_hold, the three hold benches at
-       ss_hot and ff_hot, and the fault copies of pulldown_removed and
-       guard_ring_deleted, ending in SIGNOFF OPEN with every failure on
-       signoff/pending
+     - 1181.6 s
+     - 1754.6 s
+     - DRC, LVS and extraction of weight_hold, reset_pulse and
+       synapse_control, the three hold benches at ss_hot and ff_hot, the
+       reset, window and race benches at the four corners (spec 491 s), and
+       the fault copies of pulldown_removed, guard_ring_deleted,
+       replica_bypassed and stop_latch_ignored (690 s), ending in SIGNOFF
+       OPEN with every failure on signoff/pending
    * - ``signoff run signoff/primitives.toml``
-     - 7.8 s
-     - 13.3 s
-     - DRC, LVS and extraction of the four mirrors, their ratio benches at
-       tt, ss_hot and ff_cold, and 30 mismatch samples of the 1:4 mirror at
-       tt, ending in SIGNOFF PASS
+     - 15.4 s
+     - 27.9 s
+     - DRC, LVS and extraction of the four mirrors and the five logic gates,
+       the ratio benches at tt, ss_hot, ff_cold and ff_hot, 30 mismatch
+       samples of the 1:4 mirror at tt, and the leakage benches at ff_hot,
+       ending in SIGNOFF PASS
 
-The droop figures above come from the neuron run in this table.
+The droop, reset width, window and race figures above come from the neuron
+run in this table, and the leakage figures of doc/library.rst from the
+primitives run.
