@@ -2,21 +2,14 @@ from dataclasses import replace
 
 from aarcell.layout import Layout
 from aarcell.rows import SUPPLY, Floorplan, Stack, Transistor, gate_orders
-from aarcell.rules import MOSFETS, ParameterError, check_mosfet
+from aarcell.rules import ParameterError, check_logic_mosfet
 from aarcell.templates import environment
 
 __all__ = ["Transistor", "Inverter", "Nand2", "Nor2", "TransmissionGate", "Latch", "LogicCell"]
 
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
-PFET_L_MIN = 0.35
 SUPPLIES = ("VDD", "VSS")
-
-
-def check_size(name, model, w, l):
-    check_mosfet(name, model, w, l)
-    if MOSFETS[model]["polarity"] == "p" and l < PFET_L_MIN:
-        raise ParameterError(f"{name}.l: {l} um is under {PFET_L_MIN} um, the shortest pfet in logic")
 
 
 def template_macro(name):
@@ -60,7 +53,7 @@ class Gate:
             w, l = value
         except (TypeError, ValueError):
             raise ParameterError(f"{self.name}.{key}: give (w, l) in um, got {value!r}") from None
-        check_size(f"{self.name}.{key}", model, w, l)
+        check_logic_mosfet(f"{self.name}.{key}", model, w, l)
         return {"model": model, "w": w, "l": l}
 
     def key(self):
@@ -144,7 +137,7 @@ class LogicCell:
 
         self.devices = list(devices)
         for device in self.devices:
-            check_size(f"{name}.{device.name}", device.model, device.w, device.l)
+            check_logic_mosfet(f"{name}.{device.name}", device.model, device.w, device.l)
             bulk = SUPPLY[device.polarity]
             if device.bulk != bulk:
                 raise ParameterError(f"{name}.{device.name}.bulk: {device.bulk} is not {bulk}")

@@ -12,6 +12,10 @@ MOSFETS = {
 # and 20 um (pfet), and ngspice stops on it
 NARROW_W = 0.55
 
+# a pfet in logic, latches and switches leaks about 75 nA at ff_hot at its
+# minimum length, and sixty of them would take the supply row (finding D4)
+LOGIC_PFET_L_MIN = 0.35
+
 MIM = {"cap_mim_m3_1": {"w_min": 2.0, "l_min": 2.0, "w_max": 30.0, "l_max": 30.0}}
 
 TAPS = {
@@ -44,6 +48,12 @@ def check_mosfet(name, model, w, l):
     if "narrow_l_max" in limits and w < NARROW_W and l > limits["narrow_l_max"]:
         raise ParameterError(f"{name}.l: {l} um is over the maximum {limits['narrow_l_max']} um of {model} "
                              f"narrower than {NARROW_W} um, where the ss model stops ngspice")
+
+
+def check_logic_mosfet(name, model, w, l):
+    check_mosfet(name, model, w, l)
+    if MOSFETS[model]["polarity"] == "p" and l < LOGIC_PFET_L_MIN:
+        raise ParameterError(f"{name}.l: {l} um is under {LOGIC_PFET_L_MIN} um, the shortest pfet in logic")
 
 
 def check_mim(name, model, w, l):

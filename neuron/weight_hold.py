@@ -2,7 +2,7 @@ from pathlib import Path
 
 from aarcell import GuardRing, Layout, render
 from aarcell.layout import Box
-from aarcell.rules import ParameterError, check_mim, check_mosfet, snap
+from aarcell.rules import ParameterError, check_logic_mosfet, check_mim, snap
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -20,7 +20,6 @@ DEFAULTS = {
     "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},
 }
 
-PFET_L_MIN = 0.35
 RING = 0.5
 TRACK_PITCH = 0.56
 TRACK_WIDTH = 0.26
@@ -41,9 +40,7 @@ class WeightHold:
             if key == "capacitor":
                 check_mim(key, size["model"], size["w"], size["l"])
             else:
-                check_mosfet(key, size["model"], size["w"], size["l"])
-                if size["model"].startswith("pfet") and size["l"] < PFET_L_MIN:
-                    raise ParameterError(f"{key}.l: every pfet of weight_hold needs L of at least {PFET_L_MIN} um")
+                check_logic_mosfet(key, size["model"], size["w"], size["l"])
         self.layout = Layout(self.name, kit)
 
     def place(self, row, x, placed):

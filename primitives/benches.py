@@ -1,6 +1,5 @@
-from pathlib import Path
-
 from itertools import product
+from pathlib import Path
 
 from aarcell import render
 from aarcell.logic import Latch, TransmissionGate
@@ -28,7 +27,7 @@ BENCHES = {
 INPUTS = {"A", "B", "D", "EN"}
 
 
-def logic_states(gate):
+def leakage_states(gate):
     inputs = [port for port in gate.ports if port in INPUTS]
     states = []
     for levels in product((0, 1), repeat=len(inputs)):
@@ -42,11 +41,6 @@ def logic_states(gate):
             states += [{"levels": levels, "held": {"Q": held, "QB": 1 - held}} for held in (0, 1)]
         else:
             states.append({"levels": levels, "held": {}})
-    return states
-
-
-def leakage_states(gate):
-    states = logic_states(gate)
     for index, state in enumerate(states, 1):
         nets = {"VDD": f"vdd{index}", "VSS": "vss"}
         state["nets"] = [nets.get(port, f"{port.lower()}{index}") for port in gate.ports]
