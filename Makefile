@@ -2,6 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := weight_hold
+# cells that are designed in schematic and have no layout yet
+SCHEMATIC_CELLS := bias
 LOGIC_CELLS := reset_pulse synapse_control
 PRIMITIVES := mirror_nfet_1_4 mirror_pfet_1_1_1_1 mirror_lvt_1_2 mirror_long_1_1 \
 	logic_inverter logic_nand2 logic_nor2 logic_tgate logic_latch
@@ -10,7 +12,7 @@ PRIMITIVE_BENCHES := mirror mirror_pfet mirror_lvt mirror_long \
 	leakage_inverter leakage_nand2 leakage_nor2 leakage_tgate leakage_latch
 CONFIGS := neuron primitives
 
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+NETLISTS := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LOGIC_NETLISTS := $(LOGIC_CELLS:%=build/spice/%.spice)
 LOGIC_LAYOUTS := $(LOGIC_CELLS:%=build/gds/%.gds)
