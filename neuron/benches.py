@@ -59,6 +59,45 @@ RACE = {
               for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
 }
 
+# the currents are compared from 1 us after the rising edge, when the window
+# is open, to 1 us before the falling edge that ends the run
+WRITE = {
+    "step": 50e-9,
+    "edge": 10e-9,
+    "open_lead": 20e-9,
+    "settle": 1e-6,
+    "cases": [{"start": 0.0, "final": 400e-9, "from_vss": True},
+              {"start": 400e-9, "final": 40e-9, "from_vss": False}],
+}
+
+
+def two_edge_cases(first=2e-6, second=5e-6):
+    cases = []
+    for before in (0, 1):
+        after = 1 - before
+        for wsign in (0, 1):
+            # a positive product sources, and WSIGN high is negative
+            direction = "source" if before != wsign else "sink"
+            cases.append({"title": f"IN from {before} to {after} at {first * 1e6:g} us and back at {second * 1e6:g} us, "
+                                   f"WSIGN {wsign}, {direction}",
+                          "tin": first, "edges": [first, second], "direction": direction,
+                          "levels": ["{vdd}" if level else "0" for level in (before, after, before)],
+                          "wsign": "high" if wsign else "low"})
+    return cases
+
+
+TWO_EDGES = {
+    "step": 50e-9,
+    "edge": 1e-9,
+    "tail": 1e-6,
+    "open_lead": 1e-6,
+    "count_lead": 500e-9,
+    "settle": 1e-6,
+    "iw": 400e-9,
+    "switch_load": SWITCH_LOAD,
+    "cases": two_edge_cases(),
+}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -68,6 +107,8 @@ BENCHES = {
     "reset": ("reset.sp.j2", RESET),
     "window": ("window.sp.j2", WINDOW),
     "race": ("race.sp.j2", RACE),
+    "write": ("write.sp.j2", WRITE),
+    "two_edges": ("two_edges.sp.j2", TWO_EDGES),
 }
 
 

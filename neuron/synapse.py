@@ -1,0 +1,49 @@
+from pathlib import Path
+
+from aarcell import render
+from aarcell.rules import ParameterError, check_mosfet
+from aarcell.templates import write_view
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+PORTS = ["IN", "WSIGN", "SEL", "LINE", "CLK", "CLKD", "CAP", "VMID", "VDD", "VSS"]
+
+# MN1 and its copy carry 40 nA at the weight of IW = 400 nA. The pfet mirror
+# is wide and short enough to stay in weak inversion, so the source keeps its
+# current with CAP 0.54 V above VMID at 1.62 V.
+DEFAULTS = {
+    "sink": {"model": "nfet_01v8", "w": 0.42, "l": 18.0},
+    "mirror": {"model": "pfet_01v8", "w": 4.0, "l": 2.0},
+    "sink_switch": {"model": "nfet_01v8", "w": 0.42, "l": 0.5},
+    "source_switch": {"model": "pfet_01v8", "w": 0.42, "l": 0.5},
+}
+
+# a 0.42/0.15 switch leaks nanoamperes into CAP at ff_hot (finding D3)
+CAP_L_MIN = 0.5
+
+
+class Synapse:
+    name = "synapse"
+
+    def __init__(self, **sizes):
+        unknown = set(sizes) - set(DEFAULTS)
+        if unknown:
+            raise ParameterError(f"synapse: unknown parameter {sorted(unknown)[0]!r}")
+        self.sizes = {key: dict(value, **sizes.get(key, {})) for key, value in DEFAULTS.items()}
+        for key, size in self.sizes.items():
+            check_mosfet(key, size["model"], size["w"], size["l"])
+        for key in ("sink_switch", "source_switch"):
+            if self.sizes[key]["l"] < CAP_L_MIN:
+                raise ParameterError(f"{key}.l: {self.sizes[key]['l']} um is under {CAP_L_MIN} um, "
+                                     f"the shortest channel on CAP")
+
+    def netlist(self):
+        return render("synapse.sp.j2", [TEMPLATES], **self.sizes)
+
+
+def main(argv=None):
+    write_view("python3 -m neuron.synapse", Synapse, argv)
+
+
+if __name__ == "__main__":
+    main()
