@@ -19,7 +19,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. While parts of 
 
 | tool | use |
 |---|---|
-| Python 3.10 or later with Jinja2, NumPy, pytest and the klayout module | generators, templates and tests (pyproject.toml) |
+| Python 3.11 or later (.ci/run reads pyproject.toml with tomllib) with Jinja2, NumPy, pytest and the klayout module | generators, templates and tests (pyproject.toml) |
 | ngspice | benches |
 | Magic | layout generation, extraction |
 | netgen | LVS |
