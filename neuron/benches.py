@@ -59,6 +59,23 @@ RACE = {
               for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
 }
 
+CAP_LEAKAGE = {
+    "step": 50e-9,
+    "edge": 1e-9,
+    "ramp": 100e-9,
+    "ibias": 1e-6,
+    "iw": 400e-9,
+    "synapses": 4,
+    "swing": 0.5,
+    "open": 1e-6,
+    "rise": 2e-6,
+    "input_edge": 2.5e-6,
+    "high_step": 5e-6,
+    "low_step": 7.5e-6,
+    "windows": [(3.5e-6, 4.5e-6), (6e-6, 7e-6), (8.5e-6, 9.5e-6)],
+    "stop": 9.5e-6,
+}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -68,6 +85,7 @@ BENCHES = {
     "reset": ("reset.sp.j2", RESET),
     "window": ("window.sp.j2", WINDOW),
     "race": ("race.sp.j2", RACE),
+    "cap_leakage": ("cap_leakage.sp.j2", CAP_LEAKAGE),
 }
 
 
