@@ -449,6 +449,197 @@ synapse_control 1,031 µm², about twice the share of one synapse's control
 in the area budget of the architecture. The four delay stages alone take
 about half of the width of synapse_control.
 
+integrator
+----------
+
+integrator is the integration capacitor of the neuron with its reset switch.
+Two cap_mim_m3_1 plates of 22.2 by 22.2 µm in parallel give 2 pF from CAP to
+VSS, top plates on CAP and bottom plates on VSS. One plate may be at most
+30 µm on a side, so the capacitor takes two plates of the size of the weight
+capacitor. The plate length is one parameter that sets every plate, and the
+fault integration_cap_short halves it.
+
+A transmission gate of a 6/0.5 µm nfet and a 6/0.5 µm pfet ties CAP to VMID
+while RST is high, which reset_pulse holds for its pulse after each rising
+clock edge. RSTB, the complement, drives the pfet. Both channels that touch
+CAP are 0.5 µm long (finding D3).
+
+As the switch opens, each half leaves part of its channel charge and the
+charge of its gate overlap on CAP. Equal halves did not cancel these charges
+in simulation. The switch alone left CAP below VMID at every corner, by 0.34
+to 0.43 mV for each µm of its width. Two dummies take the charge back, an
+nfet gated by RSTB and a pfet gated by RST, each half as wide as the switch,
+with source and drain on CAP. They turn on as the switch turns off. A
+schematic study at the four corners, with the bench below and the extracted
+reset_pulse, found no width of the switch alone that met 1 mV. The switch
+alone read 1.4 to 3.4 mV at 4 µm and 2.1 to 2.5 mV at 6 µm. A narrower
+switch does not settle in the 60 ns pulse of ff_cold: at 5 µm, with the
+dummies, the copy from VMID + 0.6 V was still 1.6 mV away 5 ns before the
+pulse ended. With the dummies the 6 µm switch leaves at most 0.34 mV.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - CAP
+     - analog
+     - integration node, top plates of the capacitor
+   * - VMID
+     - analog input
+     - analog ground, VDD/2, the reset level
+   * - RST
+     - digital input
+     - high closes the reset switch, from reset_pulse
+   * - RSTB
+     - digital input
+     - complement of RST, from reset_pulse
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground, VSS also the bottom plates
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - reset_n
+     - nfet_01v8
+     - 6/0.5
+     - CAP to VMID, gate RST
+   * - reset_p
+     - pfet_01v8
+     - 6/0.5
+     - CAP to VMID, gate RSTB
+   * - dummy_n
+     - nfet_01v8
+     - 3/0.5
+     - source and drain CAP, gate RSTB
+   * - dummy_p
+     - pfet_01v8
+     - 3/0.5
+     - source and drain CAP, gate RST
+   * - plate0, plate1
+     - cap_mim_m3_1
+     - 22.2/22.2
+     - top plate CAP, bottom plate VSS, 1.0 pF each at nominal
+
+The nfet bulks are on VSS and the pfet bulks on VDD. The dummy widths follow
+the switch, and the generator rejects halves of unequal size, a channel on
+CAP shorter than 0.5 µm and fewer than two plates.
+
+The capacitance follows the kit's MIM corners. The model column is the
+capacitor alone from the kit's model. The operating point column is the
+whole cell with CAP at VMID and the switch open, from the AC current of a
+source on CAP at 100 kHz in a schematic study with the corner models that
+signoff uses. It adds 20 to 26 fF of drain junctions and gate overlaps.
+
+.. list-table:: Capacitance on CAP (pF)
+   :header-rows: 1
+
+   * - Corner
+     - Model, two plates
+     - Operating point, whole cell
+   * - tt
+     - 1.998
+     - 2.019
+   * - ss_hot
+     - 1.763
+     - 1.785
+   * - ff_cold
+     - 2.247
+     - 2.267
+   * - ff_hot
+     - 2.247
+     - 2.273
+
+In the same study, with gmin at 1e-15 S and the switch open, CAP drew at
+most 0.21 pA at VMID and at VMID ± 0.6 V over the four corners, which moves
+CAP by about 1 µV over a high phase.
+
+Reset bench
+~~~~~~~~~~~
+
+The integrator_reset bench holds two integrators, one from CAP at
+VMID + 0.6 V and one from VMID − 0.6 V, set by an initial condition. Each
+has its own reset_pulse on the same clock, with the gate load of one
+integrator on RST and RSTB and 8 fF on CLKD for four synapse controls, and
+its own 1 kΩ to the ideal VDD/2 source. The clock rises at 100 ns with 1 ns
+edges, so each corner's own pulse and edges clear the switch. The bench runs
+600 ns, 0.03 of a clock period, at a maximum step of 1 ns and with reltol at
+1e-5. At the default 1e-3 the floating CAP and the VMID node drifted by
+millivolts after the pulse. The residue of each copy is the distance of CAP
+from VMID 20 ns after RST falls through half the supply, so the charge that
+the switch leaves as it opens is counted. residue_mv is the larger of the
+two. The bench also prints each copy's pulse width at half the supply.
+
+Row reset_residue holds residue_mv to at most 1 mV at every corner (finding
+D13).
+
+Results
+~~~~~~~
+
+Schematic integrator with the extracted reset_pulse, from ``signoff sim
+signoff/neuron.toml integrator_reset --corner C`` for each corner C. The
+residues are magnitudes. Every one was negative except the copy from above
+VMID at ff_cold, which ended 0.10 mV above.
+
+.. list-table:: integrator_reset
+   :header-rows: 1
+
+   * - Corner
+     - Pulse (ns)
+     - From VMID + 0.6 V (mV)
+     - From VMID − 0.6 V (mV)
+     - residue_mv
+   * - tt
+     - 100.1
+     - 0.050
+     - 0.148
+     - 0.148
+   * - ss_hot
+     - 168.5
+     - 0.095
+     - 0.111
+     - 0.111
+   * - ff_cold
+     - 59.8
+     - 0.100
+     - 0.251
+     - 0.251
+   * - ff_hot
+     - 91.8
+     - 0.338
+     - 0.340
+     - 0.340
+
+The pulse column is the copy from above VMID. The copy from below read 0.3
+to 0.5 ns longer, because its RST rose sooner.
+
+Pulse length
+~~~~~~~~~~~~
+
+The switch relies on the reset pulse tracking the corner. It conducts least
+at ss_hot, where the pulse is longest. The copy from above VMID settles
+slowest, because the nfet then has its source on VMID and only half the
+supply of gate drive. In a schematic study the reset_pulse was replaced by
+an ideal pulse with 1 ns edges and an exact complement on RSTB. With a 50 ns
+pulse at ss_hot, the lower limit of the reset_width row, the bench read
+74.6 mV from above VMID and 3.0 mV from below. Over ideal pulses of 50, 60,
+70, 80, 100 and 120 ns, the shortest that met 1 mV lies between 70 and 80 ns
+at tt, between 100 and 120 ns at ss_hot and between 50 and 60 ns at ff_cold,
+and ff_hot met it at 50 ns. ff_cold has the least margin, its 59.8 ns pulse
+less than 10 ns longer than it needs.
+
+RST carries 12 fF with the switch open and 27 fF with it closed at tt (29 fF
+at ff_cold), and RSTB 11 to 21 fF (23 fF at ff_cold), from the AC current of
+a source on each in the same kind of study. The reset bench loads each with
+20 fF. In this bench the pulse read 59.8 ns at ff_cold against 59.7 ns
+there.
+
 Sign-off run time
 -----------------
 

@@ -59,6 +59,21 @@ RACE = {
               for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
 }
 
+# The run ends well after the longest pulse that the reset_width row allows.
+# 20 ns after the pulse RST and RSTB have settled at every corner, and CAP
+# then reads the same as 100 ns after it.
+INTEGRATOR_RESET = {
+    "step": 1e-9,
+    "edge": 1e-9,
+    "rise": 100e-9,
+    "stop": 600e-9,
+    "period": 20e-6,
+    "read_after": 20e-9,
+    "offset": 0.6,
+    "clock_load": CLOCK_LOAD,
+    "reltol": 1e-5,
+}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -68,6 +83,7 @@ BENCHES = {
     "reset": ("reset.sp.j2", RESET),
     "window": ("window.sp.j2", WINDOW),
     "race": ("race.sp.j2", RACE),
+    "integrator_reset": ("integrator_reset.sp.j2", INTEGRATOR_RESET),
 }
 
 

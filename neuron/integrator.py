@@ -1,0 +1,66 @@
+from pathlib import Path
+
+from aarcell import render
+from aarcell.rules import ParameterError, check_logic_mosfet, check_mim, snap
+from aarcell.templates import write_view
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+PORTS = ["CAP", "VMID", "RST", "RSTB", "VDD", "VSS"]
+
+# two 22.2 um plates make 2 pF, the plate of the weight capacitor twice over;
+# the plate length is the one size that sets every plate
+DEFAULTS = {
+    "reset_n": {"model": "nfet_01v8", "w": 6.0, "l": 0.5},
+    "reset_p": {"model": "pfet_01v8", "w": 6.0, "l": 0.5},
+    "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},
+    "plates": 2,
+}
+
+# every channel that touches CAP is this long at least (finding D3)
+CAP_L_MIN = 0.5
+MIN_PLATES = 2
+
+
+class Integrator:
+    name = "integrator"
+
+    def __init__(self, **sizes):
+        unknown = set(sizes) - set(DEFAULTS)
+        if unknown:
+            raise ParameterError(f"integrator: unknown parameter {sorted(unknown)[0]!r}")
+        self.sizes = {key: dict(value, **sizes.get(key, {})) if isinstance(value, dict) else sizes.get(key, value)
+                      for key, value in DEFAULTS.items()}
+        capacitor = self.sizes["capacitor"]
+        check_mim("capacitor", capacitor["model"], capacitor["w"], capacitor["l"])
+        plates = self.sizes["plates"]
+        if not isinstance(plates, int) or plates < MIN_PLATES:
+            raise ParameterError(f"integrator.plates: give a whole number of at least {MIN_PLATES} plates, "
+                                 f"got {plates!r}")
+        n, p = self.sizes["reset_n"], self.sizes["reset_p"]
+        if (n["w"], n["l"]) != (p["w"], p["l"]):
+            raise ParameterError(f"integrator: the reset halves differ, n {n['w']}/{n['l']} against "
+                                 f"p {p['w']}/{p['l']}, so their channel charges would not cancel")
+
+        # A dummy of half the width, source and drain on CAP and its gate on
+        # the opposite phase, takes back the channel and overlap charge that
+        # each half leaves on CAP as it opens.
+        for half, dummy in (("reset_n", "dummy_n"), ("reset_p", "dummy_p")):
+            size = self.sizes[half]
+            self.sizes[dummy] = dict(size, w=snap(size["w"] / 2))
+        for key in ("reset_n", "reset_p", "dummy_n", "dummy_p"):
+            size = self.sizes[key]
+            check_logic_mosfet(key, size["model"], size["w"], size["l"])
+            if size["l"] < CAP_L_MIN:
+                raise ParameterError(f"{key}.l: {size['l']} um is under {CAP_L_MIN} um, the shortest channel on CAP")
+
+    def netlist(self):
+        return render("integrator.sp.j2", [TEMPLATES], **self.sizes)
+
+
+def main(argv=None):
+    write_view("python3 -m neuron.integrator", Integrator, argv)
+
+
+if __name__ == "__main__":
+    main()

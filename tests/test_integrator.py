@@ -1,0 +1,237 @@
+import math
+import re
+import shutil
+import subprocess
+
+import jinja2
+import pytest
+
+from aarcell import ParameterError, render
+from neuron.benches import BENCHES, INTEGRATOR_RESET, TEMPLATES as BENCH_TEMPLATES, deck
+from neuron.integrator import DEFAULTS, TEMPLATES, Integrator
+
+PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
+OFFSET = INTEGRATOR_RESET["offset"]
+PLATE = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def plates(text):
+    return re.findall(rf"^XPLATE\d+ CAP VSS {PLATE} w=(\S+) l=(\S+)$", text, re.MULTILINE)
+
+
+def test_netlist_has_the_switch_its_dummies_and_two_plates():
+    text = Integrator().netlist()
+    assert ".subckt integrator CAP VMID RST RSTB VDD VSS" in text
+    assert "XRESETN CAP RST VMID VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5" in text
+    assert "XRESETP CAP RSTB VMID VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.5" in text
+    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5" in text
+    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.5" in text
+    assert plates(text) == [("22.2", "22.2")] * 2
+    assert " m=" not in text
+
+
+def test_plate_length_sets_every_plate():
+    text = Integrator(capacitor={"l": 11.1}, plates=3).netlist()
+    assert plates(text) == [("22.2", "11.1")] * 3
+
+
+def test_dummies_follow_the_switch():
+    text = Integrator(reset_n={"w": 4.0}, reset_p={"w": 4.0}).netlist()
+    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5" in text
+    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5" in text
+
+
+@pytest.mark.parametrize("plates", [1, 0, 2.0, "2"])
+def test_fewer_than_two_plates_or_a_fraction_is_rejected(plates):
+    with pytest.raises(ParameterError, match="plates"):
+        Integrator(plates=plates)
+
+
+@pytest.mark.parametrize("length", [30.5, 1.5])
+def test_plate_outside_the_kit_range_is_rejected(length):
+    with pytest.raises(ParameterError, match="capacitor.l"):
+        Integrator(capacitor={"l": length})
+
+
+def test_gate_shorter_than_half_a_micron_is_rejected():
+    with pytest.raises(ParameterError, match="under 0.5 um"):
+        Integrator(reset_n={"l": 0.45}, reset_p={"l": 0.45})
+
+
+def test_gate_of_half_a_micron_is_accepted():
+    Integrator(reset_n={"l": 0.5}, reset_p={"l": 0.5})
+
+
+@pytest.mark.parametrize("n, p", [({"w": 6.0}, {"w": 5.0}), ({"l": 0.6}, {})])
+def test_unequal_halves_are_rejected(n, p):
+    with pytest.raises(ParameterError, match="halves differ"):
+        Integrator(reset_n=n, reset_p=p)
+
+
+def test_dummy_under_the_minimum_width_is_rejected():
+    with pytest.raises(ParameterError, match="dummy_n.w"):
+        Integrator(reset_n={"w": 0.8}, reset_p={"w": 0.8})
+
+
+def test_unknown_parameter_is_rejected():
+    with pytest.raises(ParameterError, match="unknown parameter"):
+        Integrator(gate={"w": 4.0})
+
+
+@pytest.mark.parametrize("missing", ["plates", "capacitor", "dummy_p"])
+def test_template_without_a_parameter_fails(missing):
+    sizes = dict(Integrator().sizes)
+    del sizes[missing]
+    with pytest.raises(jinja2.UndefinedError, match="integrator.sp.j2"):
+        render("integrator.sp.j2", [TEMPLATES], **sizes)
+
+
+def test_defaults_are_two_pf_in_plates_of_one_size():
+    capacitor = DEFAULTS["capacitor"]
+    # 2 fF/um2 at nominal, on plates widened by 0.15 um in each direction
+    area = (capacitor["w"] + 0.15) * (capacitor["l"] + 0.15)
+    assert DEFAULTS["plates"] * 2e-15 * area == pytest.approx(2e-12, rel=0.01)
+
+
+def test_bench_deck_states_its_step_and_extent():
+    text = deck("integrator_reset")
+    assert text.splitlines()[0].startswith("integrator reset bench")
+    assert "* maximum step 1ns, 100ns of the low phase and 500ns of the high phase" in text
+    assert "The residue is read\n* 20ns after RST falls" in text
+    assert ".tran 1n 600n 0 1n" in text
+    assert ".ic v(cap_above)={vdd/2 + 0.6}" in text
+    assert ".ic v(cap_below)={vdd/2 - 0.6}" in text
+    assert "Xreset_above clk rst_above rstb_above clkd_above vdd vss reset_pulse" in text
+    assert "Xintegrator_below cap_below vmid_below rst_below rstb_below vdd vss integrator" in text
+    assert "print residue_mv" in text
+
+
+def test_bench_deck_without_a_parameter_fails():
+    template, parameters = BENCHES["integrator_reset"]
+    parameters = dict(parameters)
+    del parameters["read_after"]
+    with pytest.raises(jinja2.UndefinedError):
+        render(template, [BENCH_TEMPLATES], **parameters)
+
+
+# the pulse is CLK times the complement of CLK delayed by an ideal line, so
+# its width at half supply is the line's delay, with the 1 ns clock edges
+RESET_STAND_IN = """
+.subckt reset_pulse CLK RST RSTB CLKD VDD VSS
+Tline CLK VSS CLKD VSS Z0=50 TD={delay}
+Rend CLKD VSS 50
+Bpulse RST VSS V = {pulse}
+Binverse RSTB VSS V = v(VDD) - v(RST)
+.ends
+"""
+PULSE = "v(CLK) * (1 - v(CLKD) / v(VDD))"
+
+
+def reset_stand_in(delay="100n", pulse=PULSE):
+    return RESET_STAND_IN.replace("{delay}", delay).replace("{pulse}", pulse)
+
+
+# an ideal switch that closes at half supply ties CAP to VMID plus a known
+# offset through a known resistance, and leaves no charge as it opens
+INTEGRATOR_STAND_IN = """
+.subckt {name} CAP VMID RST RSTB VDD VSS
+Cplate CAP VSS 2p
+Sreset CAP target RST VSS reset_switch
+Voffset target VMID {offset}
+.model reset_switch sw vt=0.9 vh=0 ron={resistance} roff=1e15
+{extra}.ends
+"""
+
+
+def integrator_stand_in(name="integrator", offset=0.0, resistance=1.0, extra=""):
+    return (INTEGRATOR_STAND_IN.replace("{name}", name).replace("{offset}", repr(offset))
+            .replace("{resistance}", repr(resistance)).replace("{extra}", extra))
+
+
+def with_cells(text, *cells):
+    return text.replace("\n.end\n", "\n" + "".join(cells) + ".end\n")
+
+
+def run(tmp_path, text):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, body = text.split("\n", 1)
+    path = tmp_path / "case.sp"
+    path.write_text(title + "\n" + PARAMETERS + body)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+def split_deck(above, below, reset=None):
+    # each copy gets its own stand-in, named after it
+    text = deck("integrator_reset")
+    for copy in ("above", "below"):
+        line = next(line for line in text.splitlines() if line.startswith(f"Xintegrator_{copy} "))
+        text = text.replace(line, line[:-len("integrator")] + f"integrator_{copy}")
+    return with_cells(text, reset or reset_stand_in(), above, below)
+
+
+def copies(above, below):
+    return split_deck(integrator_stand_in("integrator_above", offset=above),
+                      integrator_stand_in("integrator_below", offset=below))
+
+
+def test_ideal_reset_leaves_no_residue(tmp_path):
+    output = run(tmp_path, with_cells(deck("integrator_reset"), reset_stand_in(), integrator_stand_in()))
+    assert figure(output, "pulse_above_ns") == pytest.approx(100, abs=0.1)
+    assert figure(output, "pulse_below_ns") == pytest.approx(100, abs=0.1)
+    assert figure(output, "residue_mv") == pytest.approx(0, abs=0.002)
+
+
+def test_residue_just_past_the_limit(tmp_path):
+    output = run(tmp_path, with_cells(deck("integrator_reset"), reset_stand_in(),
+                                      integrator_stand_in(offset=1.05e-3)))
+    assert figure(output, "residue_mv") == pytest.approx(1.05, abs=0.002)
+
+
+@pytest.mark.parametrize("above, below", [(0.3e-3, -0.8e-3), (-0.8e-3, 0.3e-3)])
+def test_residue_is_the_larger_in_either_order(tmp_path, above, below):
+    output = run(tmp_path, copies(above, below))
+    assert figure(output, "residue_above_mv") == pytest.approx(abs(above) * 1e3, abs=0.002)
+    assert figure(output, "residue_below_mv") == pytest.approx(abs(below) * 1e3, abs=0.002)
+    assert figure(output, "residue_mv") == pytest.approx(0.8, abs=0.002)
+
+
+def test_charge_left_as_the_switch_opens_counts(tmp_path):
+    # the pulse ends at 200.5 ns, and 5 ns later a 1.8 V step couples
+    # through 1.1 fF onto the floating CAP
+    kick = "Vkick kick VSS PWL(0 0 205.5n 0 206.5n 1.8)\nCkick kick CAP 1.1f\n"
+    output = run(tmp_path, with_cells(deck("integrator_reset"), reset_stand_in(), integrator_stand_in(extra=kick)))
+    step = 1.8 * 1.1e-15 / (2e-12 + 1.1e-15)
+    assert figure(output, "residue_mv") == pytest.approx(step * 1e3, rel=0.01)
+
+
+def test_residue_follows_the_rc_of_the_switch(tmp_path):
+    # 9 kOhm in the switch and 1 kOhm to the VMID source, 2 pF, a 100 ns pulse
+    resistance, pulse = 9e3, 100e-9
+    expected = OFFSET * math.exp(-pulse / ((resistance + 1e3) * 2e-12)) * 1e3
+    output = run(tmp_path, with_cells(deck("integrator_reset"), reset_stand_in(),
+                                      integrator_stand_in(resistance=resistance)))
+    assert expected == pytest.approx(4.04, abs=0.01)
+    assert figure(output, "residue_above_mv") == pytest.approx(expected, rel=0.01)
+    assert figure(output, "residue_below_mv") == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("pulse", ["0", "v(CLK)"], ids=["never_rises", "never_falls"])
+def test_missing_reset_edge_prints_no_figure(tmp_path, pulse):
+    output = run(tmp_path, with_cells(deck("integrator_reset"), reset_stand_in(pulse=pulse),
+                                      integrator_stand_in()))
+    assert not re.search(r"^residue_mv\s*=", output, re.MULTILINE)
+
+
+def test_missing_node_prints_no_figure(tmp_path):
+    text = with_cells(deck("integrator_reset"), reset_stand_in(), integrator_stand_in())
+    text = text.replace("let offset_below = v(cap_below)", "let offset_below = v(cap_nowhere)")
+    output = run(tmp_path, text)
+    assert not re.search(r"^residue_mv\s*=", output, re.MULTILINE)
