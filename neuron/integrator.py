@@ -8,8 +8,8 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 PORTS = ["CAP", "VMID", "RST", "RSTB", "VDD", "VSS"]
 
-# two 22.2 um plates make 2 pF, the plate of the weight capacitor twice over;
-# the plate length is the one size that sets every plate
+# two plates of the weight capacitor's 22.2 um make 2 pF, and the one plate
+# length sets every plate
 DEFAULTS = {
     "reset_n": {"model": "nfet_01v8", "w": 6.0, "l": 0.5},
     "reset_p": {"model": "pfet_01v8", "w": 6.0, "l": 0.5},
