@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from neuron.bias import Bias
+from neuron.integrator import Integrator
 from neuron.reset_pulse import reset_pulse
 from neuron.synapse_control import synapse_control
 from neuron.weight_hold import WeightHold
@@ -21,6 +22,7 @@ CELLS = {
     "synapse_control": (lambda: synapse_control().netlist(),
                         "Xsynapse_control in wsign clk clkd pup_ pup pdn pdn_ vdd vss synapse_control"),
     "bias": (lambda: Bias().netlist(), "Xbias ibias pbias vdd vss bias"),
+    "integrator": (lambda: Integrator().netlist(), "Xintegrator cap vmid rst rstb vdd vss integrator"),
 }
 
 SOURCES = """
