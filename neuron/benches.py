@@ -24,9 +24,9 @@ HOLD = {
     "stop": HOLD_OPEN + 20e-6 + 2 * HOLD_TIME,
 }
 
-# gate loads of the reset switch, about 4 um of n and p at L 0.5 um, and of
-# the four synapse controls on CLKD
-SWITCH_LOAD = 20e-15
+# gate loads of the integrator's reset switch with its dummies, at most 29 fF
+# on RST at ff_cold, and of the four synapse controls on CLKD
+SWITCH_LOAD = 30e-15
 CLOCK_LOAD = 8e-15
 
 RESET = {"step": 1e-9, "edge": 1e-9, "switch_load": SWITCH_LOAD, "clock_load": CLOCK_LOAD}
