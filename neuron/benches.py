@@ -24,9 +24,9 @@ HOLD = {
     "stop": HOLD_OPEN + 20e-6 + 2 * HOLD_TIME,
 }
 
-# gate loads of the reset switch, about 4 um of n and p at L 0.5 um, and of
-# the four synapse controls on CLKD
-SWITCH_LOAD = 20e-15
+# gate loads of the integrator's reset switch with its dummies, at most 29 fF
+# on RST at ff_cold, and of the four synapse controls on CLKD
+SWITCH_LOAD = 30e-15
 CLOCK_LOAD = 8e-15
 
 RESET = {"step": 1e-9, "edge": 1e-9, "switch_load": SWITCH_LOAD, "clock_load": CLOCK_LOAD}
@@ -57,6 +57,37 @@ RACE = {
     "read_after": 4e-6,
     "cases": [{"before": before, "shift": shift}
               for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
+}
+
+CAP_LEAKAGE = {
+    "step": 50e-9,
+    "edge": 1e-9,
+    "ramp": 100e-9,
+    "ibias": 1e-6,
+    "iw": 400e-9,
+    "synapses": 4,
+    "swing": 0.5,
+    "open": 1e-6,
+    "rise": 2e-6,
+    "input_edge": 2.5e-6,
+    "high_step": 5e-6,
+    "low_step": 7.5e-6,
+    "windows": [(3.5e-6, 4.5e-6), (6e-6, 7e-6), (8.5e-6, 9.5e-6)],
+    "stop": 9.5e-6,
+}
+
+# The run ends well after the longest pulse that the reset_width row allows.
+# 20 ns after the pulse RST and RSTB have settled at every corner, and CAP
+# then reads the same as 100 ns after it.
+INTEGRATOR_RESET = {
+    "step": 1e-9,
+    "edge": 1e-9,
+    "rise": 100e-9,
+    "stop": 600e-9,
+    "read_after": 20e-9,
+    "offset": 0.6,
+    "clock_load": CLOCK_LOAD,
+    "reltol": 1e-5,
 }
 
 # the currents are compared from 1 us after the rising edge, when the window
@@ -107,6 +138,8 @@ BENCHES = {
     "reset": ("reset.sp.j2", RESET),
     "window": ("window.sp.j2", WINDOW),
     "race": ("race.sp.j2", RACE),
+    "cap_leakage": ("cap_leakage.sp.j2", CAP_LEAKAGE),
+    "integrator_reset": ("integrator_reset.sp.j2", INTEGRATOR_RESET),
     "write": ("write.sp.j2", WRITE),
     "two_edges": ("two_edges.sp.j2", TWO_EDGES),
 }
