@@ -129,6 +129,17 @@ TWO_EDGES = {
     "cases": two_edge_cases(),
 }
 
+SYNAPSE_CURRENT = {
+    "step": 50e-9,
+    "edge": 1e-9,
+    "open_lead": 1e-6,
+    "count_lead": 500e-9,
+    "settle": 1e-6,
+    "iw": 400e-9,
+    "ibias": 1e-6,
+    "switch_load": SWITCH_LOAD,
+}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -142,6 +153,7 @@ BENCHES = {
     "integrator_reset": ("integrator_reset.sp.j2", INTEGRATOR_RESET),
     "write": ("write.sp.j2", WRITE),
     "two_edges": ("two_edges.sp.j2", TWO_EDGES),
+    "synapse_current": ("synapse_current.sp.j2", SYNAPSE_CURRENT),
 }
 
 
