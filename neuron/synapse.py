@@ -8,12 +8,13 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 PORTS = ["IN", "WSIGN", "SEL", "LINE", "CLK", "CLKD", "CAP", "VMID", "VDD", "VSS"]
 
-# MN1 and its copy carry 40 nA at the weight of IW = 400 nA. The pfet mirror
-# is wide and short enough to stay in weak inversion, so the source keeps its
-# current with CAP 0.54 V above VMID at 1.62 V.
+# MN1 and its copy carry 40 nA at the weight of IW = 400 nA. With CAP 0.54 V
+# above VMID at ss_hot the 2/4 pfet mirror lost 1.1 % of the source current,
+# 4/2 lost 1.8 %. An 8/4 mirror lost 0.9 %, but at 4 nA its gate capacitance
+# still settled in the high phase after a write, 1.3 % at ff_hot.
 DEFAULTS = {
     "sink": {"model": "nfet_01v8", "w": 0.42, "l": 18.0},
-    "mirror": {"model": "pfet_01v8", "w": 4.0, "l": 2.0},
+    "mirror": {"model": "pfet_01v8", "w": 2.0, "l": 4.0},
     "sink_switch": {"model": "nfet_01v8", "w": 0.42, "l": 0.5},
     "source_switch": {"model": "pfet_01v8", "w": 0.42, "l": 0.5},
 }
