@@ -449,6 +449,374 @@ synapse_control 1,031 µm², about twice the share of one synapse's control
 in the area budget of the architecture. The four delay stages alone take
 about half of the width of synapse_control.
 
+synapse
+-------
+
+synapse is one synapse current source of the neuron with its weight and its
+control (the charge-and-discharge neuron paper, Fig. 4). MN1, an nfet of
+0.42/18 µm with its gate on the held weight W, sinks the synapse current. A
+copy of MN1 on the same gate feeds a pfet diode, and MP1 mirrors that
+current to source it. Both currents flow all the time. Two nfet switches
+steer the sink, to CAP while PDN is high and to VMID while PDN\_ is high, and
+two pfet switches steer the source, to CAP while PUP\_ is low and to VMID
+while PUP is low. An idle synapse therefore keeps MN1 and MP1 in saturation,
+and with CAP near VMID its open switches see almost no voltage. The cell
+instantiates weight_hold (LINE, W, SEL) and synapse_control, which makes
+PUP\_, PUP, PDN and PDN\_ from IN, WSIGN, CLK and CLKD, and defines neither.
+
+The weight line writes W so that MN1 carries a tenth of IW, 40 nA at the
+full-scale IW of 400 nA, where W sits at 0.58 V (ff_hot) to 0.66 V (ff_cold),
+below the 0.8 V of the weight range. The synapse sources or sinks from the
+end of the reset pulse until the delayed IN edge or the falling clock edge,
+and the stop latch of synapse_control keeps a second IN edge from starting
+it again.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - IN
+     - digital input
+     - time-encoded input IN_k
+   * - WSIGN
+     - digital input
+     - weight sign, high is negative, static while CLK is high
+   * - SEL
+     - digital input
+     - WSEL_k, high writes the weight from LINE
+   * - LINE
+     - analog input
+     - weight line, from weight_line
+   * - CLK
+     - digital input
+     - clock
+   * - CLKD
+     - digital input
+     - delayed clock from reset_pulse
+   * - CAP
+     - analog
+     - integration node, sourced while the product is positive
+   * - VMID
+     - analog input
+     - analog ground, VDD/2, takes the idle currents
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - MN1
+     - nfet_01v8
+     - 0.42/18
+     - sink, gate W, drain SINK
+   * - MN1COPY
+     - nfet_01v8
+     - 0.42/18
+     - gate W, drain MIRROR
+   * - MPDIODE
+     - pfet_01v8
+     - 2/4
+     - diode on MIRROR
+   * - MP1
+     - pfet_01v8
+     - 2/4
+     - source, gate MIRROR, drain SOURCE
+   * - NCAP, NMID
+     - nfet_01v8
+     - 0.42/0.5
+     - SINK to CAP, gate PDN, and to VMID, gate PDN\_
+   * - PCAP, PMID
+     - pfet_01v8
+     - 0.42/0.5
+     - SOURCE to CAP, gate PUP\_, and to VMID, gate PUP
+   * - Xhold
+     - weight_hold
+     -
+     - LINE, W, SEL
+   * - Xcontrol
+     - synapse_control
+     -
+     - steering controls
+
+The nfet bulks are on VSS and the pfet bulks on VDD. MN1 is as long as the
+ss model of its width bin allows (finding D11), and the generator refuses a
+longer one. At 40 nA its gm/I is 11.1 /V at ss_hot, 13.5 /V at tt, 11.9 /V at
+ff_hot and 15.9 /V at ff_cold, from a schematic study of MN1 as a diode. The
+switches on CAP are 0.5 µm long (finding D3), and the generator refuses
+shorter ones. The VMID switches have the same size, so both sides of a
+steering pair carry the same charge.
+
+The pfet mirror sets how far above VMID the source holds its current. The
+switches act as cascodes, so CAP swings without a change at the drains of
+MN1 and MP1 until the mirror runs out of headroom. A schematic study with
+ideal CLK and CLKD, SEL high and IW at 400 nA read the steady current of
+six synapses with CAP held at VMID and 0.54 V on either side, the swing that
+Dout = 0.9 needs. At ss_hot the source lost 1.8 % at VMID + 0.54 V with a
+4/2 mirror, 1.5 % with 8/2 and 1.1 % with 2/4. An 8/4 mirror lost only 0.9 %,
+but its gate capacitance took the high phase to settle after a write at 4 nA
+and raised the write error at ff_hot to 1.33 %. The cell uses 2/4.
+
+.. list-table:: Synapse current at IW = 400 nA, 2/4 mirror, schematic study (nA)
+   :header-rows: 1
+
+   * - Corner
+     - Source, CAP at VMID
+     - Source, VMID + 0.54 V
+     - Sink, CAP at VMID
+     - Sink, VMID − 0.54 V
+   * - tt
+     - 39.99
+     - 39.65
+     - 40.13
+     - 39.80
+   * - ss_hot
+     - 40.02
+     - 39.60
+     - 40.05
+     - 39.61
+   * - ff_cold
+     - 40.06
+     - 39.73
+     - 40.26
+     - 39.82
+   * - ff_hot
+     - 40.42
+     - 40.10
+     - 40.22
+     - 39.91
+
+Benches
+~~~~~~~
+
+Every synapse bench models VMID by an ideal VDD/2 source behind 1 kΩ and IW
+by an ideal current source from VDD, and holds CAP of each synapse at VMID by
+its own ideal source. The currents and charges come from ideal 1 pF
+capacitors fed by current mirrors of those sources. A capacitor integrates
+with the simulator's own formula, while a trapezoid over the current of an
+ideal source picks up the ringing of each capacitor on it from step to step.
+The maximum step is 50 ns.
+
+The write bench runs one period from the low phase. It holds four synapses
+on four weight lines, all on one SEL that falls 20 ns before the rising edge,
+so the opening of each weight switch injects the same charge. One written
+line is held at VSS by an ideal switch at the operating point, so its weight
+capacitor starts at VSS, and its IW steps from 0 to 400 nA as the low phase
+starts. The other written line steps from 400 to 40 nA. Each has a reference
+synapse on its own line that carries the final IW from the operating point.
+In the high phase all four source at Din = +1, and the mean current of each
+from 1 µs after the rising edge to 1 µs before the end of the run is compared
+with its reference. write_error_pct is the larger of the two differences, in
+per cent of the reference.
+
+The two_edges bench runs one period from the low phase and 1 µs past the
+falling edge, with one reset_pulse making CLKD and 1 ns edges on CLK and IN.
+Six synapses share one weight line at 400 nA from the operating point, and
+their weight switches open 1 µs before the rising edge. In each of four cases
+IN changes at 2 µs and changes back at 5 µs, from low and from high, with
+WSIGN low and high, so two cases source and two sink. Two reference synapses
+with IN static source and sink through the whole high phase, and their mean
+current between 1 µs after the rising edge and 1 µs before the falling edge
+is the synapse current of each direction. The window of a case is its charge
+into CAP over the run divided by the current of its direction.
+window_error_ns is the largest difference of a window from tin, 2 µs.
+
+The synapse_current bench runs one and a half periods from the low phase,
+with the bias cell on an ideal 1 µA IBIAS and one reset_pulse. Two synapses
+on one weight line at 400 nA source and sink through the high phase, with IN
+high and low and WSIGN low. Two feedback cells on the bias run through the
+following low phase with COMP held high in one, which sinks, and low in the
+other, which sources, so neither stop latch sets. The bench prints source_na
+and sink_na of the synapses from 1 µs after the rising edge to 1 µs before
+the falling edge, feedback_source_na and feedback_sink_na from 1 µs after the
+falling edge to 1 µs before the end, weight_v, the weight of the sinking
+synapse, and ratio_source and ratio_sink, four times the synapse current
+over the feedback current of the same direction.
+
+.. list-table:: Synapse rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - write_error
+     - write.write_error_pct
+     - at most 1 %
+     - ss_hot and ff_hot (findings D8 and D12)
+   * - two_edges
+     - two_edges.window_error_ns
+     - at most 50 ns
+     - all four
+   * - synapse_ratio_source
+     - synapse_current.ratio_source
+     - 1.1 to 1.6
+     - all four
+   * - synapse_ratio_sink
+     - synapse_current.ratio_sink
+     - 1.1 to 1.6
+     - all four
+
+The ratio rows hold full scale at Dout of 0.9 and more, because four
+synapses at full weight then deliver more than the feedback removes, and
+they fail a feedback mirror at twice its width, which puts the ratio near
+0.67.
+
+Results
+~~~~~~~
+
+Schematic synapse and weight line with the extracted reset_pulse, from
+``signoff sim signoff/neuron.toml write --corner C`` and ``signoff sim
+signoff/neuron.toml two_edges --corner C`` for each corner C, ss_hot and
+ff_hot of both benches run together as ``signoff sim signoff/neuron.toml
+two_edges write -j 2``. The write row is judged at ss_hot and ff_hot, and the
+bench was also run at tt and ff_cold.
+
+.. list-table:: write and two_edges
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - written from VSS, 400 nA (nA)
+     - 39.401
+     - 39.607
+     - 39.182
+     - 39.740
+   * - written from 400 nA, 40 nA (nA)
+     - 3.9403
+     - 3.9765
+     - 3.9230
+     - 4.0501
+   * - its reference (nA)
+     - 3.9327
+     - 3.9559
+     - 3.9189
+     - 4.0117
+   * - write_error_pct
+     - 0.193
+     - 0.521
+     - 0.104
+     - 0.956
+   * - source_na
+     - 39.462
+     - 39.651
+     - 39.263
+     - 39.757
+   * - sink_na
+     - 39.596
+     - 39.676
+     - 39.463
+     - 39.559
+   * - window, IN rises, sinking (ns)
+     - 1978.1
+     - 1966.9
+     - 1988.6
+     - 1984.6
+   * - window, IN rises, sourcing (ns)
+     - 1978.1
+     - 1966.8
+     - 1988.7
+     - 1984.7
+   * - window, IN falls, sourcing (ns)
+     - 1978.1
+     - 1966.8
+     - 1988.7
+     - 1976.8
+   * - window, IN falls, sinking (ns)
+     - 1978.1
+     - 1966.9
+     - 1988.6
+     - 1976.8
+   * - window_error_ns
+     - 21.9
+     - 33.2
+     - 11.4
+     - 23.2
+
+The write from VSS settles to its reference, and the write from 400 to 40 nA
+leaves the error. In a probe of the ff_hot run the line still decayed with a
+time constant of about 2 µs near the end of the low phase, and W ended
+0.59 mV above the reference when the switch opened. The
+same run at a maximum step of 10 ns read 0.956 % again. Finding D12 gave 1.0 %
+at ff_hot for this case, so the margin is small.
+
+Every window is short, and by the same time for a source and a sink, so the
+shortfall comes from the control and not from the current sources. A probe
+of PDN and PUP\_ in an ss_hot run with 10 ns edges put the end of the window
+33 to 50 ns before the edge of IN plus the reset length. In these runs reset_pulse is
+its extracted netlist, while synapse_control inside the schematic synapse is
+its schematic, whose replica delay lacks the wiring and junction capacitance
+of the layout and is shorter. The window bench, with both cells extracted,
+read 6.4 ns at ss_hot in a run made for this comparison.
+
+MN1 alone
+~~~~~~~~~
+
+tests/test_synapse.py runs the synapse_current deck with the schematic
+synapse, weight line, weight_hold, synapse_control, reset_pulse and bias and
+a stand-in feedback at tt and ss_hot, then simulates MN1 alone at 0.42/18 with
+its gate at the printed weight_v and its drain at VMID. The test requires the
+two currents to agree within 3 %, so a factor of 2 fails. In the runs of this
+section they read 39.604 against 39.602 nA at tt and 39.679 against
+39.678 nA at ss_hot.
+
+Special cases
+~~~~~~~~~~~~~
+
+Write one synapse in a low phase. With four selected the line carries about
+5 pF and does not settle in 10 µs (finding D12).
+
+Near zero weight MN1 and the mirror carry only a few nanoamperes, so the
+mirror takes longer to follow a new weight. The write bench covers 4 nA.
+
+weight_line
+-----------
+
+weight_line is the diode that turns IW into the weight voltage for the
+synapses. It is ten nfets of MN1's size, 0.42/18 µm, each with drain and gate
+on IW and source on VSS, written as ten instances so that each matches MN1
+as drawn. MN1 on the same voltage carries a tenth of IW, so IW of 0 to
+400 nA sets synapse currents of 0 to 40 nA. The diode is as slow as its
+smallest current. The weight capacitor of one synapse on the line settles
+within 1 % in one 10 µs low phase from 400 to 40 nA (the write bench above).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - IW
+     - analog input
+     - weight current, 0 to 400 nA sunk into the diode, and the weight line
+   * - VSS
+     - supply
+     - ground
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - DIODE0 to DIODE9
+     - nfet_01v8
+     - 0.42/18
+     - drain and gate IW, source and bulk VSS
+
+The generator takes its device from the sink of synapse.py, so the two stay
+one size, and it refuses the lengths that the ss model stops on.
+
 integrator
 ----------
 
