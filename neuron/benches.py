@@ -59,6 +59,43 @@ RACE = {
               for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
 }
 
+COMPARATOR_EVENT = 1.1e-6
+COMPARATOR_STOP = 2.1e-6
+RAMP_SLOPE = 0.06e6
+RAMP_START = 0.1e-6
+OVERDRIVE = 1e-3
+STEP_EDGE = 1e-9
+
+
+def comparator_cases():
+    # the ramps cross VMID and the steps are centred at the same time
+    cases = []
+    for direction, word in ((1, "up"), (-1, "down")):
+        start = -direction * RAMP_SLOPE * (COMPARATOR_EVENT - RAMP_START)
+        end = direction * RAMP_SLOPE * (COMPARATOR_STOP - COMPARATOR_EVENT)
+        cases.append({"name": f"ramp_{word}_delay", "title": f"0.06 V/us ramp {word} through VMID",
+                      "direction": direction,
+                      "points": [(0, start), (RAMP_START, start), (COMPARATOR_STOP, end)]})
+        cases.append({"name": f"step_{word}_delay", "title": f"1 mV step {word} from VMID",
+                      "direction": direction,
+                      "points": [(0, -direction * OVERDRIVE), (COMPARATOR_EVENT - STEP_EDGE / 2, -direction * OVERDRIVE),
+                                 (COMPARATOR_EVENT + STEP_EDGE / 2, direction * OVERDRIVE)]})
+    return cases
+
+
+COMPARATOR = {
+    "step": 1e-9,
+    "stop": COMPARATOR_STOP,
+    "bias_current": 1e-6,
+    "cases": comparator_cases(),
+    "supplies": [{"name": "supply_rest", "title": "CAP at VMID", "offset": 0.0},
+                 {"name": "supply_above", "title": "CAP 0.3 V above VMID", "offset": 0.3},
+                 {"name": "supply_below", "title": "CAP 0.3 V below VMID", "offset": -0.3}],
+}
+
+# a sweep of 50 mV in steps of 10 uV reads the offset to 0.01 mV
+COMPARATOR_OFFSET = {"span": 25e-3, "resolution": 10e-6, "bias_current": 1e-6}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -68,6 +105,8 @@ BENCHES = {
     "reset": ("reset.sp.j2", RESET),
     "window": ("window.sp.j2", WINDOW),
     "race": ("race.sp.j2", RACE),
+    "comparator": ("comparator.sp.j2", COMPARATOR),
+    "comparator_offset": ("comparator_offset.sp.j2", COMPARATOR_OFFSET),
 }
 
 

@@ -1,0 +1,232 @@
+import math
+import re
+import shutil
+import subprocess
+
+import jinja2
+import pytest
+
+from aarcell import render
+from aarcell.rules import ParameterError
+from neuron.benches import COMPARATOR, COMPARATOR_OFFSET, deck
+from neuron.comparator import DEFAULTS, TEMPLATES, Comparator
+
+PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
+
+BIAS_STAND_IN = """
+.subckt bias IBIAS PBIAS VDD VSS
+Rdiode IBIAS VSS 600k
+Rreference PBIAS VSS 1meg
+.ends
+"""
+
+CASES = len(COMPARATOR["cases"])
+
+
+def run(tmp_path, text):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, body = text.split("\n", 1)
+    path = tmp_path / "case.sp"
+    path.write_text(title + "\n" + PARAMETERS + body)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+def printed(output, name):
+    return re.search(rf"^{name}\s*=", output, re.MULTILINE) is not None
+
+
+def with_cells(text, *cells):
+    return text.replace("\n.end\n", "\n" + "".join(cells) + ".end\n")
+
+
+def test_netlist_has_the_ports_and_the_lvt_pair():
+    text = Comparator().netlist()
+    assert ".subckt comparator CAP VMID NBIAS COMP VDD VSS" in text
+    assert "XINPUT_CAP FIRST CAP TAIL VSS sky130_fd_pr__nfet_01v8_lvt" in text
+    assert "XINPUT_VMID MIRROR VMID TAIL VSS sky130_fd_pr__nfet_01v8_lvt" in text
+    assert "XTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8" in text
+    assert "XSINK SECOND NBIAS VSS VSS sky130_fd_pr__nfet_01v8" in text
+    assert "XOUTPUT_INVERTER_P COMP INVERTED VDD VDD sky130_fd_pr__pfet_01v8" in text
+    assert " m=" not in text
+    assert "\n\n\n" not in text
+
+
+def test_missing_size_fails():
+    sizes = dict(Comparator().sizes)
+    del sizes["gain"]
+    with pytest.raises(jinja2.UndefinedError, match="comparator.sp.j2"):
+        render("comparator.sp.j2", [TEMPLATES], **sizes)
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"input": {"model": "nfet_01v8"}}, "is not nfet_01v8_lvt"),
+    ({"input": {"w": 0.3}}, "under the minimum"),
+    ({"first_inverter_p": {"l": 0.3}}, "shortest pfet in logic"),
+    ({"output_inverter_p": {"l": 0.15}}, "shortest pfet in logic"),
+    ({"tail": {"l": 1.0}}, "bias diode"),
+    ({"sink": {"l": 4.0}}, "bias diode"),
+    ({"load": {"w": 0.42, "l": 20.0}}, "over the maximum"),
+    ({"latch": {"w": 1.0}}, "unknown parameter"),
+])
+def test_bad_sizes_fail(sizes, message):
+    with pytest.raises(ParameterError, match=message):
+        Comparator(**sizes)
+
+
+def test_pfets_in_the_inverters_are_long_enough():
+    for key in ("first_inverter_p", "output_inverter_p"):
+        assert DEFAULTS[key]["l"] >= 0.35
+
+
+def test_delay_deck_states_its_step_and_extent():
+    text = deck("comparator")
+    assert "maximum step 1ns, 2.1us from the settled operating point" in text
+    assert ".tran 1n 2.1u 0 1n" in text
+    copies = CASES + len(COMPARATOR["supplies"])
+    for k in range(1, copies + 1):
+        assert f"Xbias{k} ibias{k} pbias{k} vdd vss bias" in text
+        assert f"Ibias{k} vdd ibias{k} 1u" in text
+        assert f"Rmid{k} reference vmid{k} 1k" in text
+        assert f"Xcomparator{k} cap{k} vmid{k} ibias{k} comp{k} vdd" in text
+    assert "print delay_ns" in text
+
+
+def test_delay_cases_cover_both_directions():
+    cases = COMPARATOR["cases"]
+    assert [case["name"] for case in cases] == ["ramp_up_delay", "step_up_delay", "ramp_down_delay", "step_down_delay"]
+    for case in cases:
+        (_, first), (_, settled), (end_time, end) = case["points"]
+        assert first == settled
+        assert first * case["direction"] < 0 < end * case["direction"]
+        if case["name"].startswith("ramp"):
+            slope = (end - settled) / (end_time - case["points"][1][0])
+            assert slope == pytest.approx(case["direction"] * 0.06e6)
+        else:
+            assert abs(first) == abs(end) == pytest.approx(1e-3)
+
+
+# each delay copy k gets its own stand-in, the input sign behind an ideal line
+def sign_stand_in(name, delay, polarity="v(CAP) - v(VMID)"):
+    return (f".subckt {name} CAP VMID NBIAS COMP VDD VSS\n"
+            f"Bsign sign VSS V = v(VDD) / 2 * (1 + tanh(({polarity}) / 20u))\n"
+            f"Tline sign VSS COMP VSS Z0=50 TD={delay}\n"
+            "Rend COMP VSS 50\n.ends\n")
+
+
+def delay_deck(cells):
+    text = deck("comparator")
+    for k, name in enumerate(cells, 1):
+        text = text.replace(f" comp{k} vdd vss comparator\n", f" comp{k} vdd vss {name}\n")
+    return text
+
+
+def delay_run(tmp_path, delays, polarity="v(CAP) - v(VMID)", stuck=None):
+    names = [f"comparator_{k}" for k in range(1, CASES + 1)]
+    cells = [sign_stand_in(name, f"{delay}n", polarity) for name, delay in zip(names, delays)]
+    if stuck is not None:
+        cells[stuck] = f".subckt {names[stuck]} CAP VMID NBIAS COMP VDD VSS\nRlow COMP VSS 1k\n.ends\n"
+    text = with_cells(delay_deck(names), BIAS_STAND_IN, sign_stand_in("comparator", "1n"), *cells)
+    return run(tmp_path, text)
+
+
+def test_delay_just_past_the_limit_is_printed(tmp_path):
+    output = delay_run(tmp_path, [121] * CASES)
+    for case in COMPARATOR["cases"]:
+        assert figure(output, case["name"] + "_ns") == pytest.approx(121, abs=0.5)
+    assert figure(output, "delay_ns") == pytest.approx(121, abs=0.5)
+
+
+@pytest.mark.parametrize("delays", [[40, 60, 80, 125], [125, 80, 60, 40], [60, 125, 40, 80]])
+def test_delay_is_the_largest_case_in_any_order(tmp_path, delays):
+    output = delay_run(tmp_path, delays)
+    for case, delay in zip(COMPARATOR["cases"], delays):
+        assert figure(output, case["name"] + "_ns") == pytest.approx(delay, abs=0.5)
+    assert figure(output, "delay_ns") == pytest.approx(125, abs=0.5)
+
+
+@pytest.mark.parametrize("stuck", range(CASES))
+def test_a_comp_that_never_switches_gives_no_figure(tmp_path, stuck):
+    output = delay_run(tmp_path, [50] * CASES, stuck=stuck)
+    assert not printed(output, "delay_ns")
+
+
+def test_an_inverted_comp_gives_no_figure(tmp_path):
+    output = delay_run(tmp_path, [50] * CASES, polarity="v(VMID) - v(CAP)")
+    assert not printed(output, "delay_ns")
+
+
+# hand calculation: COMP is gain GAIN on CAP - VMID, clipped at the rails
+# and filtered by one pole of time constant TAU. On a ramp the pole lags the
+# unclipped drive by TAU, and on the step from 1 mV before VMID to 1 mV past
+# it the output crosses mid-supply after TAU ln 2.
+GAIN = 20
+TAU = 50e-9
+
+
+def pole_stand_in(name="comparator"):
+    return (f".subckt {name} CAP VMID NBIAS COMP VDD VSS\n"
+            f"Bdrive drive VSS V = v(VDD) / 2 + max(-v(VDD) / 2, min(v(VDD) / 2, {GAIN} * (v(CAP) - v(VMID))))\n"
+            f"Rpole drive COMP 50k\nCpole COMP VSS {TAU / 50e3}\n.ends\n")
+
+
+def test_ramp_and_step_delays_match_the_hand_calculation(tmp_path):
+    # the ramp leaves the clipped region 0.9 V / (GAIN x 0.06 V/us) = 750 ns
+    # before it crosses VMID, fifteen time constants, so the lag has settled
+    assert 0.9 / (GAIN * 0.06e6) > 10 * TAU
+    output = run(tmp_path, with_cells(deck("comparator"), BIAS_STAND_IN, pole_stand_in()))
+    ramp = TAU * 1e9
+    step = TAU * math.log(2) * 1e9
+    assert figure(output, "ramp_up_delay_ns") == pytest.approx(ramp, rel=0.02)
+    assert figure(output, "ramp_down_delay_ns") == pytest.approx(ramp, rel=0.02)
+    assert figure(output, "step_up_delay_ns") == pytest.approx(step, abs=1.0)
+    assert figure(output, "step_down_delay_ns") == pytest.approx(step, abs=1.0)
+    assert figure(output, "delay_ns") == pytest.approx(ramp, rel=0.02)
+
+
+def test_supply_copies_read_their_own_current(tmp_path):
+    # a stand-in that draws 2 uA above VMID and 1 uA below it
+    stand_in = (".subckt comparator CAP VMID NBIAS COMP VDD VSS\n"
+                "Bcomp COMP VSS V = v(VDD) / 2 * (1 + tanh((v(CAP) - v(VMID)) / 20u))\n"
+                "Bsupply VDD VSS I = 1.5u + 0.5u * tanh((v(CAP) - v(VMID)) / 1m)\n.ends\n")
+    output = run(tmp_path, with_cells(deck("comparator"), BIAS_STAND_IN, stand_in))
+    assert figure(output, "supply_rest_ua") == pytest.approx(1.5, abs=0.01)
+    assert figure(output, "supply_above_ua") == pytest.approx(2.0, abs=0.01)
+    assert figure(output, "supply_below_ua") == pytest.approx(1.0, abs=0.01)
+
+
+def test_offset_deck_sweeps_finely_enough():
+    text = deck("comparator_offset")
+    assert COMPARATOR_OFFSET["resolution"] <= 0.05e-3 / 2
+    assert ".dc Vcap -25m 25m 10u" in text
+    assert "Xcomparator cap vmid ibias comp vdd vss comparator" in text
+    assert "print offset_mv" in text
+
+
+def offset_stand_in(comp):
+    return f".subckt comparator CAP VMID NBIAS COMP VDD VSS\nBcomp COMP VSS V = {comp}\n.ends\n"
+
+
+def offset_run(tmp_path, comp):
+    return run(tmp_path, with_cells(deck("comparator_offset"), BIAS_STAND_IN, offset_stand_in(comp)))
+
+
+@pytest.mark.parametrize("offset", [0.73e-3, -2.5e-3, 1.01e-3])
+def test_offset_is_the_input_at_the_trip_point(tmp_path, offset):
+    comp = f"v(VDD) / 2 * (1 + tanh((v(CAP) - v(VMID) - ({offset})) / 0.2m))"
+    assert figure(offset_run(tmp_path, comp), "offset_mv") == pytest.approx(offset * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("comp", [
+    "v(VDD) / 4",
+    "v(VDD) / 2 * (1 + tanh((v(CAP) - v(VMID) - 40m) / 0.2m))",
+])
+def test_offset_without_a_trip_point_gives_no_figure(tmp_path, comp):
+    assert not printed(offset_run(tmp_path, comp), "offset_mv")
