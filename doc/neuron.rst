@@ -449,6 +449,259 @@ synapse_control 1,031 µm², about twice the share of one synapse's control
 in the area budget of the architecture. The four delay stages alone take
 about half of the width of synapse_control.
 
+comparator
+----------
+
+comparator is the two-stage open-loop comparator of the charge-and-discharge
+neuron paper, Fig. 8 b, which tells the sign of CAP against VMID. The first
+stage is an nfet_01v8_lvt pair with CAP and VMID on its gates, a pfet mirror
+load and an nfet tail on NBIAS. Its output FIRST, the drain of the CAP
+device, falls while CAP is above VMID. A pfet common source with an nfet
+sink on NBIAS makes SECOND, and two inverters give a full-swing COMP, high
+while CAP is above VMID. The low-threshold pair keeps the tail in saturation
+at VMID = 0.81 V at ss_hot, where by the architecture a standard nfet pair
+would need about 0.85 V. In the neuron NBIAS is the IBIAS net of the bias cell.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - CAP
+     - analog input
+     - integration node
+   * - VMID
+     - analog input
+     - analog ground, VDD/2, the reference
+   * - NBIAS
+     - analog input
+     - gate of the bias cell's IBIAS diode, 40 nA per unit of W 1 L 2
+   * - COMP
+     - digital output
+     - high while CAP is above VMID
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - input_cap, input_vmid
+     - nfet_01v8_lvt
+     - 50/2
+     - input pair, gates CAP and VMID, sources on TAIL
+   * - tail
+     - nfet_01v8
+     - 90/2
+     - TAIL to VSS, gate NBIAS, 3.9 to 4.8 µA
+   * - load_diode, load
+     - pfet_01v8
+     - 11/3
+     - mirror load, diode on the VMID side, output FIRST
+   * - gain
+     - pfet_01v8
+     - 1/0.7
+     - second stage, gate FIRST, drain SECOND
+   * - sink
+     - nfet_01v8
+     - 50/2
+     - SECOND to VSS, gate NBIAS, 2.5 to 3.0 µA
+   * - first_inverter_n, first_inverter_p
+     - nfet_01v8, pfet_01v8
+     - 0.42/1, 0.42/1
+     - SECOND to INVERTED
+   * - output_inverter_n, output_inverter_p
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.35, 0.42/0.5
+     - INVERTED to COMP
+
+The offset sets the input pair and the load. The kit's mismatch model
+varies only the threshold, by 5.46 mV·µm over the square root of the gate
+area for nfet_01v8_lvt and 5.86 mV·µm for pfet_01v8, so the 100 µm² input
+devices give 0.77 mV of σ. The load runs near strong inversion, where its
+gm is well below the pair's, and with 33 µm² a device it adds about 0.5 mV,
+so the two give 0.94 mV at tt. The load's source-gate voltage is already
+1.02 V at ss_hot, and a longer load would leave the pair too little drain
+voltage.
+
+The delay is set by how fast FIRST leaves the side where the previous input
+held it, so FIRST carries only the pair's and the load's drains and the
+short gain pfet. The gain pfet is not a replica of the load, and its width
+sets the systematic offset. A 2.5/3 replica of the load with a 12.5 µm
+sink held the offset within 0.2 mV of zero at every corner, but it loaded
+FIRST so much that the delay reached 226 ns at ff_hot. The tail and sink
+are single wide devices of the bias diode's length, which carry 10 to 50 %
+more per µm than a unit of the diode, measured with CAP 0.3 V above VMID.
+The first inverter is 1 µm long and the output inverter has the library's
+default sizes.
+
+Benches
+~~~~~~~
+
+The comparator bench runs seven comparators, each on its own bias cell with
+IBIAS from an ideal 1 µA source and its own 1 kΩ from an ideal VDD/2 source
+for VMID, so that no copy's edges reach another through NBIAS or VMID. CAP
+is an ideal source on top of the VDD/2 source. It starts from the settled
+operating point and runs 2.1 µs at a maximum step of 1 ns.
+
+.. list-table:: Comparator bench cases
+   :header-rows: 1
+
+   * - Case
+     - CAP - VMID
+     - Figure
+   * - ramp up
+     - −60 mV, from 0.1 µs a 0.06 V/µs ramp crossing zero at 1.1 µs
+     - ramp_up_delay_ns
+   * - step up
+     - −1 mV, to +1 mV in 1 ns at 1.1 µs
+     - step_up_delay_ns
+   * - ramp down
+     - +60 mV, from 0.1 µs a −0.06 V/µs ramp crossing zero at 1.1 µs
+     - ramp_down_delay_ns
+   * - step down
+     - +1 mV, to −1 mV in 1 ns at 1.1 µs
+     - step_down_delay_ns
+   * - supply copies
+     - 0, +0.3 V and −0.3 V, each on its own VDD source
+     - supply_rest_ua, supply_above_ua, supply_below_ua
+
+Each delay runs from CAP crossing VMID to COMP crossing half the supply in
+the direction of the input, and delay_ns is the largest of the four. A
+comparator resting at CAP = VMID sits on the side of its own offset, and a
+step towards that side never switches COMP, so each step case starts 1 mV
+on the far side of VMID and ends 1 mV past it. With a systematic offset
+near 1 mV one of the steps would end at the threshold and COMP would not
+switch. The supply copies print the mean current of the comparator alone.
+
+The comparator_offset bench sweeps CAP from 25 mV below to 25 mV above VMID
+in steps of 10 µV with .dc on one bias cell and prints offset_mv, CAP − VMID
+where COMP crosses half the supply. A comparator that does not cross within
+the sweep prints no figure.
+
+.. list-table:: Rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - comparator_delay
+     - comparator.delay_ns
+     - at most 120 ns at every corner (finding D7)
+   * - comparator_offset
+     - comparator_offset.offset_mv
+     - σ of 30 mismatch samples at most 1 mV at tt, the comparator's share
+       of the offset budget
+
+Results
+~~~~~~~
+
+Schematic figures from ``signoff sim signoff/neuron.toml comparator
+--corner C`` at each corner C.
+
+.. list-table:: Comparator bench, schematic (ns and µA)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ramp_up_delay_ns
+     - 61.3
+     - 84.3
+     - 49.3
+     - 73.3
+   * - ramp_down_delay_ns
+     - 69.2
+     - 72.2
+     - 68.2
+     - 88.2
+   * - step_up_delay_ns
+     - 58.1
+     - 87.1
+     - 45.1
+     - 63.1
+   * - step_down_delay_ns
+     - 66.1
+     - 65.4
+     - 67.1
+     - 90.0
+   * - delay_ns
+     - 69.2
+     - 87.1
+     - 68.2
+     - 90.0
+   * - supply_rest_ua, CAP at VMID
+     - 7.14
+     - 7.22
+     - 6.39
+     - 6.25
+   * - supply_above_ua, CAP 0.3 V above VMID
+     - 7.44
+     - 7.87
+     - 6.79
+     - 6.39
+   * - supply_below_ua, CAP 0.3 V below VMID
+     - 4.45
+     - 4.80
+     - 3.95
+     - 3.86
+
+While CAP is above VMID the gain pfet is on and the sink current adds to the
+tail current, so the comparator takes the most there, 7.9 µA at ss_hot,
+within the 8 µA of the supply budget. The ramp delays are the ones the
+charge step of the feedback source is sized from.
+
+Offset from ``signoff sim signoff/neuron.toml comparator_offset --corner C
+--samples 0`` (systematic) and ``--corner C`` with the row's 30 samples
+(σ). The row judges the σ at tt only.
+
+.. list-table:: Comparator offset, schematic (mV)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - systematic offset_mv
+     - +0.03
+     - +0.32
+     - −0.19
+     - −0.13
+   * - σ of 30 samples
+     - 0.94
+     - 0.96
+     - 0.98
+     - 0.97
+   * - smallest and largest sample
+     - −2.23, +1.64
+     - −2.00, +1.98
+     - −2.49, +1.50
+     - −2.39, +1.53
+
+An operating point of sample 3 at tt showed the thresholds of the two
+input devices 0.59 mV apart and the run without mismatch showed them equal,
+so the samples do vary the lvt pair.
+
+Special cases
+~~~~~~~~~~~~~
+
+A dc sweep of CAP from VSS to VDD at each corner, run as a study deck with
+the kit's corner models outside signoff, gave COMP at VSS from VSS to 5 mV
+below VMID and at VDD from 5 mV above VMID to 30 mV below VDD, so the
+comparator reads the whole swing of CAP that the synapses reach.
+
+The schematic devices carry no drain and source areas, so the junctions of
+the wide pair, tail and sink are missing from these figures. On the
+extracted cell they load TAIL, FIRST and SECOND, and the delay will grow.
+
 Sign-off run time
 -----------------
 
