@@ -501,7 +501,7 @@ would need about 0.85 V. In the neuron NBIAS is the IBIAS net of the bias cell.
      - TAIL to VSS, gate NBIAS, 3.9 to 4.8 µA
    * - load_diode, load
      - pfet_01v8
-     - 11/3
+     - 13/3.5
      - mirror load, diode on the VMID side, output FIRST
    * - gain
      - pfet_01v8
@@ -524,17 +524,17 @@ The offset sets the input pair and the load. The kit's mismatch model
 varies only the threshold, by 5.46 mV·µm over the square root of the gate
 area for nfet_01v8_lvt and 5.86 mV·µm for pfet_01v8, so the 100 µm² input
 devices give 0.77 mV of σ. The load runs near strong inversion, where its
-gm is well below the pair's, and with 33 µm² a device it adds about 0.5 mV,
-so the two give 0.94 mV at tt. The load's source-gate voltage is already
-1.02 V at ss_hot, and a longer load would leave the pair too little drain
-voltage.
+gm is well below the pair's, and with 45.5 µm² a device it adds about
+0.4 mV, so the two give 0.86 mV at tt. At ss_hot the load's source-gate
+voltage is 1.02 V, which leaves the pair 0.22 V from drain to source, so a
+longer load has no room.
 
 The delay is set by how fast FIRST leaves the side where the previous input
 held it, so FIRST carries only the pair's and the load's drains and the
 short gain pfet. The gain pfet is not a replica of the load, and its width
-sets the systematic offset. A 2.5/3 replica of the load with a 12.5 µm
-sink held the offset within 0.2 mV of zero at every corner, but it loaded
-FIRST so much that the delay reached 226 ns at ff_hot. The tail and sink
+sets the systematic offset. A 3.6/3.5 replica of the load with a 12.5 µm
+sink held the offset between −0.18 and −0.23 mV at every corner, but it
+loaded FIRST so much that the delay reached 338 ns at ff_hot. The tail and sink
 are single wide devices of the bias diode's length, which carry 10 to 50 %
 more per µm than a unit of the diode, measured with CAP 0.3 V above VMID.
 The first inverter is 1 µm long and the output inverter has the library's
@@ -616,32 +616,32 @@ Schematic figures from ``signoff sim signoff/neuron.toml comparator
      - 61.3
      - 84.3
      - 49.3
-     - 73.3
+     - 76.2
    * - ramp_down_delay_ns
+     - 70.2
+     - 73.0
      - 69.2
-     - 72.2
-     - 68.2
-     - 88.2
+     - 89.2
    * - step_up_delay_ns
-     - 58.1
-     - 87.1
+     - 57.1
+     - 85.1
      - 45.1
-     - 63.1
+     - 63.4
    * - step_down_delay_ns
-     - 66.1
-     - 65.4
+     - 68.1
      - 67.1
-     - 90.0
+     - 69.1
+     - 92.1
    * - delay_ns
+     - 70.2
+     - 85.1
      - 69.2
-     - 87.1
-     - 68.2
-     - 90.0
+     - 92.1
    * - supply_rest_ua, CAP at VMID
-     - 7.14
-     - 7.22
-     - 6.39
-     - 6.25
+     - 7.27
+     - 7.28
+     - 6.19
+     - 6.14
    * - supply_above_ua, CAP 0.3 V above VMID
      - 7.44
      - 7.87
@@ -671,20 +671,20 @@ Offset from ``signoff sim signoff/neuron.toml comparator_offset --corner C
      - ff_cold
      - ff_hot
    * - systematic offset_mv
-     - +0.03
-     - +0.32
-     - −0.19
-     - −0.13
+     - +0.005
+     - +0.31
+     - −0.21
+     - −0.14
    * - σ of 30 samples
-     - 0.94
-     - 0.96
-     - 0.98
-     - 0.97
+     - 0.86
+     - 0.88
+     - 0.89
+     - 0.88
    * - smallest and largest sample
-     - −2.23, +1.64
-     - −2.00, +1.98
-     - −2.49, +1.50
-     - −2.39, +1.53
+     - −2.11, +1.45
+     - −1.87, +1.80
+     - −2.37, +1.29
+     - −2.26, +1.34
 
 An operating point of sample 3 at tt showed the thresholds of the two
 input devices 0.59 mV apart and the run without mismatch showed them equal,

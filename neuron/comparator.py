@@ -12,11 +12,11 @@ PORTS = ["CAP", "VMID", "NBIAS", "COMP", "VDD", "VSS"]
 # single wide device on it carries 10 to 50 % more per um than a unit, so the
 # 90 um tail takes 3.9 to 4.8 uA and the 50 um sink 2.5 to 3.0 uA. The gain
 # pfet is short to keep the first stage output light, and its width sets
-# the systematic offset, +0.3 mV at ss_hot to -0.2 mV at ff_cold.
+# the systematic offset, +0.31 mV at ss_hot to -0.21 mV at ff_cold.
 DEFAULTS = {
     "input": {"model": "nfet_01v8_lvt", "w": 50.0, "l": 2.0},
     "tail": {"model": "nfet_01v8", "w": 90.0, "l": 2.0},
-    "load": {"model": "pfet_01v8", "w": 11.0, "l": 3.0},
+    "load": {"model": "pfet_01v8", "w": 13.0, "l": 3.5},
     "gain": {"model": "pfet_01v8", "w": 1.0, "l": 0.7},
     "sink": {"model": "nfet_01v8", "w": 50.0, "l": 2.0},
     "first_inverter_n": {"model": "nfet_01v8", "w": 0.42, "l": 1.0},
