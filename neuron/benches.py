@@ -76,7 +76,7 @@ def comparator_cases():
         cases.append({"name": f"ramp_{word}_delay", "title": f"0.06 V/us ramp {word} through VMID",
                       "direction": direction,
                       "points": [(0, start), (RAMP_START, start), (COMPARATOR_STOP, end)]})
-        cases.append({"name": f"step_{word}_delay", "title": f"1 mV step {word} from VMID",
+        cases.append({"name": f"step_{word}_delay", "title": f"step {word} from 1 mV before VMID to 1 mV past it",
                       "direction": direction,
                       "points": [(0, -direction * OVERDRIVE), (COMPARATOR_EVENT - STEP_EDGE / 2, -direction * OVERDRIVE),
                                  (COMPARATOR_EVENT + STEP_EDGE / 2, direction * OVERDRIVE)]})

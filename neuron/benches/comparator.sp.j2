@@ -1,4 +1,4 @@
-comparator delay bench, {{ cases | length }} comparators each on its own bias cell, CAP on a 0.06 V/us ramp or a 1 mV step through VMID, both directions
+comparator delay bench, {{ cases | length }} comparators each on its own bias cell, CAP on a 0.06 V/us ramp or a step to 1 mV past VMID, both directions
 * maximum step {{ step | spice }}s, {{ stop | spice }}s from the settled operating point, about a tenth of a period of {tclk}
 
 * Each step case settles 1 mV on the far side of VMID and steps to 1 mV
