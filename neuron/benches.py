@@ -90,6 +90,43 @@ INTEGRATOR_RESET = {
     "reltol": 1e-5,
 }
 
+COMPARATOR_EVENT = 1.1e-6
+COMPARATOR_STOP = 2.1e-6
+RAMP_SLOPE = 0.06e6
+RAMP_START = 0.1e-6
+OVERDRIVE = 1e-3
+STEP_EDGE = 1e-9
+
+
+def comparator_cases():
+    # the ramps cross VMID and the steps are centred at the same time
+    cases = []
+    for direction, word in ((1, "up"), (-1, "down")):
+        start = -direction * RAMP_SLOPE * (COMPARATOR_EVENT - RAMP_START)
+        end = direction * RAMP_SLOPE * (COMPARATOR_STOP - COMPARATOR_EVENT)
+        cases.append({"name": f"ramp_{word}_delay", "title": f"0.06 V/us ramp {word} through VMID",
+                      "direction": direction,
+                      "points": [(0, start), (RAMP_START, start), (COMPARATOR_STOP, end)]})
+        cases.append({"name": f"step_{word}_delay", "title": f"step {word} from 1 mV before VMID to 1 mV past it",
+                      "direction": direction,
+                      "points": [(0, -direction * OVERDRIVE), (COMPARATOR_EVENT - STEP_EDGE / 2, -direction * OVERDRIVE),
+                                 (COMPARATOR_EVENT + STEP_EDGE / 2, direction * OVERDRIVE)]})
+    return cases
+
+
+COMPARATOR = {
+    "step": 1e-9,
+    "stop": COMPARATOR_STOP,
+    "bias_current": 1e-6,
+    "cases": comparator_cases(),
+    "supplies": [{"name": "supply_rest", "title": "CAP at VMID", "offset": 0.0},
+                 {"name": "supply_above", "title": "CAP 0.3 V above VMID", "offset": 0.3},
+                 {"name": "supply_below", "title": "CAP 0.3 V below VMID", "offset": -0.3}],
+}
+
+# a sweep of 50 mV in steps of 10 uV reads the offset to 0.01 mV
+COMPARATOR_OFFSET = {"span": 25e-3, "resolution": 10e-6, "bias_current": 1e-6}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -101,6 +138,8 @@ BENCHES = {
     "race": ("race.sp.j2", RACE),
     "cap_leakage": ("cap_leakage.sp.j2", CAP_LEAKAGE),
     "integrator_reset": ("integrator_reset.sp.j2", INTEGRATOR_RESET),
+    "comparator": ("comparator.sp.j2", COMPARATOR),
+    "comparator_offset": ("comparator_offset.sp.j2", COMPARATOR_OFFSET),
 }
 
 
