@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from neuron.bias import Bias
+from neuron.comparator import Comparator
 from neuron.integrator import Integrator
 from neuron.reset_pulse import reset_pulse
 from neuron.synapse_control import synapse_control
@@ -23,6 +24,7 @@ CELLS = {
                         "Xsynapse_control in wsign clk clkd pup_ pup pdn pdn_ vdd vss synapse_control"),
     "bias": (lambda: Bias().netlist(), "Xbias ibias pbias vdd vss bias"),
     "integrator": (lambda: Integrator().netlist(), "Xintegrator cap vmid rst rstb vdd vss integrator"),
+    "comparator": (lambda: Comparator().netlist(), "Xcomparator comp_input vmid ibias comp vdd vss comparator"),
 }
 
 SOURCES = """
@@ -34,6 +36,7 @@ Vclk clk 0 0
 Vin in 0 1.8
 Vwsign wsign 0 0
 Vsel sel 0 1.8
+Vcomparator comp_input 0 0.95
 Ibias vdd ibias 1u
 Iline vdd line 400n
 Rline line 0 2.5Meg
