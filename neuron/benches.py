@@ -59,6 +59,51 @@ RACE = {
               for before in (0, 1) for shift in (-RACE_OFFSET, 0.0, RACE_OFFSET)],
 }
 
+# The comparator edge is placed by holding CAP a little way from VMID and
+# releasing it so that the ramp crosses VMID one comparator delay before the
+# edge. The short approach keeps the crossing time independent of the
+# capacitance that the feedback cell adds to CAP.
+LATE_OFFSET = 5e-9
+LATE_CAPACITANCE = 2e-12
+LATE_CURRENT = 40e-9
+LATE_DELAY = 60e-9
+LATE_APPROACH = 0.1e-3
+
+
+def late_edge_cases():
+    cases = []
+    for direction in (1, -1):
+        for shift in (-LATE_OFFSET, LATE_OFFSET):
+            release = shift - LATE_DELAY - LATE_APPROACH * LATE_CAPACITANCE / LATE_CURRENT
+            cases.append({"direction": direction, "shift": shift, "release": release,
+                          "start": -direction * LATE_APPROACH})
+    return cases
+
+
+LATE_FINE_STEP = 1e-9
+LATE_FINE_BEFORE = 120e-9
+LATE_FINE_AFTER = 150e-9
+
+LATE_EDGE = {
+    "step": 10e-9,
+    "fine_step": LATE_FINE_STEP,
+    "fine_before": LATE_FINE_BEFORE,
+    "fine_after": LATE_FINE_AFTER,
+    "fine_times": [index * LATE_FINE_STEP for index in range(round(-LATE_FINE_BEFORE / LATE_FINE_STEP),
+                                                             round(LATE_FINE_AFTER / LATE_FINE_STEP) + 1)],
+    "edge": 100e-12,
+    "offset": LATE_OFFSET,
+    "bias_current": 1e-6,
+    "capacitance": LATE_CAPACITANCE,
+    "ramp_current": LATE_CURRENT,
+    "comparator_delay": LATE_DELAY,
+    "comparator_width": 10e-6,
+    "approach": LATE_APPROACH,
+    "read_before": 10e-9,
+    "window": 30e-9,
+    "cases": late_edge_cases(),
+}
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -68,6 +113,7 @@ BENCHES = {
     "reset": ("reset.sp.j2", RESET),
     "window": ("window.sp.j2", WINDOW),
     "race": ("race.sp.j2", RACE),
+    "late_edge": ("late_edge.sp.j2", LATE_EDGE),
 }
 
 
