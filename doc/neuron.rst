@@ -449,6 +449,338 @@ synapse_control 1,031 µm², about twice the share of one synapse's control
 in the area budget of the architecture. The four delay stages alone take
 about half of the width of synapse_control.
 
+feedback
+--------
+
+feedback removes the integrated charge from CAP while the clock is low and
+makes OUT (the charge-and-discharge neuron paper, section IV.C, feedback
+circuit). Its source, three pfet units on PBIAS, and its sink, three nfet
+units on NBIAS, mirror the 120 nA of the bias cell. Each is steered by a
+pair of switches, to CAP while it runs and to VMID while it is idle, so its
+output device stays in saturation and the open switch on CAP sees almost no
+voltage.
+
+The sign latch, a library latch that is transparent while CLK is high,
+copies COMP to SIGN, so SIGN follows the comparator through the high phase
+and holds its state at the falling edge. While CLK is low the feedback
+drives CAP back toward VMID, with the sink while SIGN is high and with the
+source while it is low. A stop latch of three nor2 gates is held clear while
+CLK is high. While CLK is low it is set by level whenever COMP differs from
+SIGN, and once set it turns the feedback off and flips OUT. Its set input
+sees the clock through the clock inverter and three more inverters, so it is
+released four gate delays after the sign latch closes, once SIGN holds the
+latched level. A comparator edge that comes just after the falling edge
+leaves COMP different from SIGN, and the latch sets as soon as it may
+(second review, case 2).
+
+OUT is SIGN exclusive-or the stop latch. While CLK is high it shows the sign
+that the falling edge will latch, so a following neuron on the inverted
+clock, which samples OUT at its rising edge, sees the new sign (second
+review, case 1). While CLK is low OUT keeps the latched sign until the stop
+latch sets, so tout is the time from the falling edge to the edge of OUT.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - CAP
+     - analog
+     - integration node
+   * - VMID
+     - analog input
+     - analog ground, VDD/2, takes the idle currents
+   * - COMP
+     - digital input
+     - comparator output, high while CAP is above VMID
+   * - CLK
+     - digital input
+     - clock
+   * - NBIAS
+     - analog input
+     - gate of the sink units, the IBIAS net of the bias cell
+   * - PBIAS
+     - analog input
+     - gate of the source units, from the bias cell
+   * - SIGN
+     - digital output
+     - sign latch output
+   * - OUT
+     - digital output
+     - time-encoded output
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Control, the truth table of the paper's Fig. 9
+   :header-rows: 1
+
+   * - CLK
+     - Stop latch
+     - SIGN
+     - FPUP\_
+     - FPDN
+     - OUT
+   * - high
+     - held clear
+     - follows COMP
+     - high
+     - low
+     - SIGN
+   * - low
+     - clear
+     - high, held
+     - high
+     - high, sinking
+     - high
+   * - low
+     - clear
+     - low, held
+     - low, sourcing
+     - low
+     - low
+   * - low
+     - set
+     - held
+     - high
+     - low
+     - not SIGN
+
+FPUP and FPDN\_ are the complements of FPUP\_ and FPDN and close the VMID
+branches. The stop latch stays set for the rest of the low phase, so COMP
+returning to the sign after the crossing does not restart the feedback.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - MPF0 to MPF2
+     - pfet_01v8
+     - 1/2
+     - source units, gate PBIAS, drain SOURCE
+   * - MNF0 to MNF2
+     - nfet_01v8
+     - 1/2
+     - sink units, gate NBIAS, drain SINK
+   * - PCAP, PMID
+     - pfet_01v8
+     - 0.42/0.5
+     - SOURCE to CAP, gate FPUP\_, and SOURCE to VMID, gate FPUP
+   * - NCAP, NMID
+     - nfet_01v8
+     - 0.42/0.5
+     - SINK to CAP, gate FPDN, and SINK to VMID, gate FPDN\_
+   * - CDOWN, CUP
+     - cap_mim_m3_1
+     - 2.425/2.425
+     - top plate CAP, bottom plates DOWN and UP, 13.3 fF each
+   * - CDOWNB, CUPB
+     - cap_mim_m3_1
+     - 2/2
+     - top plate CAP, bottom plates DOWNB and UPB, 9.2 fF each
+   * - control
+     - library inverter, nand2, nor2 and latch
+     - default sizes
+     - 24 gates, the sign and stop latches, the steering controls, OUT and
+       the step drivers
+
+The units are the bias cell's units, read from neuron.bias, repeated
+instances rather than a multiplier. Every channel on CAP is 0.5 µm long.
+
+Charge step
+~~~~~~~~~~~
+
+The comparator's delay after the 0.06 V/µs feedback ramp crosses VMID adds
+to tout. At the falling edge the cell moves a fixed charge onto CAP in the
+direction of the feedback, down while SIGN is high and up while it is low,
+so that CAP crosses VMID that much earlier. The charge is Ifb times the
+comparator's ramp delay, one parameter, step_charge, set for 60 ns (7.2 fC)
+until the comparator bench gives the delay.
+
+The smallest cap_mim_m3_1 plate, 2 µm on a side, moves 16.6 fC at full
+swing and 8.3 fC from a gate that swings to VMID only, both more than
+7.2 fC. An nfet gate on CAP would make the charge depend on its threshold,
+which moves with the corner. Each step therefore drives a plate of
+2.425 µm one way and a plate of 2 µm the other, and the charge is the full
+swing times the difference of the two, 7.23 fC at the typical corner. The
+large plate's side follows from step_charge, and any charge from zero can be
+set. Both drivers return to rest at the rising edge, while the reset pulse
+holds CAP at VMID. The four plates add 45 fF to CAP.
+
+Currents and step charge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The currents below come from a 3 µs transient of the schematic with the
+bias cell at IBIAS of 1 µA, COMP held high or low, and CAP held by a voltage
+source at VMID, or 0.6 V from it on the side that the feedback drives back,
+averaged from 1 to 2 µs after the falling edge. The step charge is the
+charge into CAP from 10 ns before to 100 ns after the falling edge less Ifb
+times the time the feedback ran.
+It was a study outside signoff with the kit's corner models, the same
+header that signoff uses.
+
+.. list-table:: Feedback currents (nA) and step charge (fC), schematic
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - sink, CAP at VMID
+     - 127.9
+     - 126.0
+     - 130.6
+     - 130.0
+   * - source, CAP at VMID
+     - 126.8
+     - 126.7
+     - 128.9
+     - 134.3
+   * - sink, CAP 0.6 V above VMID
+     - 130.5
+     - 127.6
+     - 135.2
+     - 134.6
+   * - source, CAP 0.6 V below VMID
+     - 126.9
+     - 126.7
+     - 128.9
+     - 134.4
+   * - step charge, down
+     - 7.7
+     - 6.0
+     - 8.6
+     - 8.9
+   * - step charge, up
+     - 7.4
+     - 4.8
+     - 9.4
+     - 8.2
+
+Ifb is 5 to 13 % above 120 nA. The IBIAS diode of the bias cell has 0.52 V
+across it at the typical corner, where the sink units and the bias cell's
+pfet reference have about 0.9 V, and the 2 µm channels carry that much more
+current. The step charge follows the supply and the MIM corner, so it is
+smallest at ss_hot, where the comparator is slowest.
+
+Late edge bench
+~~~~~~~~~~~~~~~
+
+The late_edge bench holds four feedback cells on one bias cell, IBIAS from
+an ideal 1 µA source and VMID from an ideal VDD/2 source behind 1 kΩ. Each
+CAP is an ideal 2 pF capacitor, held by an ideal switch 0.1 mV from VMID and
+released so that 40 nA, one synapse at full weight, ramps it through VMID
+until the falling clock edge. The comparator of each case compares CAP with
+VMID and shows its decision 60 ns later through a digital delay, so its edge
+lands 5 ns before or 5 ns after the falling edge, rising in two cases and
+falling in two, and it still answers the feedback that drives CAP back. The
+bench runs one period from an operating point with CLK high, at a maximum
+step of 10 ns and 1 ns from 120 ns before to 150 ns after the falling edge,
+with 100 ps edges on CLK and COMP.
+
+A miss is a case in which OUT at 10 ns before the rising edge is still at
+the level of SIGN, read in the middle of the low phase. misses counts them
+and row late_edge holds the count at zero at every corner. The bench also
+prints each comparator edge and each flip time, the time for which OUT keeps
+the latched level after the falling edge, read as the integral of OUT, so a
+case without an edge reads the whole low phase without a failed measure.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/neuron.toml late_edge --corner C`` for each
+corner, on the schematic of feedback and bias.
+
+.. list-table:: Late edge bench, schematic (ns)
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - COMP rises 5 ns before, COMP edge
+     - −4.69
+     - −4.75
+     - −4.69
+     - −4.69
+   * - COMP rises 5 ns before, OUT flips
+     - 61.8
+     - 62.6
+     - 61.3
+     - 61.4
+   * - COMP rises 5 ns after, COMP edge
+     - 5.31
+     - 5.25
+     - 5.31
+     - 5.31
+   * - COMP rises 5 ns after, OUT flips
+     - 7.3
+     - 8.1
+     - 6.6
+     - 6.7
+   * - COMP falls 5 ns before, COMP edge
+     - −4.69
+     - −4.75
+     - −4.69
+     - −4.69
+   * - COMP falls 5 ns before, OUT flips
+     - 63.9
+     - 65.2
+     - 62.8
+     - 63.1
+   * - COMP falls 5 ns after, COMP edge
+     - 5.31
+     - 5.25
+     - 5.31
+     - 5.31
+   * - COMP falls 5 ns after, OUT flips
+     - 6.5
+     - 6.9
+     - 6.1
+     - 6.2
+   * - misses
+     - 0
+     - 0
+     - 0
+     - 0
+
+With the edge before the falling edge the sign latch holds the new sign,
+the step moves CAP back across VMID at once, and OUT flips when the
+comparator answers 60 ns later. With the edge after it the latch holds the
+old sign, COMP differs from it 5 ns after the edge, and OUT flips 1 to 3 ns
+after COMP. A study outside signoff ran the same bench with comparator edges
+from 3 ns before to 3 ns after the falling edge, in both directions, at the
+four corners, and counted no miss. Edges 2.7 ns or more before the
+falling edge latched the new sign and edges after it the old one. Edges
+0.6 to 0.7 ns before it latched either, and OUT then flipped 1 to 3 ns after
+the falling edge or when the comparator answered.
+
+Each corner takes about 12 s of one core.
+
+Special cases
+~~~~~~~~~~~~~
+
+The stop latch sets on any difference of COMP from SIGN while CLK is low,
+so a comparator glitch in the low phase before CAP reaches VMID stops the
+feedback early and shortens tout. The comparator must give clean levels
+while it is away from its threshold.
+
+At the rising edge SIGN takes the comparator state about 1 ns after the
+stop latch has cleared, and OUT, which shows both, pulses to the wrong level
+for that time although COMP does not change. A study run of the late_edge
+bench 300 ns past the rising edge read pulses of 0.3 to 0.7 ns where OUT is
+low and 0.7 to 1.4 ns where it is high, longest at ss_hot. They fall in the
+low phase of a following neuron on the inverted clock, which samples its
+input only at its rising edge, 10 µs later.
+
+The cell is not laid out yet, so late_edge is met on the schematic only.
+
 Sign-off run time
 -----------------
 

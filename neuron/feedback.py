@@ -119,7 +119,7 @@ class Feedback:
         for key, polarity in (("source_unit", "pfet_01v8"), ("switch_p", "pfet_01v8"),
                               ("sink_unit", "nfet_01v8"), ("switch_n", "nfet_01v8")):
             if s[key]["model"] != polarity:
-                raise ParameterError(f"{key}.model: {s[key]['model']} is not a {polarity}")
+                raise ParameterError(f"{key}.model: give {polarity}, got {s[key]['model']}")
         for key in ("source_units", "sink_units"):
             if not isinstance(s[key], int) or s[key] < 1:
                 raise ParameterError(f"feedback.{key}: give a whole number of units, got {s[key]!r}")
@@ -133,10 +133,10 @@ class Feedback:
         return STEP_SWING * (plate_capacitance(self.large) - plate_capacitance(self.small))
 
     def netlist(self):
-        gates = [INVERTER, LATCH, NAND, NOR]
-        return render("feedback.sp.j2", [TEMPLATES], gates=[gate.netlist() for gate in gates],
-                      instances=[{"name": name, "gate": gate.name, "nets": [nets.get(port, port) for port in gate.ports]}
-                                 for name, gate, nets in control()],
+        gates = [gate.netlist() for gate in (INVERTER, LATCH, NAND, NOR)]
+        instances = [{"name": name, "gate": gate.name, "nets": [nets.get(port, port) for port in gate.ports]}
+                     for name, gate, nets in control()]
+        return render("feedback.sp.j2", [TEMPLATES], ports=PORTS, gates=gates, instances=instances,
                       step_large=self.large, step_small=self.small, **self.sizes)
 
 

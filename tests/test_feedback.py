@@ -52,7 +52,7 @@ def test_every_device_on_cap_is_long():
 
 def test_missing_parameter_fails():
     cell = Feedback()
-    parameters = dict(cell.sizes, gates=[], instances=[], step_large=cell.large)
+    parameters = dict(cell.sizes, ports=[], gates=[], instances=[], step_large=cell.large)
     with pytest.raises(jinja2.UndefinedError, match="feedback.sp.j2"):
         render("feedback.sp.j2", [TEMPLATES], **parameters)
 
@@ -60,8 +60,8 @@ def test_missing_parameter_fails():
 @pytest.mark.parametrize("sizes, message", [
     ({"switch_n": {"l": 0.45}}, r"switch_n\.l: 0\.45 um is under 0\.5 um"),
     ({"switch_p": {"l": 0.49}}, r"switch_p\.l: 0\.49 um is under 0\.5 um"),
-    ({"switch_p": {"model": "nfet_01v8"}}, r"switch_p\.model: nfet_01v8 is not a pfet_01v8"),
-    ({"sink_unit": {"model": "pfet_01v8"}}, r"sink_unit\.model: pfet_01v8 is not a nfet_01v8"),
+    ({"switch_p": {"model": "nfet_01v8"}}, r"switch_p\.model: give pfet_01v8, got nfet_01v8"),
+    ({"sink_unit": {"model": "pfet_01v8"}}, r"sink_unit\.model: give nfet_01v8, got pfet_01v8"),
     ({"source_unit": {"w": 0.42, "l": 18.5}}, r"source_unit\.l: 18\.5 um is over the maximum 18\.0 um"),
     ({"sink_unit": {"w": 0.4}}, r"sink_unit\.w: 0\.4 um is under the minimum"),
     ({"source_units": 0}, r"source_units: give a whole number"),

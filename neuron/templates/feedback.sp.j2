@@ -2,7 +2,7 @@
 {% for gate in gates %}
 {{ gate }}
 {% endfor %}
-.subckt feedback CAP VMID COMP CLK NBIAS PBIAS SIGN OUT VDD VSS
+.subckt feedback {{ ports | join(" ") }}
 {% for instance in instances %}
 X{{ instance.name }} {{ instance.nets | join(" ") }} {{ instance.gate }}
 {% endfor %}
