@@ -473,11 +473,15 @@ latched level. A comparator edge that comes just after the falling edge
 leaves COMP different from SIGN, and the latch sets as soon as it may
 (second review, case 2).
 
-OUT is SIGN exclusive-or the stop latch. While CLK is high it shows the sign
+While CLK is low OUT is SIGN exclusive-or the stop latch, so it keeps the
+latched sign until the stop latch sets, and tout is the time from the
+falling edge to the edge of OUT. While CLK is high OUT shows COMP, the sign
 that the falling edge will latch, so a following neuron on the inverted
 clock, which samples OUT at its rising edge, sees the new sign (second
-review, case 1). While CLK is low OUT keeps the latched sign until the stop
-latch sets, so tout is the time from the falling edge to the edge of OUT.
+review, case 1). At the rising edge SIGN takes the comparator state about
+1 ns after the stop latch clears, so the exclusive-or pulses there. A third
+term of OUT, COMP and the exclusive-or, holds OUT while the other two change
+places, so OUT does not pulse.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -527,7 +531,7 @@ latch sets, so tout is the time from the falling edge to the edge of OUT.
      - follows COMP
      - high
      - low
-     - SIGN
+     - COMP
    * - low
      - clear
      - high, held
@@ -585,7 +589,7 @@ returning to the sign after the crossing does not restart the feedback.
    * - control
      - library inverter, nand2, nor2 and latch
      - default sizes
-     - 24 gates, the sign and stop latches, the steering controls, OUT and
+     - 30 gates, the sign and stop latches, the steering controls, OUT and
        the step drivers
 
 The units are the bias cell's units, read from neuron.bias, repeated
@@ -617,11 +621,13 @@ Currents and step charge
 The currents below come from a 3 µs transient of the schematic with the
 bias cell at IBIAS of 1 µA, COMP held high or low, and CAP held by a voltage
 source at VMID, or 0.6 V from it on the side that the feedback drives back,
-averaged from 1 to 2 µs after the falling edge. The step charge is the
-charge into CAP from 10 ns before to 100 ns after the falling edge less Ifb
-times the time the feedback ran.
-It was a study outside signoff with the kit's corner models, the same
-header that signoff uses.
+averaged from 1 to 2 µs after the falling edge. For the step charge CAP is
+held at VMID by an ideal switch until 20 ns before the falling edge and then
+left on a 100 pF capacitor, and the charge is the change of CAP from 5 ns
+before to 50 ns after the edge, times 100 pF, less Ifb times the time the
+feedback ran. It includes the charge that the closing switch on CAP takes
+from it. Both were study runs outside signoff, with the same model header of
+the kit's corners that signoff uses.
 
 .. list-table:: Feedback currents (nA) and step charge (fC), schematic
    :header-rows: 1
@@ -652,15 +658,15 @@ header that signoff uses.
      - 128.9
      - 134.4
    * - step charge, down
-     - 7.7
-     - 6.0
+     - 6.9
+     - 5.3
+     - 8.8
      - 8.6
-     - 8.9
    * - step charge, up
-     - 7.4
-     - 4.8
-     - 9.4
-     - 8.2
+     - 7.1
+     - 5.4
+     - 9.1
+     - 9.0
 
 Ifb is 5 to 13 % above 120 nA. The IBIAS diode of the bias cell has 0.52 V
 across it at the typical corner, where the sink units and the bias cell's
@@ -710,40 +716,40 @@ corner, on the schematic of feedback and bias.
      - −4.69
      - −4.69
    * - COMP rises 5 ns before, OUT flips
-     - 61.8
      - 62.6
-     - 61.3
-     - 61.4
+     - 63.8
+     - 61.8
+     - 62.0
    * - COMP rises 5 ns after, COMP edge
      - 5.31
      - 5.25
      - 5.31
      - 5.31
    * - COMP rises 5 ns after, OUT flips
-     - 7.3
-     - 8.1
-     - 6.6
-     - 6.7
+     - 7.7
+     - 8.8
+     - 6.9
+     - 7.1
    * - COMP falls 5 ns before, COMP edge
      - −4.69
      - −4.75
      - −4.69
      - −4.69
    * - COMP falls 5 ns before, OUT flips
-     - 63.9
-     - 65.2
-     - 62.8
-     - 63.1
+     - 64.4
+     - 66.0
+     - 63.2
+     - 63.5
    * - COMP falls 5 ns after, COMP edge
      - 5.31
      - 5.25
      - 5.31
      - 5.31
    * - COMP falls 5 ns after, OUT flips
-     - 6.5
-     - 6.9
-     - 6.1
-     - 6.2
+     - 7.2
+     - 8.0
+     - 6.6
+     - 6.8
    * - misses
      - 0
      - 0
@@ -753,8 +759,8 @@ corner, on the schematic of feedback and bias.
 With the edge before the falling edge the sign latch holds the new sign,
 the step moves CAP back across VMID at once, and OUT flips when the
 comparator answers 60 ns later. With the edge after it the latch holds the
-old sign, COMP differs from it 5 ns after the edge, and OUT flips 1 to 3 ns
-after COMP. A study outside signoff ran the same bench with comparator edges
+old sign, COMP differs from it 5 ns after the edge, and OUT flips 1.3 to
+3.6 ns after COMP. A study outside signoff ran the same bench with comparator edges
 from 3 ns before to 3 ns after the falling edge, in both directions, at the
 four corners, and counted no miss. Edges 2.7 ns or more before the
 falling edge latched the new sign and edges after it the old one. Edges
@@ -771,13 +777,10 @@ so a comparator glitch in the low phase before CAP reaches VMID stops the
 feedback early and shortens tout. The comparator must give clean levels
 while it is away from its threshold.
 
-At the rising edge SIGN takes the comparator state about 1 ns after the
-stop latch has cleared, and OUT, which shows both, pulses to the wrong level
-for that time although COMP does not change. A study run of the late_edge
-bench 300 ns past the rising edge read pulses of 0.3 to 0.7 ns where OUT is
-low and 0.7 to 1.4 ns where it is high, longest at ss_hot. They fall in the
-low phase of a following neuron on the inverted clock, which samples its
-input only at its rising edge, 10 µs later.
+A study run of the late_edge bench 300 ns past the rising edge held OUT
+within 0.11 V of its level over the rising edge at every corner. With OUT
+taken straight from the exclusive-or, as first drawn, the same run read
+pulses of 0.3 to 1.4 ns there, longest at ss_hot.
 
 The cell is not laid out yet, so late_edge is met on the schematic only.
 

@@ -72,10 +72,21 @@ def control():
         ("source_control", NAND, {"A": "RUN", "B": "SIGNB", "Y": "FPUP_"}),
         ("source_inverter", INVERTER, {"A": "FPUP_", "Y": "FPUP"}),
 
-        # OUT is the sign, flipped by the stop latch
-        ("out_high", NAND, {"A": "SIGN", "B": "STOPB", "Y": "OUT_HIGHB"}),
-        ("out_low", NAND, {"A": "SIGNB", "B": "STOP", "Y": "OUT_LOWB"}),
-        ("out", NAND, {"A": "OUT_HIGHB", "B": "OUT_LOWB", "Y": "OUT"}),
+        # RESULT is the sign, flipped by the stop latch
+        ("result_high", NAND, {"A": "SIGN", "B": "STOPB", "Y": "RESULT_HIGHB"}),
+        ("result_low", NAND, {"A": "SIGNB", "B": "STOP", "Y": "RESULT_LOWB"}),
+        ("result", NAND, {"A": "RESULT_HIGHB", "B": "RESULT_LOWB", "Y": "RESULT"}),
+
+        # OUT shows COMP while CLK is high and RESULT while it is low. At the
+        # rising edge SIGN and the stop latch change at different times and
+        # RESULT pulses, so the term COMP and RESULT holds OUT while the
+        # other two terms change places.
+        ("follow", NAND, {"A": "CLK", "B": "COMP", "Y": "FOLLOWB"}),
+        ("show_result", NAND, {"A": "CLKB", "B": "RESULT", "Y": "SHOW_RESULTB"}),
+        ("agree", NAND, {"A": "COMP", "B": "RESULT", "Y": "AGREEB"}),
+        ("either", NAND, {"A": "FOLLOWB", "B": "SHOW_RESULTB", "Y": "EITHER"}),
+        ("either_inverter", INVERTER, {"A": "EITHER", "Y": "EITHERB"}),
+        ("out", NAND, {"A": "EITHERB", "B": "AGREEB", "Y": "OUT"}),
 
         # charge step drivers, at rest while CLK is high
         ("step_down", NAND, {"A": "CLKB", "B": "SIGN", "Y": "DOWN"}),

@@ -182,6 +182,23 @@ def test_next_high_phase_clears_the_stop_latch():
     assert state(logic) == (0, 0, SOURCE, STEP_UP)
 
 
+@pytest.mark.parametrize("clock", [0, 1])
+@pytest.mark.parametrize("comp", [0, 1])
+@pytest.mark.parametrize("result", [0, 1])
+def test_out_shows_comp_while_high_and_the_result_while_low(clock, comp, result):
+    # RESULT, the sign flipped by the stop latch, is set here in place of its gate
+    logic = Logic(Control(), driven=["RESULT"])
+    logic.apply(CLK=clock, COMP=comp, RESULT=result)
+    assert logic.nets["OUT"] == (comp if clock else result)
+
+
+def test_out_has_a_term_that_holds_it_while_comp_and_result_agree():
+    drivers = {nets["Y"]: (type(gate).__name__, nets) for _, gate, nets in control() if "Y" in nets}
+    _, nets = drivers["OUT"]
+    terms = [drivers[nets[port]] for port in ("A", "B")]
+    assert ("Nand2", {"A": "COMP", "B": "RESULT", "Y": "AGREEB"}) in terms
+
+
 def test_late_edge_cases_straddle_the_falling_edge_both_ways():
     cases = sorted((case["direction"], case["shift"]) for case in LATE_EDGE["cases"])
     assert cases == [(-1, -5e-9), (-1, 5e-9), (1, -5e-9), (1, 5e-9)]
