@@ -35,7 +35,7 @@ Rfine fine 0 1k
 
 * case {{ k }}: comparator {{ "rising" if case.direction > 0 else "falling" }} {{ '%g' | format(case.shift | abs * 1e9) }} ns {{ "before" if case.shift < 0 else "after" }} the falling edge
 Vrelease{{ k }} release{{ k }} 0 PWL(0 1 {tclk/2 - {{ (-case.release) | spice }}} 1 {tclk/2 - {{ (-case.release - edge) | spice }}} 0)
-Bstart{{ k }} start{{ k }} 0 V = v(vmid) + {{ case.start | spice }}
+Bstart{{ k }} start{{ k }} 0 V = v(vmid) {{ "+" if case.start > 0 else "-" }} {{ case.start | abs | spice }}
 Shold{{ k }} cap{{ k }} start{{ k }} release{{ k }} 0 hold_switch
 Ccap{{ k }} cap{{ k }} 0 {{ capacitance | spice }}
 Iramp{{ k }} 0 cap{{ k }} PWL(0 {{ (case.direction * ramp_current) | spice }} {tclk/2 - {{ (edge / 2) | spice }}} {{ (case.direction * ramp_current) | spice }} {tclk/2 + {{ (edge / 2) | spice }}} 0)
