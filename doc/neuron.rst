@@ -760,12 +760,13 @@ With the edge before the falling edge the sign latch holds the new sign,
 the step moves CAP back across VMID at once, and OUT flips when the
 comparator answers 60 ns later. With the edge after it the latch holds the
 old sign, COMP differs from it 5 ns after the edge, and OUT flips 1.3 to
-3.6 ns after COMP. A study outside signoff ran the same bench with comparator edges
-from 3 ns before to 3 ns after the falling edge, in both directions, at the
-four corners, and counted no miss. Edges 2.7 ns or more before the
-falling edge latched the new sign and edges after it the old one. Edges
-0.6 to 0.7 ns before it latched either, and OUT then flipped 1 to 3 ns after
-the falling edge or when the comparator answered.
+3.6 ns after COMP. A study outside signoff ran the same bench with comparator edges placed
+from 3 ns before to 3 ns after the falling edge, measured at −2.7 to
++3.3 ns, in both directions, at the four corners, and counted no miss.
+Edges 2.6 ns or more before the falling edge latched the new sign and edges
+after it the old one. Edges 0.6 to 0.7 ns before it latched either, and OUT
+then flipped within 3.5 ns of the falling edge or when the comparator
+answered.
 
 Each corner takes about 12 s of one core.
 
