@@ -8,6 +8,7 @@ import pytest
 
 from neuron.bias import Bias
 from neuron.comparator import Comparator
+from neuron.feedback import Feedback
 from neuron.integrator import Integrator
 from neuron.reset_pulse import reset_pulse
 from neuron.synapse_control import synapse_control
@@ -25,6 +26,7 @@ CELLS = {
     "bias": (lambda: Bias().netlist(), "Xbias ibias pbias vdd vss bias"),
     "integrator": (lambda: Integrator().netlist(), "Xintegrator cap vmid rst rstb vdd vss integrator"),
     "comparator": (lambda: Comparator().netlist(), "Xcomparator comp_input vmid ibias comp vdd vss comparator"),
+    "feedback": (lambda: Feedback().netlist(), "Xfeedback sign cap vmid comp clk ibias pbias out vdd vss feedback"),
 }
 
 SOURCES = """
