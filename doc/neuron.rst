@@ -1261,6 +1261,344 @@ The schematic devices carry no drain and source areas, so the junctions of
 the wide pair, tail and sink are missing from these figures. On the
 extracted cell they load TAIL, FIRST and SECOND, and the delay will grow.
 
+feedback
+--------
+
+feedback removes the integrated charge from CAP while the clock is low and
+makes OUT (the charge-and-discharge neuron paper, section IV.C, feedback
+circuit). Its source, three pfet units on PBIAS, and its sink, three nfet
+units on NBIAS, mirror the 120 nA of the bias cell. Each is steered by a
+pair of switches, to CAP while it runs and to VMID while it is idle, so its
+output device stays in saturation and the open switch on CAP sees almost no
+voltage.
+
+The sign latch, a library latch that is transparent while CLK is high,
+copies COMP to SIGN, so SIGN follows the comparator through the high phase
+and holds its state at the falling edge. While CLK is low the feedback
+drives CAP back toward VMID, with the sink while SIGN is high and with the
+source while it is low. A stop latch of three nor2 gates is held clear while
+CLK is high. While CLK is low it is set by level whenever COMP differs from
+SIGN, and once set it turns the feedback off and flips OUT. Its set input
+sees the clock through the clock inverter and three more inverters, so it is
+released four gate delays after the sign latch closes, once SIGN holds the
+latched level. A comparator edge that comes just after the falling edge
+leaves COMP different from SIGN, and the latch sets as soon as it may
+(second review, case 2).
+
+While CLK is low OUT is SIGN exclusive-or the stop latch, so it keeps the
+latched sign until the stop latch sets, and tout is the time from the
+falling edge to the edge of OUT. While CLK is high OUT shows COMP, the sign
+that the falling edge will latch, so a following neuron on the inverted
+clock, which samples OUT at its rising edge, sees the new sign (second
+review, case 1). At the rising edge SIGN takes the comparator state about
+1 ns after the stop latch clears, so the exclusive-or pulses there. A third
+term of OUT, COMP and the exclusive-or, holds OUT while the other two change
+places, so OUT does not pulse.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - CAP
+     - analog
+     - integration node
+   * - VMID
+     - analog input
+     - analog ground, VDD/2, takes the idle currents
+   * - COMP
+     - digital input
+     - comparator output, high while CAP is above VMID
+   * - CLK
+     - digital input
+     - clock
+   * - NBIAS
+     - analog input
+     - gate of the sink units, the IBIAS net of the bias cell
+   * - PBIAS
+     - analog input
+     - gate of the source units, from the bias cell
+   * - SIGN
+     - digital output
+     - sign latch output
+   * - OUT
+     - digital output
+     - time-encoded output
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Control, the truth table of the paper's Fig. 9
+   :header-rows: 1
+
+   * - CLK
+     - Stop latch
+     - SIGN
+     - FPUP\_
+     - FPDN
+     - OUT
+   * - high
+     - held clear
+     - follows COMP
+     - high
+     - low
+     - COMP
+   * - low
+     - clear
+     - high, held
+     - high
+     - high, sinking
+     - high
+   * - low
+     - clear
+     - low, held
+     - low, sourcing
+     - low
+     - low
+   * - low
+     - set
+     - held
+     - high
+     - low
+     - not SIGN
+
+FPUP and FPDN\_ are the complements of FPUP\_ and FPDN and close the VMID
+branches. The stop latch stays set for the rest of the low phase, so COMP
+returning to the sign after the crossing does not restart the feedback.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - MPF0 to MPF2
+     - pfet_01v8
+     - 1/2
+     - source units, gate PBIAS, drain SOURCE
+   * - MNF0 to MNF2
+     - nfet_01v8
+     - 1/2
+     - sink units, gate NBIAS, drain SINK
+   * - PCAP, PMID
+     - pfet_01v8
+     - 0.42/0.5
+     - SOURCE to CAP, gate FPUP\_, and SOURCE to VMID, gate FPUP
+   * - NCAP, NMID
+     - nfet_01v8
+     - 0.42/0.5
+     - SINK to CAP, gate FPDN, and SINK to VMID, gate FPDN\_
+   * - CDOWN, CUP
+     - cap_mim_m3_1
+     - 2.485/2.485
+     - top plate CAP, bottom plates DOWN and UP, 13.9 fF each
+   * - CDOWNB, CUPB
+     - cap_mim_m3_1
+     - 2/2
+     - top plate CAP, bottom plates DOWNB and UPB, 9.2 fF each
+   * - control
+     - library inverter, nand2, nor2 and latch
+     - default sizes
+     - 30 gates, the sign and stop latches, the steering controls, OUT and
+       the step drivers
+
+The units are the bias cell's units, read from neuron.bias, repeated
+instances rather than a multiplier. Every channel on CAP is 0.5 µm long.
+
+Charge step
+~~~~~~~~~~~
+
+The comparator's delay after the 0.06 V/µs feedback ramp crosses VMID adds
+to tout. At the falling edge the cell moves a fixed charge onto CAP in the
+direction of the feedback, down while SIGN is high and up while it is low,
+so that CAP crosses VMID that much earlier. The charge is Ifb times the
+comparator's ramp delay, one parameter, step_charge. The comparator bench
+gives ramp delays of 49 to 89 ns over the corners, about 70 ns in the
+middle, so step_charge is 8.4 fC.
+
+The smallest cap_mim_m3_1 plate, 2 µm on a side, moves 16.6 fC at full
+swing, twice the step, and a gate that swings to VMID only would make the
+charge follow VMID rather than the supply. An nfet gate on CAP would make the
+charge depend on its threshold, which moves with the corner. Each step
+therefore drives a plate of 2.485 µm one way and a plate of 2 µm the other,
+and the charge is the full swing times the difference of the two, 8.35 fC at
+the typical corner. The large plate's side follows from step_charge, and any
+charge from zero can be
+set. Both drivers return to rest at the rising edge, while the reset pulse
+holds CAP at VMID. The four plates add 46 fF to CAP.
+
+Currents and step charge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The currents below come from a 3 µs transient of the schematic with the
+bias cell at IBIAS of 1 µA, COMP held high or low, and CAP held by a voltage
+source at VMID, or 0.6 V from it on the side that the feedback drives back,
+averaged from 1 to 2 µs after the falling edge. For the step charge CAP is
+held at VMID by an ideal switch until 20 ns before the falling edge and then
+left on a 100 pF capacitor, and the charge is the change of CAP from 5 ns
+before to 50 ns after the edge, times 100 pF, less Ifb times the time the
+feedback ran. It includes the charge that the closing switch on CAP takes
+from it. Both were study runs outside signoff, with the same model header of
+the kit's corners that signoff uses.
+
+.. list-table:: Feedback currents (nA) and step charge (fC), schematic
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - sink, CAP at VMID
+     - 127.9
+     - 126.0
+     - 130.6
+     - 130.0
+   * - source, CAP at VMID
+     - 126.8
+     - 126.7
+     - 128.9
+     - 134.3
+   * - sink, CAP 0.6 V above VMID
+     - 130.5
+     - 127.6
+     - 135.2
+     - 134.6
+   * - source, CAP 0.6 V below VMID
+     - 126.9
+     - 126.7
+     - 128.9
+     - 134.4
+   * - step charge, down
+     - 8.0
+     - 6.1
+     - 10.2
+     - 10.1
+   * - step charge, up
+     - 8.2
+     - 6.3
+     - 10.5
+     - 10.4
+
+Ifb is 5 to 13 % above 120 nA. The IBIAS diode of the bias cell has 0.52 V
+across it at the typical corner, where the sink units and the bias cell's
+pfet reference have about 0.9 V, and the 2 µm channels carry that much more
+current. The step charge follows the supply and the MIM corner, so it is
+smallest at ss_hot, where the comparator is slowest.
+
+Late edge bench
+~~~~~~~~~~~~~~~
+
+The late_edge bench holds four feedback cells on one bias cell, IBIAS from
+an ideal 1 µA source and VMID from an ideal VDD/2 source behind 1 kΩ. Each
+CAP is an ideal 2 pF capacitor, held by an ideal switch 0.1 mV from VMID and
+released so that 40 nA, one synapse at full weight, ramps it through VMID
+until the falling clock edge. The comparator of each case compares CAP with
+VMID and shows its decision 60 ns later through a digital delay, so its edge
+lands 5 ns before or 5 ns after the falling edge, rising in two cases and
+falling in two, and it still answers the feedback that drives CAP back. The
+bench runs one period from an operating point with CLK high, at a maximum
+step of 10 ns and 1 ns from 120 ns before to 150 ns after the falling edge,
+with 100 ps edges on CLK and COMP.
+
+A miss is a case in which OUT at 10 ns before the rising edge is still at
+the level of SIGN, read in the middle of the low phase. misses counts them
+and row late_edge holds the count at zero at every corner. The bench also
+prints each comparator edge and each flip time, the time for which OUT keeps
+the latched level after the falling edge, read as the integral of OUT, so a
+case without an edge reads the whole low phase without a failed measure.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/neuron.toml late_edge --corner C`` for each
+corner, on the schematic of feedback and bias.
+
+.. list-table:: Late edge bench, schematic (ns)
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - COMP rises 5 ns before, COMP edge
+     - −4.69
+     - −4.75
+     - −4.69
+     - −4.69
+   * - COMP rises 5 ns before, OUT flips
+     - 62.6
+     - 63.8
+     - 61.8
+     - 62.0
+   * - COMP rises 5 ns after, COMP edge
+     - 5.31
+     - 5.25
+     - 5.31
+     - 5.31
+   * - COMP rises 5 ns after, OUT flips
+     - 7.8
+     - 8.8
+     - 6.9
+     - 7.1
+   * - COMP falls 5 ns before, COMP edge
+     - −4.69
+     - −4.75
+     - −4.69
+     - −4.69
+   * - COMP falls 5 ns before, OUT flips
+     - 64.4
+     - 66.0
+     - 63.2
+     - 63.5
+   * - COMP falls 5 ns after, COMP edge
+     - 5.31
+     - 5.25
+     - 5.31
+     - 5.31
+   * - COMP falls 5 ns after, OUT flips
+     - 7.2
+     - 8.0
+     - 6.6
+     - 6.8
+   * - misses
+     - 0
+     - 0
+     - 0
+     - 0
+
+With the edge before the falling edge the sign latch holds the new sign,
+the step moves CAP back across VMID at once, and OUT flips when the
+comparator answers 60 ns later. With the edge after it the latch holds the
+old sign, COMP differs from it 5 ns after the edge, and OUT flips 1.3 to
+3.6 ns after COMP. A study outside signoff ran the same bench with comparator edges placed
+from 3 ns before to 3 ns after the falling edge, measured at −2.7 to
++3.3 ns, in both directions, at the four corners, and counted no miss.
+Edges 2.6 ns or more before the falling edge latched the new sign and edges
+after it the old one. Edges 0.6 to 0.7 ns before it latched either, and OUT
+then flipped within 3.5 ns of the falling edge or when the comparator
+answered.
+
+Each corner takes about 12 s of one core.
+
+Special cases
+~~~~~~~~~~~~~
+
+The stop latch sets on any difference of COMP from SIGN while CLK is low,
+so a comparator glitch in the low phase before CAP reaches VMID stops the
+feedback early and shortens tout. The comparator must give clean levels
+while it is away from its threshold.
+
+A study run of the late_edge bench 300 ns past the rising edge held OUT
+within 0.11 V of its level over the rising edge at every corner. With OUT
+taken straight from the exclusive-or, as first drawn, the same run read
+pulses of 0.3 to 1.4 ns there, longest at ss_hot.
+
+The cell is not laid out yet, so late_edge is met on the schematic only.
+
 Sign-off run time
 -----------------
 

@@ -127,6 +127,50 @@ COMPARATOR = {
 # a sweep of 50 mV in steps of 10 uV reads the offset to 0.01 mV
 COMPARATOR_OFFSET = {"span": 25e-3, "resolution": 10e-6, "bias_current": 1e-6}
 
+# The comparator edge is placed by holding CAP a little way from VMID and
+# releasing it so that the ramp crosses VMID one comparator delay before the
+# edge. The short approach keeps the crossing time independent of the
+# capacitance that the feedback cell adds to CAP.
+LATE_OFFSET = 5e-9
+LATE_CAPACITANCE = 2e-12
+LATE_CURRENT = 40e-9
+LATE_DELAY = 60e-9
+LATE_APPROACH = 0.1e-3
+
+
+def late_edge_cases():
+    cases = []
+    for direction in (1, -1):
+        for shift in (-LATE_OFFSET, LATE_OFFSET):
+            release = shift - LATE_DELAY - LATE_APPROACH * LATE_CAPACITANCE / LATE_CURRENT
+            cases.append({"direction": direction, "shift": shift, "release": release,
+                          "start": -direction * LATE_APPROACH})
+    return cases
+
+
+LATE_FINE_STEP = 1e-9
+LATE_FINE_BEFORE = 120e-9
+LATE_FINE_AFTER = 150e-9
+
+LATE_EDGE = {
+    "step": 10e-9,
+    "fine_step": LATE_FINE_STEP,
+    "fine_before": LATE_FINE_BEFORE,
+    "fine_after": LATE_FINE_AFTER,
+    "fine_times": [index * LATE_FINE_STEP for index in range(round(-LATE_FINE_BEFORE / LATE_FINE_STEP),
+                                                             round(LATE_FINE_AFTER / LATE_FINE_STEP) + 1)],
+    "edge": 100e-12,
+    "offset": LATE_OFFSET,
+    "bias_current": 1e-6,
+    "capacitance": LATE_CAPACITANCE,
+    "ramp_current": LATE_CURRENT,
+    "comparator_delay": LATE_DELAY,
+    "comparator_width": 10e-6,
+    "approach": LATE_APPROACH,
+    "read_before": 10e-9,
+    "window": 30e-9,
+    "cases": late_edge_cases(),
+
 # the currents are compared from 1 us after the rising edge, when the window
 # is open, to 1 us before the falling edge that ends the run
 WRITE = {
@@ -190,6 +234,7 @@ BENCHES = {
     "integrator_reset": ("integrator_reset.sp.j2", INTEGRATOR_RESET),
     "comparator": ("comparator.sp.j2", COMPARATOR),
     "comparator_offset": ("comparator_offset.sp.j2", COMPARATOR_OFFSET),
+    "late_edge": ("late_edge.sp.j2", LATE_EDGE),
     "write": ("write.sp.j2", WRITE),
     "two_edges": ("two_edges.sp.j2", TWO_EDGES),
     "synapse_current": ("synapse_current.sp.j2", SYNAPSE_CURRENT),
