@@ -170,6 +170,7 @@ LATE_EDGE = {
     "read_before": 10e-9,
     "window": 30e-9,
     "cases": late_edge_cases(),
+}
 
 # the currents are compared from 1 us after the rising edge, when the window
 # is open, to 1 us before the falling edge that ends the run
