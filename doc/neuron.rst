@@ -745,18 +745,70 @@ bench was also run at tt and ff_cold.
 The write from VSS settles to its reference, and the write from 400 to 40 nA
 leaves the error. In a probe of the ff_hot run the line still decayed with a
 time constant of about 2 µs near the end of the low phase, and W ended
-0.59 mV above the reference when the switch opened. The
-same run at a maximum step of 10 ns read 0.956 % again. Finding D12 gave 1.0 %
+0.59 mV above the reference when the switch opened. The same run at a
+maximum step of 10 ns read 0.956 % again. Finding D12 gave 1.0 %
 at ff_hot for this case, so the margin is small.
 
 Every window is short, and by the same time for a source and a sink, so the
 shortfall comes from the control and not from the current sources. A probe
 of PDN and PUP\_ in an ss_hot run with 10 ns edges put the end of the window
-33 to 50 ns before the edge of IN plus the reset length. In these runs reset_pulse is
-its extracted netlist, while synapse_control inside the schematic synapse is
-its schematic, whose replica delay lacks the wiring and junction capacitance
+33 to 50 ns before the edge of IN plus the reset length. In these runs
+reset_pulse is its extracted netlist, while synapse_control inside the
+schematic synapse is its schematic, whose replica delay lacks the wiring and junction capacitance
 of the layout and is shorter. The window bench, with both cells extracted,
 read 6.4 ns at ss_hot in a run made for this comparison.
+
+The synapse_current bench, run as ``signoff sim signoff/neuron.toml
+synapse_current -j 2`` with the schematic feedback and bias cells, read the
+following at the four corners.
+
+.. list-table:: synapse_current
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - weight_v (V)
+     - 0.650
+     - 0.645
+     - 0.656
+     - 0.581
+   * - source_na
+     - 39.47
+     - 39.65
+     - 39.29
+     - 39.79
+   * - sink_na
+     - 39.60
+     - 39.68
+     - 39.49
+     - 39.59
+   * - feedback_source_na
+     - 126.84
+     - 126.65
+     - 128.94
+     - 134.39
+   * - feedback_sink_na
+     - 127.85
+     - 125.97
+     - 130.75
+     - 130.09
+   * - ratio_source
+     - 1.245
+     - 1.252
+     - 1.219
+     - 1.184
+   * - ratio_sink
+     - 1.239
+     - 1.260
+     - 1.208
+     - 1.217
+
+The feedback carries 126 to 134 nA where the plan has 120 nA, so the ratios
+sit 0.07 to 0.15 below the 1.33 of the plan and 0.08 above the lower limit
+at worst (ratio_source at ff_hot).
 
 MN1 alone
 ~~~~~~~~~
