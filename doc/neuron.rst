@@ -665,8 +665,7 @@ over the feedback current of the same direction.
 
 The ratio rows hold full scale at Dout of 0.9 and more, because four
 synapses at full weight then deliver more than the feedback removes, and
-they fail a feedback mirror at twice its width, which puts the ratio near
-0.67.
+they fail a feedback mirror at twice its width, which halves the ratio.
 
 Results
 ~~~~~~~
