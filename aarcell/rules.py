@@ -16,6 +16,10 @@ NARROW_W = 0.55
 # minimum length, and sixty of them would take the supply row (finding D4)
 LOGIC_PFET_L_MIN = 0.35
 
+# a 0.42/0.15 pfet with 0.99 V across it leaks 6.9 nA into CAP at ff_hot, and
+# at 0.5 um under a picoampere (finding D3)
+CAP_L_MIN = 0.5
+
 MIM = {"cap_mim_m3_1": {"w_min": 2.0, "l_min": 2.0, "w_max": 30.0, "l_max": 30.0}}
 
 TAPS = {
@@ -54,6 +58,12 @@ def check_logic_mosfet(name, model, w, l):
     check_mosfet(name, model, w, l)
     if MOSFETS[model]["polarity"] == "p" and l < LOGIC_PFET_L_MIN:
         raise ParameterError(f"{name}.l: {l} um is under {LOGIC_PFET_L_MIN} um, the shortest pfet in logic")
+
+
+def check_cap_mosfet(name, model, w, l):
+    check_logic_mosfet(name, model, w, l)
+    if l < CAP_L_MIN:
+        raise ParameterError(f"{name}.l: {l} um is under {CAP_L_MIN} um, the shortest channel on CAP")
 
 
 def check_mim(name, model, w, l):

@@ -15,6 +15,8 @@ DEFAULTS = {
     "pfet_unit": {"model": "pfet_01v8", "w": 1.0, "l": 2.0},
     "diode_units": 25,
     "reference_units": 3,
+    "decoupling": {"model": "nfet_01v8", "w": 20.0, "l": 20.0},
+    "decoupling_units": 4,
 }
 
 
@@ -27,10 +29,10 @@ class Bias:
             raise ParameterError(f"bias: unknown parameter {sorted(unknown)[0]!r}")
         self.sizes = {key: dict(value, **sizes.get(key, {})) if isinstance(value, dict) else sizes.get(key, value)
                       for key, value in DEFAULTS.items()}
-        for key in ("nfet_unit", "pfet_unit"):
+        for key in ("nfet_unit", "pfet_unit", "decoupling"):
             size = self.sizes[key]
             check_mosfet(key, size["model"], size["w"], size["l"])
-        for key in ("diode_units", "reference_units"):
+        for key in ("diode_units", "reference_units", "decoupling_units"):
             if not isinstance(self.sizes[key], int) or self.sizes[key] < 1:
                 raise ParameterError(f"bias.{key}: give a whole number of units, got {self.sizes[key]!r}")
 

@@ -3,16 +3,13 @@ from pathlib import Path
 
 from aarcell import render
 from aarcell.logic import Inverter, Latch, Nand2, Nor2
-from aarcell.rules import MIM, ParameterError, check_logic_mosfet, check_mim, check_mosfet, snap
+from aarcell.rules import MIM, ParameterError, check_cap_mosfet, check_mim, check_mosfet, snap
 from aarcell.templates import write_view
 from neuron.bias import DEFAULTS as BIAS
 
 TEMPLATES = Path(__file__).parent / "templates"
 
 PORTS = ["CAP", "VMID", "COMP", "CLK", "NBIAS", "PBIAS", "SIGN", "OUT", "VDD", "VSS"]
-
-# every device whose channel touches CAP (device rules of the architecture)
-CAP_L_MIN = 0.5
 
 # cap_mim_m3_1 at the typical corner, 2 fF/um2 over each side grown by 0.15 um
 MIM_DENSITY = 2e-15
@@ -124,10 +121,7 @@ class Feedback:
         for key in ("source_unit", "sink_unit"):
             check_mosfet(key, s[key]["model"], s[key]["w"], s[key]["l"])
         for key in ("switch_p", "switch_n"):
-            check_logic_mosfet(key, s[key]["model"], s[key]["w"], s[key]["l"])
-            if s[key]["l"] < CAP_L_MIN:
-                raise ParameterError(f"{key}.l: {s[key]['l']} um is under {CAP_L_MIN} um, the shortest channel "
-                                     f"on CAP")
+            check_cap_mosfet(key, s[key]["model"], s[key]["w"], s[key]["l"])
         for key, polarity in (("source_unit", "pfet_01v8"), ("switch_p", "pfet_01v8"),
                               ("sink_unit", "nfet_01v8"), ("switch_n", "nfet_01v8")):
             if s[key]["model"] != polarity:

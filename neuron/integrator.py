@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_logic_mosfet, check_mim, snap
+from aarcell.rules import ParameterError, check_cap_mosfet, check_mim, snap
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -17,8 +17,6 @@ DEFAULTS = {
     "plates": 2,
 }
 
-# every channel that touches CAP is this long at least (finding D3)
-CAP_L_MIN = 0.5
 MIN_PLATES = 2
 
 
@@ -50,9 +48,7 @@ class Integrator:
             self.sizes[dummy] = dict(size, w=snap(size["w"] / 2))
         for key in ("reset_n", "reset_p", "dummy_n", "dummy_p"):
             size = self.sizes[key]
-            check_logic_mosfet(key, size["model"], size["w"], size["l"])
-            if size["l"] < CAP_L_MIN:
-                raise ParameterError(f"{key}.l: {size['l']} um is under {CAP_L_MIN} um, the shortest channel on CAP")
+            check_cap_mosfet(key, size["model"], size["w"], size["l"])
 
     def netlist(self):
         return render("integrator.sp.j2", [TEMPLATES], **self.sizes)

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_mosfet
+from aarcell.rules import ParameterError, check_cap_mosfet, check_mosfet
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -19,9 +19,6 @@ DEFAULTS = {
     "source_switch": {"model": "pfet_01v8", "w": 0.42, "l": 0.5},
 }
 
-# a 0.42/0.15 switch leaks nanoamperes into CAP at ff_hot (finding D3)
-CAP_L_MIN = 0.5
-
 
 class Synapse:
     name = "synapse"
@@ -32,11 +29,8 @@ class Synapse:
             raise ParameterError(f"synapse: unknown parameter {sorted(unknown)[0]!r}")
         self.sizes = {key: dict(value, **sizes.get(key, {})) for key, value in DEFAULTS.items()}
         for key, size in self.sizes.items():
-            check_mosfet(key, size["model"], size["w"], size["l"])
-        for key in ("sink_switch", "source_switch"):
-            if self.sizes[key]["l"] < CAP_L_MIN:
-                raise ParameterError(f"{key}.l: {self.sizes[key]['l']} um is under {CAP_L_MIN} um, "
-                                     f"the shortest channel on CAP")
+            check = check_cap_mosfet if key in ("sink_switch", "source_switch") else check_mosfet
+            check(key, size["model"], size["w"], size["l"])
 
     def netlist(self):
         return render("synapse.sp.j2", [TEMPLATES], **self.sizes)

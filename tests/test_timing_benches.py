@@ -8,13 +8,16 @@ from neuron.benches import RACE, WINDOW, deck
 
 PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
 
-# the pulse is CLK times the complement of CLK delayed by an ideal line, so
-# its width at half supply is the line's delay
+# The pulse is CLK times the complement of CLK delayed by an ideal line, so
+# its width at half supply is the line's delay. With the B-source straight
+# on the 30 fF load of RST the time step of that line run shrinks without
+# end, and 10 ohm in between, 0.3 ps with the load, avoids it.
 RESET_STAND_IN = """
 .subckt reset_pulse CLK RST RSTB CLKD VDD VSS
 Tline CLK VSS CLKD VSS Z0=50 TD={delay}
 Rend CLKD VSS 50
-Bpulse RST VSS V = v(CLK) * (1 - v(CLKD) / v(VDD))
+Bpulse PULSE VSS V = v(CLK) * (1 - v(CLKD) / v(VDD))
+Rpulse PULSE RST 10
 Binverse RSTB VSS V = v(VDD) - v(RST)
 .ends
 """
@@ -47,8 +50,8 @@ def test_reset_width_is_the_stand_in_delay(tmp_path, delay):
 
 
 def test_reset_without_pulse_fails(tmp_path):
-    stand_in = RESET_STAND_IN.replace("{delay}", "100n").replace("Bpulse RST VSS V = v(CLK) * (1 - v(CLKD) / v(VDD))",
-                                                                  "Rpulse RST VSS 1k")
+    stand_in = RESET_STAND_IN.replace("{delay}", "100n").replace("Bpulse PULSE VSS V = v(CLK) * (1 - v(CLKD) / v(VDD))",
+                                                                  "Rnopulse PULSE VSS 1k")
     output = run(tmp_path, with_cells(deck("reset"), stand_in))
     assert not re.search(r"^width_ns\s*=", output, re.MULTILINE)
 
