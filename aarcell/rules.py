@@ -32,6 +32,19 @@ class ParameterError(ValueError):
     pass
 
 
+def merge_sizes(cell, defaults, given):
+    unknown = set(given) - set(defaults)
+    if unknown:
+        raise ParameterError(f"{cell}: unknown parameter {sorted(unknown)[0]!r}")
+    return {key: dict(value, **given.get(key, {})) if isinstance(value, dict) else given.get(key, value)
+            for key, value in defaults.items()}
+
+
+def check_count(name, value, least=1, what="units"):
+    if not isinstance(value, int) or value < least:
+        raise ParameterError(f"{name}: give a whole number of at least {least} {what}, got {value!r}")
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_mosfet
+from aarcell.rules import check_count, check_mosfet, merge_sizes
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -24,17 +24,12 @@ class Bias:
     name = "bias"
 
     def __init__(self, **sizes):
-        unknown = set(sizes) - set(DEFAULTS)
-        if unknown:
-            raise ParameterError(f"bias: unknown parameter {sorted(unknown)[0]!r}")
-        self.sizes = {key: dict(value, **sizes.get(key, {})) if isinstance(value, dict) else sizes.get(key, value)
-                      for key, value in DEFAULTS.items()}
+        self.sizes = merge_sizes("bias", DEFAULTS, sizes)
         for key in ("nfet_unit", "pfet_unit", "decoupling"):
             size = self.sizes[key]
             check_mosfet(key, size["model"], size["w"], size["l"])
         for key in ("diode_units", "reference_units", "decoupling_units"):
-            if not isinstance(self.sizes[key], int) or self.sizes[key] < 1:
-                raise ParameterError(f"bias.{key}: give a whole number of units, got {self.sizes[key]!r}")
+            check_count(f"bias.{key}", self.sizes[key])
 
     def netlist(self):
         return render("bias.sp.j2", [TEMPLATES], **self.sizes)

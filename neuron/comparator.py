@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_logic_mosfet, check_mosfet
+from aarcell.rules import ParameterError, check_logic_mosfet, check_mosfet, merge_sizes
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -35,10 +35,7 @@ class Comparator:
     name = "comparator"
 
     def __init__(self, **sizes):
-        unknown = set(sizes) - set(DEFAULTS)
-        if unknown:
-            raise ParameterError(f"comparator: unknown parameter {sorted(unknown)[0]!r}")
-        self.sizes = {key: dict(value, **sizes.get(key, {})) for key, value in DEFAULTS.items()}
+        self.sizes = merge_sizes("comparator", DEFAULTS, sizes)
         for key, size in self.sizes.items():
             model = DEFAULTS[key]["model"]
             if size["model"] != model:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from aarcell import render
 from aarcell.logic import Inverter, Latch, Nand2, Nor2
-from aarcell.rules import MIM, ParameterError, check_cap_mosfet, check_mim, check_mosfet, snap
+from aarcell.rules import MIM, ParameterError, check_cap_mosfet, check_count, check_mim, check_mosfet, merge_sizes, snap
 from aarcell.templates import write_view
 from neuron.bias import DEFAULTS as BIAS
 
@@ -112,11 +112,7 @@ class Feedback:
     name = "feedback"
 
     def __init__(self, **sizes):
-        unknown = set(sizes) - set(DEFAULTS)
-        if unknown:
-            raise ParameterError(f"feedback: unknown parameter {sorted(unknown)[0]!r}")
-        self.sizes = {key: dict(value, **sizes.get(key, {})) if isinstance(value, dict) else sizes.get(key, value)
-                      for key, value in DEFAULTS.items()}
+        self.sizes = merge_sizes("feedback", DEFAULTS, sizes)
         s = self.sizes
         for key in ("source_unit", "sink_unit"):
             check_mosfet(key, s[key]["model"], s[key]["w"], s[key]["l"])
@@ -127,8 +123,7 @@ class Feedback:
             if s[key]["model"] != polarity:
                 raise ParameterError(f"{key}.model: give {polarity}, got {s[key]['model']}")
         for key in ("source_units", "sink_units"):
-            if not isinstance(s[key], int) or s[key] < 1:
-                raise ParameterError(f"feedback.{key}: give a whole number of units, got {s[key]!r}")
+            check_count(f"feedback.{key}", s[key])
         charge = s["step_charge"]
         if not isinstance(charge, (int, float)) or charge < 0:
             raise ParameterError(f"feedback.step_charge: give a charge of 0 C or more, got {charge!r}")

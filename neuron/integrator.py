@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_cap_mosfet, check_mim, snap
+from aarcell.rules import ParameterError, check_cap_mosfet, check_count, check_mim, merge_sizes, snap
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -24,17 +24,11 @@ class Integrator:
     name = "integrator"
 
     def __init__(self, **sizes):
-        unknown = set(sizes) - set(DEFAULTS)
-        if unknown:
-            raise ParameterError(f"integrator: unknown parameter {sorted(unknown)[0]!r}")
-        self.sizes = {key: dict(value, **sizes.get(key, {})) if isinstance(value, dict) else sizes.get(key, value)
-                      for key, value in DEFAULTS.items()}
+        self.sizes = merge_sizes("integrator", DEFAULTS, sizes)
         capacitor = self.sizes["capacitor"]
         check_mim("capacitor", capacitor["model"], capacitor["w"], capacitor["l"])
         plates = self.sizes["plates"]
-        if not isinstance(plates, int) or plates < MIN_PLATES:
-            raise ParameterError(f"integrator.plates: give a whole number of at least {MIN_PLATES} plates, "
-                                 f"got {plates!r}")
+        check_count("integrator.plates", plates, MIN_PLATES, "plates")
         n, p = self.sizes["reset_n"], self.sizes["reset_p"]
         if (n["w"], n["l"]) != (p["w"], p["l"]):
             raise ParameterError(f"integrator: the reset halves differ, n {n['w']}/{n['l']} against "

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_cap_mosfet, check_mosfet
+from aarcell.rules import check_cap_mosfet, check_mosfet, merge_sizes
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -24,10 +24,7 @@ class Synapse:
     name = "synapse"
 
     def __init__(self, **sizes):
-        unknown = set(sizes) - set(DEFAULTS)
-        if unknown:
-            raise ParameterError(f"synapse: unknown parameter {sorted(unknown)[0]!r}")
-        self.sizes = {key: dict(value, **sizes.get(key, {})) for key, value in DEFAULTS.items()}
+        self.sizes = merge_sizes("synapse", DEFAULTS, sizes)
         for key, size in self.sizes.items():
             check = check_cap_mosfet if key in ("sink_switch", "source_switch") else check_mosfet
             check(key, size["model"], size["w"], size["l"])

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_mosfet
+from aarcell.rules import check_count, check_mosfet, merge_sizes
 from aarcell.templates import write_view
 from neuron.synapse import DEFAULTS as SYNAPSE
 
@@ -20,15 +20,10 @@ class WeightLine:
     name = "weight_line"
 
     def __init__(self, **sizes):
-        unknown = set(sizes) - set(DEFAULTS)
-        if unknown:
-            raise ParameterError(f"weight_line: unknown parameter {sorted(unknown)[0]!r}")
-        self.sizes = {"diode": dict(DEFAULTS["diode"], **sizes.get("diode", {})),
-                      "units": sizes.get("units", DEFAULTS["units"])}
+        self.sizes = merge_sizes("weight_line", DEFAULTS, sizes)
         diode = self.sizes["diode"]
         check_mosfet("diode", diode["model"], diode["w"], diode["l"])
-        if not isinstance(self.sizes["units"], int) or self.sizes["units"] < 1:
-            raise ParameterError(f"weight_line.units: give a whole number of units, got {self.sizes['units']!r}")
+        check_count("weight_line.units", self.sizes["units"])
 
     def netlist(self):
         return render("weight_line.sp.j2", [TEMPLATES], **self.sizes)

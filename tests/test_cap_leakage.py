@@ -1,12 +1,11 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from neuron.benches import CAP_LEAKAGE, deck
+from decks import run
 
-PARAMETERS = ".param vdd=1.98\n.param tclk=20u\n"
+VDD = 1.98
 
 # every cell but the integrator is an empty stand-in, and the integrator's
 # stand-in leaks a set current into CAP and a set conductance to VSS
@@ -40,16 +39,6 @@ Cplates CAP VSS 2p
 """
 
 
-def run(tmp_path, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = text.split("\n", 1)
-    path = tmp_path / "case.sp"
-    path.write_text(title + "\n" + PARAMETERS + body)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return result.stdout + result.stderr
-
-
 def figures(output):
     return {name: float(value) for name, value in re.findall(r"^(\w+_na)\s*=\s*(\S+)", output, re.MULTILINE)}
 
@@ -62,7 +51,7 @@ def stand_in(leak, resistance="1e15"):
 # 0.13 nA is just past the 0.12 nA of the offset budget's leakage line
 @pytest.mark.parametrize("leak, expected", [("0.11n", 0.11), ("0.13n", 0.13), ("-0.13n", 0.13)])
 def test_leakage_at_vmid_is_the_stand_in_current(tmp_path, leak, expected):
-    found = figures(run(tmp_path, stand_in(leak)))
+    found = figures(run(tmp_path, stand_in(leak), VDD))
     assert found["leakage_na"] == pytest.approx(expected, abs=0.002)
     assert found["signed_vmid_na"] == pytest.approx(expected if not leak.startswith("-") else -expected, abs=0.002)
 
@@ -70,7 +59,7 @@ def test_leakage_at_vmid_is_the_stand_in_current(tmp_path, leak, expected):
 # a conductance to VSS leaks in proportion to CAP, so the three levels differ
 # by the swing over the resistance: 1 GOhm gives 0.99, 1.49 and 0.49 nA at 1.98 V
 def test_levels_follow_cap(tmp_path):
-    found = figures(run(tmp_path, stand_in("0", "1G")))
+    found = figures(run(tmp_path, stand_in("0", "1G"), VDD))
     assert found["leakage_na"] == pytest.approx(0.99, abs=0.01)
     assert found["leakage_high_na"] == pytest.approx(1.49, abs=0.01)
     assert found["leakage_low_na"] == pytest.approx(0.49, abs=0.01)
@@ -78,14 +67,14 @@ def test_levels_follow_cap(tmp_path):
 
 def test_missing_cap_current_prints_no_figure(tmp_path):
     line = next(line for line in stand_in("0.05n").splitlines() if line.startswith("Vcap "))
-    output = run(tmp_path, stand_in("0.05n").replace(line, "Ecap cap vmid vss vss 0"))
+    output = run(tmp_path, stand_in("0.05n").replace(line, "Ecap cap vmid vss vss 0"), VDD)
     assert "leakage_na" not in figures(output)
 
 
 def test_run_too_short_prints_no_figure(tmp_path):
     text = stand_in("0.05n").replace(f".tran 50n {CAP_LEAKAGE['stop'] * 1e6:g}u", ".tran 50n 6u")
     assert ".tran 50n 6u" in text
-    assert "leakage_na" not in figures(run(tmp_path, text))
+    assert "leakage_na" not in figures(run(tmp_path, text, VDD))
 
 
 def test_deck_states_its_step_and_extent():

@@ -1,7 +1,4 @@
 import math
-import re
-import shutil
-import subprocess
 
 import jinja2
 import pytest
@@ -10,8 +7,8 @@ from aarcell import render
 from aarcell.rules import ParameterError
 from neuron.benches import COMPARATOR, COMPARATOR_OFFSET, deck
 from neuron.comparator import DEFAULTS, TEMPLATES, Comparator
+from decks import figure, printed, run, with_cells
 
-PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
 
 BIAS_STAND_IN = """
 .subckt bias IBIAS PBIAS VDD VSS
@@ -21,30 +18,6 @@ Rreference PBIAS VSS 1meg
 """
 
 CASES = len(COMPARATOR["cases"])
-
-
-def run(tmp_path, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = text.split("\n", 1)
-    path = tmp_path / "case.sp"
-    path.write_text(title + "\n" + PARAMETERS + body)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
-    assert len(found) == 1, output
-    return float(found[0])
-
-
-def printed(output, name):
-    return re.search(rf"^{name}\s*=", output, re.MULTILINE) is not None
-
-
-def with_cells(text, *cells):
-    return text.replace("\n.end\n", "\n" + "".join(cells) + ".end\n")
 
 
 def test_netlist_has_the_ports_and_the_lvt_pair():

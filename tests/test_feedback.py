@@ -10,7 +10,7 @@ from neuron.bias import DEFAULTS as BIAS
 from neuron.feedback import DEFAULTS, TEMPLATES, Feedback, control, step_plates
 from neuron.synapse_control import synapse_control
 from test_synapse_control import Logic
-from test_timing_benches import figure, run, with_cells
+from decks import figure, run, with_cells
 
 
 def subcircuits(text):

@@ -1,7 +1,5 @@
 import math
 import re
-import shutil
-import subprocess
 
 import jinja2
 import pytest
@@ -9,8 +7,8 @@ import pytest
 from aarcell import ParameterError, render
 from neuron.benches import BENCHES, INTEGRATOR_RESET, TEMPLATES as BENCH_TEMPLATES, deck
 from neuron.integrator import DEFAULTS, TEMPLATES, Integrator
+from decks import figure, run, with_cells
 
-PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
 OFFSET = INTEGRATOR_RESET["offset"]
 PLATE = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -146,26 +144,6 @@ Voffset target VMID {offset}
 def integrator_stand_in(name="integrator", offset=0.0, resistance=1.0, extra=""):
     return (INTEGRATOR_STAND_IN.replace("{name}", name).replace("{offset}", repr(offset))
             .replace("{resistance}", repr(resistance)).replace("{extra}", extra))
-
-
-def with_cells(text, *cells):
-    return text.replace("\n.end\n", "\n" + "".join(cells) + ".end\n")
-
-
-def run(tmp_path, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = text.split("\n", 1)
-    path = tmp_path / "case.sp"
-    path.write_text(title + "\n" + PARAMETERS + body)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
-    assert len(found) == 1, output
-    return float(found[0])
 
 
 def split_deck(above, below, reset=None):

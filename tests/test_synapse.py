@@ -17,9 +17,9 @@ from neuron.synapse_control import synapse_control
 from neuron.weight_hold import WeightHold
 from neuron.weight_line import PORTS as LINE_PORTS
 from neuron.weight_line import WeightLine
+from decks import figure, printed, run, with_cells
 
 ROOT = Path(__file__).parent.parent
-PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
 
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 125, 1.62)}
 
@@ -46,30 +46,6 @@ WRITE_SYNAPSE = """
 Gsource VDD CAP LINE VSS 1e-7
 .ends
 """
-
-
-def run(tmp_path, text, name="case.sp"):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = text.split("\n", 1)
-    path = tmp_path / name
-    path.write_text(title + "\n" + PARAMETERS + body)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
-    assert len(found) == 1, output
-    return float(found[0])
-
-
-def printed(output, name):
-    return re.search(rf"^{name}\s*=", output, re.MULTILINE) is not None
-
-
-def with_cells(text, *cells):
-    return text.replace("\n.end\n", "\n" + "".join(cells) + ".end\n")
 
 
 def replace_line(text, start, new):

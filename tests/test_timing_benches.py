@@ -1,12 +1,10 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from neuron.benches import RACE, WINDOW, deck
+from decks import figure, run, with_cells
 
-PARAMETERS = ".param vdd=1.8\n.param tclk=20u\n"
 
 # The pulse is CLK times the complement of CLK delayed by an ideal line, so
 # its width at half supply is the line's delay. With the B-source straight
@@ -21,26 +19,6 @@ Rpulse PULSE RST 10
 Binverse RSTB VSS V = v(VDD) - v(RST)
 .ends
 """
-
-
-def run(tmp_path, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = text.split("\n", 1)
-    path = tmp_path / "case.sp"
-    path.write_text(title + "\n" + PARAMETERS + body)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
-    assert len(found) == 1, output
-    return float(found[0])
-
-
-def with_cells(text, *cells):
-    return text.replace("\n.end\n", "\n" + "".join(cells) + ".end\n")
 
 
 @pytest.mark.parametrize("delay", [60e-9, 120e-9])
