@@ -15,8 +15,6 @@ DEFAULTS = {
     "pfet_unit": {"model": "pfet_01v8", "w": 1.0, "l": 2.0},
     "diode_units": 25,
     "reference_units": 3,
-    "decoupling": {"model": "nfet_01v8", "w": 20.0, "l": 20.0},
-    "decoupling_units": 4,
 }
 
 
@@ -25,10 +23,10 @@ class Bias:
 
     def __init__(self, **sizes):
         self.sizes = merge_sizes("bias", DEFAULTS, sizes)
-        for key in ("nfet_unit", "pfet_unit", "decoupling"):
+        for key in ("nfet_unit", "pfet_unit"):
             size = self.sizes[key]
             check_mosfet(key, size["model"], size["w"], size["l"])
-        for key in ("diode_units", "reference_units", "decoupling_units"):
+        for key in ("diode_units", "reference_units"):
             check_count(f"bias.{key}", self.sizes[key])
 
     def netlist(self):

@@ -23,7 +23,13 @@ DEFAULTS = {
     "first_inverter_p": {"model": "pfet_01v8", "w": 0.42, "l": 1.0},
     "output_inverter_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.35},
     "output_inverter_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.5},
+    "decoupling": {"model": "nfet_01v8", "w": 20.0, "l": 20.0},
 }
+
+# Without the decoupling of NBIAS the comparator rings at its trip point: the
+# second stage's edges couple through the drain capacitance of the sink into
+# NBIAS, and the tail current that follows drives the next swing.
+DECOUPLING_UNITS = 4
 
 INVERTERS = ("first_inverter_n", "first_inverter_p", "output_inverter_n", "output_inverter_p")
 
@@ -47,7 +53,7 @@ class Comparator:
                 raise ParameterError(f"comparator.{key}.l: {self.sizes[key]['l']} um, the bias diode is {BIAS_L} um long")
 
     def netlist(self):
-        return render("comparator.sp.j2", [TEMPLATES], **self.sizes)
+        return render("comparator.sp.j2", [TEMPLATES], decoupling_units=DECOUPLING_UNITS, **self.sizes)
 
 
 def main(argv=None):

@@ -203,3 +203,8 @@ def test_offset_is_the_input_at_the_trip_point(tmp_path, offset):
 ])
 def test_offset_without_a_trip_point_gives_no_figure(tmp_path, comp):
     assert not printed(offset_run(tmp_path, comp), "offset_mv")
+
+
+def test_nbias_is_decoupled_inside_the_comparator():
+    found = [line for line in Comparator().netlist().splitlines() if line.startswith("XDECOUPLE")]
+    assert found == [f"XDECOUPLE{index} VSS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20.0 l=20.0" for index in range(4)]

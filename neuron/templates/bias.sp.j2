@@ -7,7 +7,4 @@ XDIODE{{ index }} IBIAS IBIAS VSS VSS sky130_fd_pr__{{ nfet_unit.model }} w={{ n
 XSINK{{ index }} PBIAS IBIAS VSS VSS sky130_fd_pr__{{ nfet_unit.model }} w={{ nfet_unit.w }} l={{ nfet_unit.l }}
 XPDIODE{{ index }} PBIAS PBIAS VDD VDD sky130_fd_pr__{{ pfet_unit.model }} w={{ pfet_unit.w }} l={{ pfet_unit.l }}
 {% endfor %}
-{% for index in range(decoupling_units) %}
-XDECOUPLE{{ index }} VSS IBIAS VSS VSS sky130_fd_pr__{{ decoupling.model }} w={{ decoupling.w }} l={{ decoupling.l }}
-{% endfor %}
 .ends bias

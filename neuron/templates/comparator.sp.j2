@@ -20,4 +20,9 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} sky130_fd_pr__{{ size
 {{ device("FIRST_INVERTER_P", "INVERTED", "SECOND", "VDD", "VDD", first_inverter_p) }}
 {{ device("OUTPUT_INVERTER_N", "COMP", "INVERTED", "VSS", "VSS", output_inverter_n) }}
 {{ device("OUTPUT_INVERTER_P", "COMP", "INVERTED", "VDD", "VDD", output_inverter_p) }}
+
+* decoupling of NBIAS
+{% for index in range(decoupling_units) %}
+{{ device("DECOUPLE" ~ index, "VSS", "NBIAS", "VSS", "VSS", decoupling) }}
+{% endfor %}
 .ends comparator
