@@ -4,8 +4,9 @@ Design review findings
 This page lists the findings D1 to D14 of the design review of the neuron
 plan, with the case that failed, its severity, the fix the plan now carries
 and the test or run that covers it. Steps refer to "Order of work" in the
-neuron architecture, and the status is the one after the logic primitives,
-the reset pulse and the synapse control (step 3).
+neuron architecture, and the status is the one after the analog cells in
+schematic (step 4). A row of a cell that has no layout yet is judged on its
+schematic, as the item ROW/schematic of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,11 @@ the reset pulse and the synapse control (step 3).
      - Faults feedback_mirror_double and integration_cap_short, on the
        schematic at the four corners before layout, then as fault entries on
        the extracted neuron.
-     - Not built yet. Comes with the feedback and integrator, steps 4 and 5.
+     - Not built yet. The feedback and the integrator are built in
+       schematic, with Ifb of 126 to 134 nA at VMID, and row
+       synapse_ratio_source and synapse_ratio_sink hold four synapses over
+       Ifb between 1.1 and 1.6, where a doubled mirror gives about 0.6. The
+       faults come with the neuron at step 5.
    * - D2. A saturated output voided the run
      - At Din = ±1 OUT has no edge in the low phase, so ``meas when`` fails and
        signoff voids the run. dout_fullscale failed at every corner.
@@ -49,7 +54,13 @@ the reset pulse and the synapse control (step 3).
        leakage line from the extracted CAP net.
      - A schematic offset run at ff_hot before the top cell is laid out, then
        the offset row.
-     - Not built yet. Steps 3 to 5.
+     - In part. Every channel on CAP is at least 0.5 µm long, which the
+       library checks (aarcell.rules.check_cap_mosfet), and the idle
+       currents of the synapse and the feedback go to VMID. Row cap_leakage
+       holds the current into CAP at VMID with every switch on it open to
+       0.12 nA at ff_hot on the schematics of the four synapses, the
+       integrator, the comparator and the feedback, and the bench prints the
+       same at VMID ± 0.5 V. The offset row comes with the neuron.
    * - D4. Minimum-length logic leaked the supply away at ff_hot
      - With pfets at 0.15 µm a gate leaks about 75 nA on average at ff_hot,
        and about sixty gates bring the supply to 15.7 µA against 15 µA.
@@ -102,7 +113,11 @@ the reset pulse and the synapse control (step 3).
        is designed.
      - The comparator delay bench at every corner with a project row on it, and
        the offset row.
-     - Not built yet. Step 4.
+     - In part. Row comparator_delay holds the delay after a 0.06 V/µs ramp
+       and after a step from 1 mV before VMID to 1 mV past it, both
+       directions, to 120 ns at the four corners on the schematic. The
+       feedback's charge step is sized from the ramp delay. The offset row
+       comes with the neuron.
    * - D8. The weight line did not settle at small weights
      - At IW = 4 nA the diode has gm near 0.12 µS, so the 1 pF weight capacitor
        settles with τ of about 8 µs, too slow for the 10 µs low phase.
@@ -111,7 +126,10 @@ the reset pulse and the synapse control (step 3).
        bench writes its weights from a stated start state.
      - The write bench at ss_hot, IW from 0 to 400 nA and from 400 to 40 nA,
        with the written current within 1 % after one low phase.
-     - Not built yet. Comes with the weight line at step 2 and the synapse.
+     - Met on the schematic. Row write_error holds the synapse current
+       after one 10 µs low phase within 1 % of its settled value, for IW
+       from 0 to 400 nA from a weight capacitor at VSS and from 400 to 40 nA,
+       one synapse selected, at ss_hot and ff_hot.
    * - D9. The CI run did not fit in 60 minutes on two cores
      - Benches at ``.tran 1n`` spent 128 CPU minutes on the offset row alone,
        and one 1 ms droop run took about 34 minutes. Even at a 50 ns step the
@@ -149,8 +167,12 @@ the reset pulse and the synapse control (step 3).
        the width edge, and the long mirror mirror_long_1_1 at 0.42/18, whose
        extracted ratio bench runs at ss_hot in every sign-off. An operating point of every rendered cell at
        each process corner comes with the analog cells.
-     - In part. The check is in the library, the operating-point test comes
-       with step 4.
+     - Met on the schematics. The check is in the library, and
+       tests/test_operating_points.py runs an operating point of every
+       rendered cell of the neuron at tt, ss, ff, sf and fs and fails on a
+       fatal model message or a missing result, with a 0.42/19 nfet that it
+       must catch at ss. Every ss_hot bench of the sign-off run holds MN1
+       and the weight-line diode at 0.42/18.
    * - D12. The weight line did not settle four weight capacitors at once
      - With every WSEL high the line carries about 5 pF. A step of IW from
        400 to 40 nA left the written current 27 % high at ss_hot and 35 % at
@@ -160,7 +182,10 @@ the reset pulse and the synapse control (step 3).
        operating point with every WSEL high and IW at its weight.
      - The write bench with one synapse selected at ss_hot and ff_hot, and
        the jitter bench from the settled start.
-     - Not built yet. Step 4.
+     - In part. The write bench selects one synapse, and every bench of
+       the analog cells starts from an operating point with WSEL high and IW
+       at its weight, with the weight switches open before the first rising
+       edge. The jitter bench comes at step 9.
    * - D13. The synapse current through the reset gate offset CAP
      - The synapses started at the rising edge, so their 160 nA flowed
        through the reset gate during the pulse, and a 1 µm gate at ss_hot
@@ -172,8 +197,12 @@ the reset pulse and the synapse control (step 3).
        control, and the offset row.
      - In part. synapse_control opens its enable on CLKD, the delayed clock
        whose rising edge ends the reset pulse in reset_pulse, and row
-       synapse_window holds the window to tin. The residue and offset rows
-       come with the neuron.
+       synapse_window holds the window to tin. Row reset_residue holds CAP
+       within 1 mV of VMID after the reset pulse of each corner from
+       VMID ± 0.6 V, on the integrator's schematic, whose reset switch is
+       6/0.5 µm with charge-compensating dummies. Row two_edges holds the
+       charge window of the synapse to tin. The residue row of the neuron and
+       the offset row come with the neuron.
    * - D14. The CI table left out four benches and passed its guard
      - The table summed to 92 CPU minutes, 46 on two cores, and had no line
        for the residue, each_synapse, two_edges and chain benches.
@@ -244,10 +273,10 @@ corner, so silicon may balance them less well than the corners show.
 Cases of the second review
 --------------------------
 
-A second reading of the plan and the specification raised five cases. None
-could be simulated yet, because each lies in a part that is not built. Each
-holds for the plan as written, so each part carries the rule below in its
-row of signoff/pending until it is built and benched.
+A second reading of the plan and the specification raised five cases. When
+they were raised none could be simulated, because each lay in a part that
+was not built. Each holds for the plan as written, so each part carries the
+rule below in its row of signoff/pending until it is built and benched.
 
 .. list-table::
    :header-rows: 1
@@ -303,5 +332,19 @@ The stop latch of case 4 is built into synapse_control. The window bench
 drives IN with a second edge 2 µs after the first in the same high phase, in
 both directions, and row synapse_window holds that enable to the first edge
 at the four corners. The fault stop_latch_ignored takes the stop latch out
-of the enable and fails the row. The synapse cell around the control comes
-at step 4.
+of the enable and fails the row. The synapse cell holds the same control,
+and its two_edges bench drives IN with a second edge in the same high phase
+in both directions and with both weight signs. Row two_edges holds the
+charge window on CAP, read as the charge over the synapse current, within
+50 ns of the first edge at the four corners on the schematic.
+
+The stop latch of case 2 is built into the feedback. It is held clear while
+CLK is high and set whenever COMP differs from SIGN while CLK is low, and its
+set input waits for the falling clock edge through three more inverters than
+the sign latch's own enable, so that SIGN has settled. The late_edge bench
+forces the comparator edge 5 ns before and 5 ns after the falling clock
+edge, in both directions, and row late_edge holds the number of low phases
+in which OUT did not flip at zero at the four corners on the schematic. For
+case 1 the feedback's OUT follows COMP while CLK is high, so the new sign is
+on OUT before the falling edge. The two-neuron bench that gates it comes
+with the neuron.

@@ -7,8 +7,11 @@ charge one capacitor while the clock is high, a fixed feedback current
 removes the charge while the clock is low, and the time that the feedback
 needs is the output. The analog ground VMID at VDD/2 stands in for the
 paper's mid-supply ground. The neuron is built cell by cell. This page
-describes the cells that are signed off and gives the figures of the run that
-signed them off.
+describes each cell with the figures of the run that measured it.
+weight_hold, reset_pulse and synapse_control are laid out and signed off on
+their extracted netlists. The synapse, the weight line, the integrator, the
+comparator, the bias and the feedback are designed in schematic, and their
+rows hold on the schematic until each is laid out.
 
 weight_hold
 -----------
@@ -1129,6 +1132,10 @@ would need about 0.85 V. In the neuron NBIAS is the IBIAS net of the bias cell.
      - nfet_01v8, pfet_01v8
      - 0.42/0.35, 0.42/0.5
      - INVERTED to COMP
+   * - DECOUPLE0 to DECOUPLE3
+     - nfet_01v8
+     - 20/20
+     - gate NBIAS, drain, source and bulk VSS, about 9 pF in all
 
 The offset sets the input pair and the load. The kit's mismatch model
 varies only the threshold, by 5.46 mV·µm over the square root of the gate
@@ -1149,6 +1156,31 @@ are single wide devices of the bias diode's length, which carry 10 to 50 %
 more per µm than a unit of the diode, measured with CAP 0.3 V above VMID.
 The first inverter is 1 µm long and the output inverter has the library's
 default sizes.
+
+Decoupling of NBIAS
+~~~~~~~~~~~~~~~~~~~
+
+Without the four capacitors on NBIAS the comparator rings at its trip point.
+With CAP held at VMID its second stage swung rail to rail at about 4 MHz,
+the edges coupled through the drain capacitance of the sink into NBIAS, and
+the tail current that followed drove the next swing. In the cap_leakage
+bench at ff_hot this read as 25 nA into CAP, the charge of the input pair's
+gates. In study runs of that bench an ideal 3 pF on NBIAS left a swing of
+0.15 V on the second stage and 10 pF none. The four capacitors give 2.2 to
+2.5 pF each at 0.5 V on the gate over the corners, from an AC study run of
+one device. A 0.42/18 nfet in series with the gate of the tail, which
+filters the tail from NBIAS, also stopped the ring, but it left the step up
+at ss_hot at 157 ns. The decoupling removes the help that the ring gave the
+edges, and the largest delay rose from 92 ns to 108 ns at ss_hot. The
+capacitors can sit under the plates of the integration capacitor, which lie
+between met3 and met4.
+
+The capacitors first stood at the end of the bias cell. In the mismatch
+samples the devices draw their thresholds in netlist order, and with four
+devices more ahead of the comparator the 30 samples read a σ of 1.11 mV
+against 0.86 mV, from the same design. The estimate of σ from 30 samples
+has a spread of about 13 %, so the margin of the offset row is thinner than
+0.86 mV against 1 mV suggests.
 
 Benches
 ~~~~~~~
@@ -1311,6 +1343,82 @@ comparator reads the whole swing of CAP that the synapses reach.
 The schematic devices carry no drain and source areas, so the junctions of
 the wide pair, tail and sink are missing from these figures. On the
 extracted cell they load TAIL, FIRST and SECOND, and the delay will grow.
+
+bias
+----
+
+bias takes the IBIAS reference current of 1 µA into a diode of 25 nfet
+units and gives the gate voltage of that diode on the IBIAS net to the
+comparator and the feedback, whose current devices mirror it. Three more
+nfet units on IBIAS sink 120 nA from a pfet diode of three units, whose gate
+PBIAS sets the feedback source. A unit is 1/2 µm in both polarities, so one
+unit of either on its gate carries about 40 nA. The comparator holds the
+decoupling of the IBIAS net (comparator, Decoupling of NBIAS).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - IBIAS
+     - analog input
+     - 1 µA reference current into the diode, and the nfet bias voltage of
+       the comparator and the feedback
+   * - PBIAS
+     - analog output
+     - pfet bias voltage of the feedback source
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - Connection
+   * - DIODE0 to DIODE24
+     - nfet_01v8
+     - 1/2
+     - drain and gate IBIAS
+   * - SINK0 to SINK2
+     - nfet_01v8
+     - 1/2
+     - PBIAS to VSS, gate IBIAS
+   * - PDIODE0 to PDIODE2
+     - pfet_01v8
+     - 1/2
+     - drain and gate PBIAS, source VDD
+
+.. list-table:: Bias voltages at IBIAS of 1 µA, study operating point of the schematic
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - IBIAS (V)
+     - 0.518
+     - 0.452
+     - 0.560
+     - 0.409
+   * - VDD − PBIAS (V)
+     - 0.939
+     - 0.778
+     - 1.048
+     - 0.754
+   * - one pfet unit on PBIAS, drain at 0.9 V (nA)
+     - 42.4
+     - 42.2
+     - 43.1
+     - 44.8
+
+A unit on IBIAS or PBIAS carries a few percent more than a diode unit,
+because its drain sits higher than the diode's. The feedback section gives
+the currents that reach CAP.
 
 feedback
 --------
