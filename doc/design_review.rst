@@ -145,7 +145,9 @@ schematic, as the item ROW/schematic of the sign-off run.
        records the second, with its four operating-point benches and the 30
        mismatch samples of mirror_ratio_sigma, and the logic issue the third, with the
        reset, window and race benches and the leakage benches, 19.7 minutes
-       for the neuron run on two cores.
+       for the neuron run on two cores, and the analog cells issue the fourth, with the
+       comparator, comparator_offset, integrator_reset, late_edge, write,
+       two_edges, synapse_current and cap_leakage benches, 22.0 minutes.
    * - D10. The jitter budget was thin and the noise sources read low
      - One synapse at Din = +1 gave 7.9 ns of jitter against 10 ns, where the
        plan had 4.9 ns. The trnoise and held weight sources read 15 to 30 % low

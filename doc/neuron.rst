@@ -209,9 +209,9 @@ follows the drive of the long devices, slowest at ss_hot and fastest at
 ff_cold, 2.8 times apart on the extracted cell.
 
 The reset bench runs one and a half clock periods from the low phase at a
-maximum step of 1 ns, with 1 ns clock edges. RST and RSTB each carry 20 fF,
-the gate of the reset switch of about 4 µm of n and p at L 0.5 µm, and CLKD
-8 fF for four synapse controls. It prints width_ns, the time RST stays above
+maximum step of 1 ns, with 1 ns clock edges. RST and RSTB each carry 30 fF,
+the integrator's reset switch with its dummies, and CLKD 8 fF for four
+synapse controls. It prints width_ns, the time RST stays above
 half the supply, and falling_edge_rst_v, the highest RST after the falling
 clock edge.
 
@@ -222,24 +222,24 @@ clock edge.
      - width_ns
      - falling_edge_rst_v
    * - tt
-     - 99.7
-     - 0.006
+     - 99.0
+     - 0.005
    * - ss_hot
-     - 168.2
-     - 0.007
+     - 167.3
+     - 0.006
    * - ff_cold
-     - 59.7
-     - 0.009
+     - 58.9
+     - 0.007
    * - ff_hot
-     - 91.8
-     - 0.008
+     - 91.1
+     - 0.007
 
 Row reset_width holds the width between 50 and 200 ns at every corner.
 
 synapse_control
 ---------------
 
-synapse_control makes the steering controls of one synapse, the PUP_ and
+synapse_control makes the steering controls of one synapse, the PUP\_ and
 PDN of the paper's Fig. 4, with the timing of the architecture (Timing of a
 synapse). IN runs through a replica of the delay chain of reset_pulse, the
 same four stages and two inverters, to IND. A latch that is transparent
@@ -354,59 +354,59 @@ window_error_ns is the largest difference.
      - 0.0
    * - IN rises at tin = 1 µs
      - 994.2
-     - 993.6
-     - 995.7
-     - 996.3
+     - 993.5
+     - 997.3
+     - 997.7
    * - IN rises at tin = 5 µs
      - 4994.2
-     - 4993.8
-     - 4996.5
-     - 4996.9
+     - 4993.7
+     - 4997.5
+     - 4997.7
    * - IN rises at tin = 9.9 µs
      - 9893.1
-     - 9822.9
-     - 9895.6
-     - 9896.9
+     - 9822.8
+     - 9896.1
+     - 9897.6
    * - IN rises at 2 µs and falls at 4 µs
      - 1994.2
-     - 1993.8
-     - 1996.5
-     - 1997.2
+     - 1993.6
+     - 1996.0
+     - 1997.7
    * - IN falls at tin = 0
      - 0.0
      - 0.0
      - 0.0
      - 0.0
    * - IN falls at tin = 1 µs
-     - 998.7
-     - 994.4
-     - 1000.3
-     - 992.4
+     - 998.6
+     - 994.2
+     - 999.8
+     - 992.0
    * - IN falls at tin = 5 µs
-     - 4998.7
-     - 4994.5
-     - 4999.2
-     - 4993.0
+     - 4998.6
+     - 4994.3
+     - 5000.0
+     - 4992.0
    * - IN falls at tin = 9.9 µs
-     - 9893.9
-     - 9823.8
-     - 9900.2
-     - 9893.0
+     - 9893.8
+     - 9823.6
+     - 9900.5
+     - 9892.0
    * - IN falls at 2 µs and rises at 4 µs
-     - 1998.7
-     - 1994.5
-     - 1999.2
-     - 1993.3
+     - 1998.6
+     - 1994.3
+     - 2000.4
+     - 1992.0
    * - open_ns
-     - 9894.1
-     - 9823.5
-     - 9936.1
-     - 9904.5
+     - 9893.7
+     - 9822.9
+     - 9935.6
+     - 9903.7
    * - window_error_ns
      - 5.8
-     - 6.4
-     - 4.4
-     - 7.6
+     - 6.5
+     - 4.0
+     - 8.0
 
 Row synapse_window holds window_error_ns to at most 50 ns at every corner,
 the offset budget's share for the window. At 9.9 µs the window ends at the
@@ -1058,9 +1058,9 @@ less than 10 ns longer than it needs.
 
 RST carries 12 fF with the switch open and 27 fF with it closed at tt (29 fF
 at ff_cold), and RSTB 11 to 21 fF (23 fF at ff_cold), from the AC current of
-a source on each in the same kind of study. The reset bench loads each with
-20 fF. In this bench the pulse read 59.8 ns at ff_cold against 59.7 ns
-there.
+a source on each in the same kind of study. The reset and window benches
+load each with 30 fF, and there the pulse reads 58.9 ns at ff_cold. In the
+integrator's own bench, where the real switch is the load, it reads 59.8 ns.
 
 comparator
 ----------
@@ -1243,8 +1243,8 @@ the sweep prints no figure.
 Results
 ~~~~~~~
 
-Schematic figures from ``signoff sim signoff/neuron.toml comparator
---corner C`` at each corner C.
+Schematic figures from the comparator bench in the two-core
+``signoff run signoff/neuron.toml`` of the run-time table below.
 
 .. list-table:: Comparator bench, schematic (ns and µA)
    :header-rows: 1
@@ -1255,35 +1255,35 @@ Schematic figures from ``signoff sim signoff/neuron.toml comparator
      - ff_cold
      - ff_hot
    * - ramp_up_delay_ns
-     - 61.3
-     - 84.3
-     - 49.3
-     - 76.2
+     - 69.2
+     - 92.2
+     - 56.2
+     - 83.2
    * - ramp_down_delay_ns
      - 70.2
-     - 73.0
+     - 73.2
      - 69.2
      - 89.2
    * - step_up_delay_ns
-     - 57.1
-     - 85.1
-     - 45.1
-     - 63.4
+     - 70.1
+     - 108.1
+     - 53.1
+     - 78.1
    * - step_down_delay_ns
-     - 68.1
-     - 67.1
-     - 69.1
-     - 92.1
+     - 72.9
+     - 70.1
+     - 75.0
+     - 99.1
    * - delay_ns
-     - 70.2
-     - 85.1
-     - 69.2
-     - 92.1
+     - 72.9
+     - 108.1
+     - 75.0
+     - 99.1
    * - supply_rest_ua, CAP at VMID
-     - 7.27
+     - 7.59
      - 7.28
-     - 6.19
-     - 6.14
+     - 6.60
+     - 6.26
    * - supply_above_ua, CAP 0.3 V above VMID
      - 7.44
      - 7.87
@@ -1302,7 +1302,9 @@ charge step of the feedback source is sized from.
 
 Offset from ``signoff sim signoff/neuron.toml comparator_offset --corner C
 --samples 0`` (systematic) and ``--corner C`` with the row's 30 samples
-(σ). The row judges the σ at tt only.
+(σ), run before the decoupling was added. The row judges the σ at tt only,
+and the two-core run below reads 0.865 mV there, with samples from −2.10 to
++1.45 mV.
 
 .. list-table:: Comparator offset, schematic (mV)
    :header-rows: 1
@@ -1574,8 +1576,8 @@ to tout. At the falling edge the cell moves a fixed charge onto CAP in the
 direction of the feedback, down while SIGN is high and up while it is low,
 so that CAP crosses VMID that much earlier. The charge is Ifb times the
 comparator's ramp delay, one parameter, step_charge. The comparator bench
-gives ramp delays of 49 to 89 ns over the corners, about 70 ns in the
-middle, so step_charge is 8.4 fC.
+gave ramp delays of 49 to 89 ns over the corners, and 56 to 92 ns once
+NBIAS was decoupled, so step_charge is 8.4 fC, Ifb times 70 ns.
 
 The smallest cap_mim_m3_1 plate, 2 µm on a side, moves 16.6 fC at full
 swing, twice the step, and a gate that swings to VMID only would make the
@@ -1761,40 +1763,99 @@ The cell is not laid out yet, so late_edge is met on the schematic only.
 Sign-off run time
 -----------------
 
-The window bench and the two faults on the synapse control take most of the
-time, and the whole sign-off stays well under the 45 minute guard. The runs
-below were made on two cores of an 8-core build machine on 2026-12-24, each
-pinned with ``taskset -c 0,1``, after ``make clean``.
+The window bench, the 30 offset samples of the comparator and the fault
+copies take most of the time, and the whole sign-off stays under the 45
+minute guard. The runs below were made on two cores of an 8-core build
+machine on 2026-12-24, each pinned with ``taskset -c 0,1``, after
+``make clean``, on commit 1042b12. Only wall times were taken.
 
 .. list-table:: Two-core run times
    :header-rows: 1
 
    * - Command
      - Wall time
-     - CPU time
      - What it ran
    * - ``make -j2 all``
-     - 14.4 s
-     - 27.8 s
-     - netlists, layouts and decks of weight_hold, reset_pulse,
-       synapse_control, the four mirrors and the five logic gates
+     - 16.7 s
+     - netlists, layouts and decks of weight_hold, reset_pulse and
+       synapse_control, netlists of the six schematic cells, the four
+       mirrors and the five logic gates, and every bench deck
    * - ``signoff run signoff/neuron.toml``
-     - 1181.6 s
-     - 1754.6 s
+     - 1317.1 s
      - DRC, LVS and extraction of weight_hold, reset_pulse and
-       synapse_control, the three hold benches at ss_hot and ff_hot, the
-       reset, window and race benches at the four corners (spec 491 s), and
-       the fault copies of pulldown_removed, guard_ring_deleted,
-       replica_bypassed and stop_latch_ignored (690 s), ending in SIGNOFF
+       synapse_control, every bench of the table below (spec 646 s), and the
+       fault copies of pulldown_removed, guard_ring_deleted,
+       replica_bypassed and stop_latch_ignored (671 s), ending in SIGNOFF
        OPEN with every failure on signoff/pending
    * - ``signoff run signoff/primitives.toml``
-     - 15.4 s
-     - 27.9 s
+     - 13.1 s
      - DRC, LVS and extraction of the four mirrors and the five logic gates,
        the ratio benches at tt, ss_hot, ff_cold and ff_hot, 30 mismatch
        samples of the 1:4 mirror at tt, and the leakage benches at ff_hot,
        ending in SIGNOFF PASS
 
-The droop, reset width, window and race figures above come from the neuron
+Each bench's share below is the sum over its runs of the time from the
+writing of the run's deck to the last line of its log, in the same neuron
+run. signoff runs two at a time, so the sum, 1280 s, is about twice the
+646 s of the spec check.
+
+.. list-table:: Bench shares of the neuron run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time (s)
+     - Share
+   * - window
+     - 4
+     - 739.9
+     - 57.8 %
+   * - comparator_offset
+     - 30
+     - 281.3
+     - 22.0 %
+   * - race
+     - 4
+     - 85.7
+     - 6.7 %
+   * - late_edge
+     - 4
+     - 69.8
+     - 5.5 %
+   * - two_edges
+     - 4
+     - 23.8
+     - 1.9 %
+   * - comparator
+     - 4
+     - 21.1
+     - 1.6 %
+   * - synapse_current
+     - 4
+     - 19.3
+     - 1.5 %
+   * - reset
+     - 4
+     - 13.9
+     - 1.1 %
+   * - write
+     - 2
+     - 6.0
+     - 0.5 %
+   * - hold, hold_low, hold_high
+     - 6
+     - 12.6
+     - 1.0 %
+   * - cap_leakage
+     - 1
+     - 4.3
+     - 0.3 %
+   * - integrator_reset
+     - 4
+     - 2.6
+     - 0.2 %
+
+The figures of this page that name the sign-off run come from the neuron
 run in this table, and the leakage figures of doc/library.rst from the
-primitives run.
+primitives run. The earlier figures of the logic issue's run on commit
+4c5f645 were 1181.6 s for the neuron and 15.4 s for the primitives.

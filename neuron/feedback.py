@@ -23,8 +23,8 @@ DEFAULTS = {
     "sink_units": BIAS["reference_units"],
     "switch_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.5},
     "switch_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.5},
-    # Ifb times the comparator's ramp delay, 49 to 89 ns over the corners
-    # and about 70 ns in the middle
+    # Ifb times 70 ns, about the middle of the comparator's ramp delays of
+    # 56 to 92 ns over the corners
     "step_charge": 8.4e-15,
 }
 
