@@ -5,7 +5,7 @@ from aarcell.rows import SUPPLY, Floorplan, Stack, Transistor, gate_orders
 from aarcell.rules import ParameterError, check_logic_mosfet
 from aarcell.templates import environment
 
-__all__ = ["Transistor", "Inverter", "Nand2", "Nor2", "TransmissionGate", "Latch", "LogicCell"]
+__all__ = ["Transistor", "Inverter", "Nand2", "Nor2", "TransmissionGate", "Latch", "LogicCell", "agreement"]
 
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
@@ -106,6 +106,16 @@ class TransmissionGate(Gate):
 class Latch(Gate):
     macro = "latch"
     ports = ["D", "EN", "Q", "QB", "VDD", "VSS"]
+
+
+# three nand2 that drive NAME high while a equals b, from both levels of each
+def agreement(name, a, a_inverse, b, b_inverse):
+    net = name.upper()
+    return [
+        (f"{name}_high", Nand2(), {"A": a, "B": b, "Y": f"{net}_HIGHB"}),
+        (f"{name}_low", Nand2(), {"A": a_inverse, "B": b_inverse, "Y": f"{net}_LOWB"}),
+        (name, Nand2(), {"A": f"{net}_HIGHB", "B": f"{net}_LOWB", "Y": net}),
+    ]
 
 
 class LogicCell:

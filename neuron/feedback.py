@@ -2,7 +2,7 @@ from math import sqrt
 from pathlib import Path
 
 from aarcell import render
-from aarcell.logic import Inverter, Latch, Nand2, Nor2
+from aarcell.logic import Inverter, Latch, Nand2, Nor2, agreement
 from aarcell.rules import MIM, ParameterError, check_cap_mosfet, check_count, check_mim, check_mosfet, merge_sizes, snap
 from aarcell.templates import write_view
 from neuron.bias import DEFAULTS as BIAS
@@ -44,9 +44,7 @@ def control():
 
         # SAME is high while the comparator agrees with the sign
         ("comparator_inverter", INVERTER, {"A": "COMP", "Y": "COMPB"}),
-        ("same_high", NAND, {"A": "COMP", "B": "SIGN", "Y": "SAME_HIGHB"}),
-        ("same_low", NAND, {"A": "COMPB", "B": "SIGNB", "Y": "SAME_LOWB"}),
-        ("same", NAND, {"A": "SAME_HIGHB", "B": "SAME_LOWB", "Y": "SAME"}),
+        *agreement("same", "COMP", "COMPB", "SIGN", "SIGNB"),
     ]
 
     # The stop latch may be set only once the sign latch has closed and SIGN
@@ -71,9 +69,7 @@ def control():
         ("source_inverter", INVERTER, {"A": "FPUP_", "Y": "FPUP"}),
 
         # RESULT is the sign, flipped by the stop latch
-        ("result_high", NAND, {"A": "SIGN", "B": "STOPB", "Y": "RESULT_HIGHB"}),
-        ("result_low", NAND, {"A": "SIGNB", "B": "STOP", "Y": "RESULT_LOWB"}),
-        ("result", NAND, {"A": "RESULT_HIGHB", "B": "RESULT_LOWB", "Y": "RESULT"}),
+        *agreement("result", "SIGN", "SIGNB", "STOPB", "STOP"),
 
         # OUT shows COMP while CLK is high and RESULT while it is low. At the
         # rising edge SIGN and the stop latch change at different times and

@@ -1,4 +1,4 @@
-from aarcell.logic import Latch, LogicCell, Nand2
+from aarcell.logic import Latch, LogicCell, Nand2, agreement
 from aarcell.templates import write_view
 from neuron.reset_pulse import INVERTER, NOR, delay_chain
 
@@ -19,15 +19,11 @@ def synapse_control():
         ("input_latch", LATCH, {"D": "IND", "EN": "CLKB", "Q": "HELD", "QB": "HELDB"}),
 
         # SAME is high while the delayed input still has the held level
-        ("same_high", NAND, {"A": "IND", "B": "HELD", "Y": "SAME_HIGHB"}),
-        ("same_low", NAND, {"A": "INDB", "B": "HELDB", "Y": "SAME_LOWB"}),
-        ("same", NAND, {"A": "SAME_HIGHB", "B": "SAME_LOWB", "Y": "SAME"}),
+        *agreement("same", "IND", "INDB", "HELD", "HELDB"),
 
         # UP is high for a positive product of input sign and weight sign
         ("sign_inverter", INVERTER, {"A": "WSIGN", "Y": "WSIGNB"}),
-        ("up_high", NAND, {"A": "HELD", "B": "WSIGNB", "Y": "UP_HIGHB"}),
-        ("up_low", NAND, {"A": "HELDB", "B": "WSIGN", "Y": "UP_LOWB"}),
-        ("up", NAND, {"A": "UP_HIGHB", "B": "UP_LOWB", "Y": "UP"}),
+        *agreement("up", "HELD", "HELDB", "WSIGNB", "WSIGN"),
 
         # stop latch, set by the first input edge and cleared while CLK is low
         ("stop_set", NOR, {"A": "CLKB", "B": "SAME", "Y": "SET"}),

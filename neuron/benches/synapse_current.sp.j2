@@ -1,4 +1,5 @@
 synapse current bench, the full-scale source and sink current of one synapse at IW = {{ (iw * 1e9) | round(3) }} nA against the feedback current of the same direction
+{% import "charge.sp.j2" as charges %}
 * maximum step {{ step | spice }}s, one and a half periods of {tclk} from the low phase
 
 * The synapses share one weight line from the operating point, and the
@@ -23,9 +24,7 @@ Iw vdd line {{ iw | spice }}
 Ibias vdd ibias {{ ibias | spice }}
 Vhigh high 0 {vdd}
 Vlow low 0 0
-Vcount count 0 PWL(0 {vdd} {tclk/2 - {{ (count_lead + edge) | spice }}} {vdd} {tclk/2 - {{ count_lead | spice }}} 0)
-.model count_switch sw vt={vdd/2} ron=1 roff=1e15
-
+{{ charges.counter(count_lead, edge) }}
 Xline line vss weight_line
 Xbias ibias pbias vdd vss bias
 Xreset clk rst rstb clkd vdd vss reset_pulse
@@ -42,10 +41,7 @@ Xfeedback_sink feedback_sink_cap vmid high clk ibias pbias sink_sign sink_out vd
 {% for name in ("source", "sink", "feedback_source", "feedback_sink") %}
 
 V{{ name }}_cap {{ name }}_cap 0 {vmid}
-F{{ name }}_charge 0 {{ name }}_charge V{{ name }}_cap 1
-C{{ name }}_charge {{ name }}_charge 0 1p
-S{{ name }}_charge {{ name }}_charge 0 count 0 count_switch
-{% endfor %}
+{{ charges.charge(name ~ "_charge", "V" ~ name ~ "_cap") }}{% endfor %}
 
 .tran {{ step | spice }} {1.5*tclk} 0 {{ step | spice }}
 

@@ -1,4 +1,5 @@
 synapse two-edge bench, IN with a second edge in the same high phase, the charge into CAP against the first edge, both input directions and both weight signs
+{% import "charge.sp.j2" as charges %}
 * maximum step {{ step | spice }}s, one period of {tclk} from the low phase and {{ tail | spice }}s after the falling edge
 
 * Every synapse shares one weight line at IW = {{ (iw * 1e9) | round(3) }} nA from the operating point,
@@ -25,9 +26,7 @@ Xline line vss weight_line
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
-Vcount count 0 PWL(0 {vdd} {tclk/2 - {{ (count_lead + edge) | spice }}} {vdd} {tclk/2 - {{ count_lead | spice }}} 0)
-.model count_switch sw vt={vdd/2} ron=1 roff=1e15
-
+{{ charges.counter(count_lead, edge) }}
 Xreset clk rst rstb clkd vdd vss reset_pulse
 Crst rst 0 {{ switch_load | spice }}
 Crstb rstb 0 {{ switch_load | spice }}
@@ -36,10 +35,7 @@ Crstb rstb 0 {{ switch_load | spice }}
 {% for name, level in (("source", "high"), ("sink", "low")) %}
 V{{ name }}_cap {{ name }}_cap 0 {vmid}
 X{{ name }} {{ level }} low sel line clk clkd {{ name }}_cap vmid vdd vss synapse
-F{{ name }}_charge 0 {{ name }}_charge V{{ name }}_cap 1
-C{{ name }}_charge {{ name }}_charge 0 1p
-S{{ name }}_charge {{ name }}_charge 0 count 0 count_switch
-{% endfor %}
+{{ charges.charge(name ~ "_charge", "V" ~ name ~ "_cap") }}{% endfor %}
 {% for case in cases %}
 {% set k = loop.index %}
 
@@ -47,10 +43,7 @@ S{{ name }}_charge {{ name }}_charge 0 count 0 count_switch
 Vin{{ k }} in{{ k }} 0 PWL(0 {{ case.levels[0] }}{% for time in case.edges %} {tclk/2 + {{ time | spice }}} {{ case.levels[loop.index0] }} {tclk/2 + {{ (time + edge) | spice }}} {{ case.levels[loop.index] }}{% endfor %})
 Vcap{{ k }} cap{{ k }} 0 {vmid}
 Xsynapse{{ k }} in{{ k }} {{ case.wsign }} sel line clk clkd cap{{ k }} vmid vdd vss synapse
-Fcharge{{ k }} 0 charge{{ k }} Vcap{{ k }} 1
-Ccharge{{ k }} charge{{ k }} 0 1p
-Scharge{{ k }} charge{{ k }} 0 count 0 count_switch
-{% endfor %}
+{{ charges.charge("charge" ~ k, "Vcap" ~ k) }}{% endfor %}
 
 .tran {{ step | spice }} {tclk + {{ tail | spice }}} 0 {{ step | spice }}
 
