@@ -12,6 +12,10 @@ MOSFETS = {
 # and 20 um (pfet), and ngspice stops on it
 NARROW_W = 0.55
 
+# the kit's combined models, which the benches and sign-off load, end every
+# transistor bin at L = 20.2 um, and a longer device finds no model
+L_MAX = 20.2
+
 # a pfet in logic, latches and switches leaks about 75 nA at ff_hot at its
 # minimum length, and sixty of them would take the supply row (finding D4)
 LOGIC_PFET_L_MIN = 0.35
@@ -62,6 +66,9 @@ def check_mosfet(name, model, w, l):
         raise ParameterError(f"{name}.w: {w} um is under the minimum {limits['w_min']} um of {model}")
     if l < limits["l_min"]:
         raise ParameterError(f"{name}.l: {l} um is under the minimum {limits['l_min']} um of {model}")
+    if l > L_MAX:
+        raise ParameterError(f"{name}.l: {l} um is over the maximum {L_MAX} um of {model}, "
+                             f"where the kit's combined models have no bin")
     if "narrow_l_max" in limits and w < NARROW_W and l > limits["narrow_l_max"]:
         raise ParameterError(f"{name}.l: {l} um is over the maximum {limits['narrow_l_max']} um of {model} "
                              f"narrower than {NARROW_W} um, where the ss model stops ngspice")

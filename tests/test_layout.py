@@ -213,6 +213,13 @@ def test_narrow_device_just_over_the_ss_model_length_fails(model):
 
 @pytest.mark.parametrize("model, w, l", [
     ("nfet_01v8", 0.42, 18.0), ("pfet_01v8", 0.545, 18.0), ("nfet_01v8", 0.55, 20.0),
+    ("nfet_01v8_lvt", 0.42, 20.2), ("pfet_01v8", 0.55, 20.2),
 ])
 def test_long_devices_outside_the_narrow_region_are_accepted(model, w, l):
     Layout("cell").mosfet("m1", model, w, l, 0, 0)
+
+
+@pytest.mark.parametrize("model", ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"])
+def test_device_just_over_the_longest_model_bin_fails(model):
+    with pytest.raises(ParameterError, match=r"\.l: 20\.205 .* no bin"):
+        Layout("cell").mosfet("m1", model, 1.0, 20.205, 0, 0)

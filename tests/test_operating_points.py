@@ -103,6 +103,18 @@ def test_a_fatal_model_message_is_found(tmp_path, length, fatal):
     assert bool(problems(output, ["line"])) == fatal, output[-3000:]
 
 
+# the lvt devices have no such Pclm region: at 0.42/20 both run at ss, and
+# past 20.2 um, where every bin of the combined models ends, none does
+@pytest.mark.parametrize("model", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("length, fatal", [(20, False), (21, True)])
+def test_a_long_narrow_lvt_device_runs_at_ss(tmp_path, model, length, fatal):
+    cell = (f".subckt long D G VDD VSS\nXM D G {'VSS VSS' if model.startswith('n') else 'VDD VDD'} "
+            f"sky130_fd_pr__{model} w=0.42 l={length}\n.ends long\n")
+    output = operating_point(tmp_path, "ss", cell, ["Xlong line line vdd vss long", "Rload line vmid 1meg"],
+                             ["line"])
+    assert bool(problems(output, ["line"])) == fatal, output[-3000:]
+
+
 def test_a_missing_operating_point_is_found():
     assert problems("v(ibias) = 5.1e-01\n", ["ibias"]) == []
     assert problems("", ["ibias"]) == ["no operating point for v(ibias)"]
