@@ -1,9 +1,11 @@
 Design review findings
 ======================
 
-This page lists the findings D1 to D14 of the design review of the neuron
+This page lists the findings D1 to D19 of the design review of the neuron
 plan, with the case that failed, its severity, the fix the plan now carries
-and the test or run that covers it. Steps refer to "Order of work" in the
+and the test or run that covers it. D1 to D10 come from the first review,
+D11 to D14 from the review of the schematic-first order and D15 to D19 from
+the review after the analog cells. Steps refer to "Order of work" in the
 neuron architecture, and the status is the one after the analog cells in
 schematic (step 4). A row of a cell that has no layout yet is judged on its
 schematic, as the item ROW/schematic of the sign-off run.
@@ -102,7 +104,7 @@ schematic, as the item ROW/schematic of the sign-off run.
      - In part. The replica delay is built, and row synapse_window of
        signoff/neuron.toml holds the enable within 50 ns of tin for tin of 0,
        1, 5 and 9.9 µs at the four corners on the extracted reset_pulse and
-       synapse_control. The sigmoid bench comes at step 10.
+       synapse_control. The sigmoid bench comes at step 8.
    * - D7. The charge step could not cancel a slow comparator at Din = 0
      - At Din = 0 the comparator sees a step of its own overdrive instead of a
        ramp, which leaves about 0.41 of its delay in tout. The offset budget
@@ -157,7 +159,7 @@ schematic, as the item ROW/schematic of the sign-off run.
        is two synapses at Din = +0.75, trnoise is scaled by √(3/2), and the
        weight noise is a Gaussian trrandom held from one write to the next.
      - The static noise case (noise.sizing_ratio) and the jitter row.
-     - Not built yet. Step 6.
+     - Not built yet. Step 7.
    * - D11. The long MN1 stops ngspice at every ss_hot run
      - nfet_01v8 at 0.42/19 or 0.42/20 and pfet_01v8 at 0.42/20 fail the ss
        model check ("Pclm is not positive"), so a deck that holds them is void
@@ -187,7 +189,7 @@ schematic, as the item ROW/schematic of the sign-off run.
      - In part. The write bench selects one synapse, and every bench of
        the analog cells starts from an operating point with WSEL high and IW
        at its weight, with the weight switches open before the first rising
-       edge. The jitter bench comes at step 9.
+       edge. The jitter bench comes at step 7.
    * - D13. The synapse current through the reset gate offset CAP
      - The synapses started at the rising edge, so their 160 nA flowed
        through the reset gate during the pulse, and a 1 µm gate at ss_hot
@@ -214,6 +216,77 @@ schematic, as the item ROW/schematic of the sign-off run.
      - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
        that adds a bench.
      - Runs from now, as D9.
+   * - D15. The jitter bench's noise step put CI past 60 minutes
+     - Every trnoise sample is a breakpoint. A 25 ns noise step cost 4.7
+       times a plain 50 ns step a period on a small deck and 7.7 times the
+       time points on a rough neuron, so the CI table, which priced the
+       jitter bench as a plain period, came to about 75 minutes on two cores.
+     - High
+     - The noise step is 1/(2B) from the comparator's noise bandwidth and
+       not below 25 ns, the table is priced with the measured factors (117
+       CPU minutes), and each issue measures the cost per period of its
+       benches. No row, corner or sample is dropped for time.
+     - The two-core ``signoff run`` recorded by the noise issue, and the cost
+       of one neuron period in the CI time table of doc/neuron.rst, first
+       given by the issue that assembles the neuron in schematic.
+     - Not built yet. Steps 5 and 7.
+   * - D16. The reset gate does not clear CAP at cold and low supply
+     - Near VDD/2 both halves of the 0.5 µm gate have body-effect thresholds
+       close to the gate drive, so at ss, 1.62 V, −40 °C the on-resistance at
+       VMID is 40.9 kΩ. The integrator_reset bench there reads 295 mV against
+       1 mV, and a rough neuron after a saturated period read Din = 0 as
+       +0.08 to +0.19.
+     - High
+     - The n half of the reset gate becomes an nfet_01v8_lvt, the
+       charge-compensating dummies are sized again for the unequal halves,
+       the switches that conduct at VMID are checked at the same point, and
+       the residue there is kept as a row.
+     - reset_residue and the neuron's residue row at ss, 1.62 V, −40 °C, from
+       the crossings issue.
+     - Open. ``signoff sim signoff/neuron.toml integrator_reset comparator
+       --corner ss_hot --at temp=-40 --samples 0`` on the current schematic
+       reads 295.39 mV from VMID + 0.6 V and 1.09 mV from VMID − 0.6 V.
+       Step 6.
+   * - D17. The comparator does not switch at slow and cold
+     - At ss, 1.62 V, −40 °C the comparator bench finds no output edge in its
+       step cases although the dc trip point is 1.2 mV, so the fault is
+       speed. A rough neuron at Din = 0 read −0.26 there, and at fs, 1.62 V,
+       −40 °C it drew 15.3 µA at Din = +1 against 15 µA.
+     - High
+     - The comparator is mended at slow and cold before its noise is sized
+       and its margin sought. comparator_delay, the offset at Din = 0 and the
+       supply at the failing points are kept as rows there.
+     - The crossings issue, with those rows at their points in CI.
+     - Open. The run named under D16 finds no edge in the two step cases
+       (measures switch2 and switch4), so comparator_delay has no figure
+       there. Step 6.
+   * - D18. The floor plan's area could not be reached
+     - The four 20/20 decoupling nfets have 1,600 µm² of gate against 986
+       µm² of integration plates, so at most two fit under them, and a folded
+       synapse_control is about 770 µm² because folding cannot shrink its
+       delay devices. The sum is about 17,300 µm², not 15,150.
+     - Medium
+     - The table is corrected, the floor plan is drawn from a placement
+       sketch with real footprints before the top is laid out, and separate
+       bias lines for the comparator's tail and sink are the way to need
+       less decoupling.
+     - The area row of the extracted top, and the placement sketch of the
+       top-level layout.
+     - Not built yet. Step 11.
+   * - D19. Series-stacked delay devices would break the replica
+     - A chain of 0.42/12.6 inverters built from stacks of two 0.42/6.3
+       devices was 2 to 10 % faster. Folded that way in synapse_control and
+       not in reset_pulse, every window at a 200 ns reset would be 13 to 20
+       ns short, −1.3 to −2 % of slope at Din = 0.1.
+     - Medium
+     - The delay devices are folded into rows of their own with unchanged
+       devices, and both chains always use the same devices.
+     - The window row after the synapse layout.
+     - Holds on the current cells. reset_pulse and synapse_control build
+       their chains from one delay stage, an nfet of 0.42/12.6 µm and a pfet
+       of 0.42/4.2 µm, each drawn as a single device, and row
+       synapse_window holds the window on both extracted cells. The layout
+       that folds them comes at step 9.
 
 Correction to the droop run
 ---------------------------

@@ -1334,6 +1334,15 @@ An operating point of sample 3 at tt showed the thresholds of the two
 input devices 0.59 mV apart and the run without mismatch showed them equal,
 so the samples do vary the lvt pair.
 
+A draw other than CI's shows how thin the margin is.
+``signoff sim signoff/neuron.toml comparator_offset --seed 20261224
+--samples 30`` reads a σ of 1.007 mV, past the row's 1 mV, with samples from
+−2.17 to +2.05 mV, and the same command with ``--samples 300`` reads
+0.985 mV, with samples from −2.39 to +3.00 mV. Both ran on the present
+schematic with its NBIAS decoupling. The comparator gets its margin when it
+is mended at slow and cold (step 6), and until then
+open:neuron/comparator_margin stays on signoff/pending.
+
 Special cases
 ~~~~~~~~~~~~~
 
