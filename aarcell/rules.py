@@ -68,7 +68,7 @@ def check_mosfet(name, model, w, l):
         raise ParameterError(f"{name}.l: {l} um is under the minimum {limits['l_min']} um of {model}")
     if l > L_MAX:
         raise ParameterError(f"{name}.l: {l} um is over the maximum {L_MAX} um of {model}, "
-                             f"where the kit's combined models have no bin")
+                             "where the kit's combined models have no bin")
     if "narrow_l_max" in limits and w < NARROW_W and l > limits["narrow_l_max"]:
         raise ParameterError(f"{name}.l: {l} um is over the maximum {limits['narrow_l_max']} um of {model} "
                              f"narrower than {NARROW_W} um, where the ss model stops ngspice")
