@@ -235,7 +235,7 @@ schematic, as the item ROW/schematic of the sign-off run.
        close to the gate drive, so at ss, 1.62 V, −40 °C the on-resistance at
        VMID is 40.9 kΩ. The integrator_reset bench there reads 295 mV against
        1 mV, and a rough neuron after a saturated period read Din = 0 as
-       +0.08 to +0.19.
+       +0.08 at tt, −0.17 at ss and +0.19 at fs, each at 1.62 V, −40 °C.
      - High
      - The n half of the reset gate becomes an nfet_01v8_lvt, the
        charge-compensating dummies are sized again for the unequal halves,

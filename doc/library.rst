@@ -47,19 +47,21 @@ Supported devices are nfet_01v8, nfet_01v8_lvt and pfet_01v8 (W at least
 An nfet_01v8 or pfet_01v8 narrower than 0.55 µm may be at most 18 µm long,
 because the ss model of that bin has a negative Pclm from 19 µm (nfet) and
 20 µm (pfet) and ngspice stops on it (finding D11). No device may be longer
-than 20.2 µm, where every transistor bin of the kit's combined models ends,
-so that a longer device finds no model in the benches or in sign-off.
+than 20.2 µm, because every transistor bin of the kit's combined models ends
+there and a longer device finds no model in the benches or in sign-off.
 
-The lvt devices need no narrow rule. Their longest bin, 8 to 20.2 µm, keeps
-Pclm positive to its end. One operating-point deck per device, process and
-temperature, holding nfet_01v8_lvt or pfet_01v8_lvt at W of 0.42, 0.5,
-0.54, 0.7 and 0.99 µm and every L from 8 to 20.2 µm in 0.1 µm steps, ran
-with the combined models at tt, ss, ff, sf and fs, at −40 °C and 125 °C,
-without a model message. The same deck with one nfet_01v8 at 0.42/19 µm
-stops at ss. tests/test_operating_points.py holds each lvt device at
-0.42/20 µm to an operating point at ss, and at 0.42/21 µm to the missing
-model. The kit's own corner library in libs.tech/ngspice bins these devices
-past 20.2 µm, which is why lvt devices up to 30 µm run there.
+The lvt devices need no narrow rule, because their longest bin, 8 to
+20.2 µm, keeps Pclm positive to its end. One operating-point deck per
+device, process and temperature, holding nfet_01v8_lvt or pfet_01v8_lvt at
+W of 0.42, 0.5, 0.54, 0.7 and 0.99 µm and every L from 8 to 20.2 µm in
+0.1 µm steps, ran with the combined models at tt, ss, ff, sf and fs, at
+−40 °C and 125 °C, without a model message. The same deck with one
+nfet_01v8 at 0.42/19 µm in it stops at ss. The library draws only
+nfet_01v8_lvt, but both lvt devices were swept. tests/test_operating_points.py
+holds each of them at 0.42/20 µm to an operating point at ss, and at
+0.42/21 µm to the missing model. The kit's corner library in
+libs.tech/ngspice has bins past 20.2 µm, and with it both lvt devices at
+0.42/21 and 0.42/30 µm ran at ss and ff, 125 °C.
 
 A width or length outside these limits, an unknown device, layer or tap kind, or
 a kit other than sky130 raises ``ParameterError`` naming the parameter before
