@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.templates import write_deck
+from aarcell.templates import spice_number, write_deck
 
 TEMPLATES = Path(__file__).parent / "benches"
 
@@ -222,6 +222,56 @@ SYNAPSE_CURRENT = {
     "switch_load": SWITCH_LOAD,
 }
 
+
+
+def clock_time(first, periods, shift=0.0):
+    text = f"{spice_number(first)} + {periods:.6g}*tclk"
+    if shift:
+        text += f" {'+' if shift > 0 else '-'} {spice_number(abs(shift))}"
+    return "{" + text + "}"
+
+
+def level(sign):
+    return "{vdd}" if sign > 0 else "0"
+
+
+def input_points(periods, first, edge):
+    current = periods[0][0]
+    points = [("0", level(current))]
+
+    def change(at, new):
+        points.append((clock_time(first, at, -edge / 2), level(current)))
+        points.append((clock_time(first, at, edge / 2), level(new)))
+
+    for index, (sign, magnitude) in enumerate(periods):
+        # a new sign is set in the middle of the low phase before its edge
+        if sign != current:
+            change(index - 0.25, sign)
+            current = sign
+        if magnitude < 1:
+            change(index + magnitude / 2, -sign)
+            current = -sign
+    return points
+
+
+def neuron_bench(periods, first=2e-6, open_lead=1e-6, **extra):
+    edge = 1e-9
+    inputs = [input_points([period[k] for period in periods], first, edge) for k in range(4)]
+    select = [("0", "{vdd}"), (spice_number(first - open_lead - edge), "{vdd}"),
+              (spice_number(first - open_lead), "0")]
+    return dict({"step": 50e-9, "edge": edge, "ibias": 1e-6, "iw": 400e-9, "first": first, "open_lead": open_lead,
+                 "periods": periods, "inputs": inputs, "select": select,
+                 "stop": clock_time(first, len(periods), 50e-9)}, **extra)
+
+
+ZERO = (-1, 0.0)
+PLUS = (1, 1.0)
+MINUS = (-1, 1.0)
+
+OFFSET = neuron_bench([[ZERO] * 4])
+FULLSCALE = neuron_bench([[PLUS] * 4, [MINUS] * 4])
+SUPPLY = neuron_bench([[PLUS] * 4])
+
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
 BENCHES = {
@@ -239,6 +289,9 @@ BENCHES = {
     "write": ("write.sp.j2", WRITE),
     "two_edges": ("two_edges.sp.j2", TWO_EDGES),
     "synapse_current": ("synapse_current.sp.j2", SYNAPSE_CURRENT),
+    "offset": ("offset.sp.j2", OFFSET),
+    "fullscale": ("fullscale.sp.j2", FULLSCALE),
+    "supply": ("supply.sp.j2", SUPPLY),
 }
 
 

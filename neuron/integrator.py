@@ -6,7 +6,7 @@ from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
 
-PORTS = ["CAP", "VMID", "RST", "RSTB", "VDD", "VSS"]
+PORTS = ["CAP", "VREF", "RST", "RSTB", "VDD", "VSS"]
 
 # two plates of the weight capacitor's 22.2 um make 2 pF, and the one plate
 # length sets every plate

@@ -31,7 +31,7 @@ Rout OUT VSS 1Meg
 .ends
 .subckt synapse IN WSIGN SEL LINE CLK CLKD CAP VMID VDD VSS
 .ends
-.subckt integrator CAP VMID RST RSTB VDD VSS
+.subckt integrator CAP VREF RST RSTB VDD VSS
 Ileak VSS CAP {leak}
 Rleak CAP VSS {resistance}
 Cplates CAP VSS 2p

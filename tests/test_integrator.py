@@ -19,9 +19,9 @@ def plates(text):
 
 def test_netlist_has_the_switch_its_dummies_and_two_plates():
     text = Integrator().netlist()
-    assert ".subckt integrator CAP VMID RST RSTB VDD VSS" in text
-    assert "XRESETN CAP RST VMID VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5" in text
-    assert "XRESETP CAP RSTB VMID VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.5" in text
+    assert ".subckt integrator CAP VREF RST RSTB VDD VSS" in text
+    assert "XRESETN CAP RST VREF VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5" in text
+    assert "XRESETP CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.5" in text
     assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5" in text
     assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.5" in text
     assert plates(text) == [("22.2", "22.2")] * 2
@@ -129,13 +129,13 @@ def reset_stand_in(delay="100n", pulse=PULSE):
     return RESET_STAND_IN.replace("{delay}", delay).replace("{pulse}", pulse)
 
 
-# an ideal switch that closes at half supply ties CAP to VMID plus a known
+# an ideal switch that closes at half supply ties CAP to VREF plus a known
 # offset through a known resistance, and leaves no charge as it opens
 INTEGRATOR_STAND_IN = """
-.subckt {name} CAP VMID RST RSTB VDD VSS
+.subckt {name} CAP VREF RST RSTB VDD VSS
 Cplate CAP VSS 2p
 Sreset CAP target RST VSS reset_switch
-Voffset target VMID {offset}
+Voffset target VREF {offset}
 .model reset_switch sw vt=0.9 vh=0 ron={resistance} roff=1e15
 {extra}.ends
 """

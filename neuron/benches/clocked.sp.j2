@@ -1,0 +1,30 @@
+{% macro supplies(ibias, iw) %}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vreference reference 0 {vdd/2}
+Rmid reference vmid 1k
+Ibias vdd ibias {{ ibias | spice }}
+Iweight vdd iw {{ iw | spice }}
+{%- endmacro %}
+{% macro source(name, node, points) %}
+{{ name }} {{ node }} 0 PWL({% for time, level in points %}{{ " " if not loop.first }}{{ time }} {{ level }}{% endfor %})
+{%- endmacro %}
+{% macro clock(name, node, first, edge, inverted=false) %}
+{% if inverted %}
+{{ name }} {{ node }} 0 PULSE({vdd} 0 {{ "{" }}{{ first | spice }} - {{ (edge / 2) | spice }}{{ "}" }} {{ edge | spice }} {{ edge | spice }} {tclk/2 - {{ edge | spice }}} {tclk})
+{% else %}
+{{ name }} {{ node }} 0 PULSE(0 {vdd} {{ "{" }}{{ first | spice }} - {{ (edge / 2) | spice }}{{ "}" }} {{ edge | spice }} {{ edge | spice }} {tclk/2 - {{ edge | spice }}} {tclk})
+{% endif %}
+{%- endmacro %}
+{% macro dout(tag, clock, sign, out, period, inverted=false) %}
+meas tran rise{{ tag }} when v({{ clock }})=$&half rise={{ period }}
+meas tran fall{{ tag }} when v({{ clock }})=$&half fall={{ period + (1 if inverted else 0) }}
+let span{{ tag }} = fall{{ tag }} - rise{{ tag }}
+let middle{{ tag }} = fall{{ tag }} + span{{ tag }} / 2
+let end{{ tag }} = fall{{ tag }} + span{{ tag }}
+meas tran sign{{ tag }} find v({{ sign }}) at=$&middle{{ tag }}
+meas tran high{{ tag }} integ v({{ out }}) from=$&fall{{ tag }} to=$&end{{ tag }}
+let level{{ tag }} = sign{{ tag }} gt half
+let tout{{ tag }} = level{{ tag }} * high{{ tag }} / supply + (1 - level{{ tag }}) * (span{{ tag }} - high{{ tag }} / supply)
+let dout{{ tag }} = (2 * level{{ tag }} - 1) * tout{{ tag }} / span{{ tag }}
+{%- endmacro %}
