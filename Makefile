@@ -8,7 +8,7 @@ LOGIC_CELLS := reset_pulse synapse_control
 PRIMITIVES := mirror_nfet_1_4 mirror_pfet_1_1_1_1 mirror_lvt_1_2 mirror_long_1_1 \
 	logic_inverter logic_nand2 logic_nor2 logic_tgate logic_latch
 BENCHES := hold hold_low hold_high reset window race integrator_reset comparator comparator_offset late_edge write two_edges synapse_current cap_leakage \
-	offset fullscale supply
+	offset fullscale supply residue chain droop
 PRIMITIVE_BENCHES := mirror mirror_pfet mirror_lvt mirror_long \
 	leakage_inverter leakage_nand2 leakage_nor2 leakage_tgate leakage_latch
 CONFIGS := neuron primitives

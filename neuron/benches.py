@@ -235,13 +235,13 @@ def level(sign):
     return "{vdd}" if sign > 0 else "0"
 
 
-def input_points(periods, first, edge):
+def input_points(periods, first, edge, phase=0.0):
     current = periods[0][0]
     points = [("0", level(current))]
 
     def change(at, new):
-        points.append((clock_time(first, at, -edge / 2), level(current)))
-        points.append((clock_time(first, at, edge / 2), level(new)))
+        points.append((clock_time(first, phase + at, -edge / 2), level(current)))
+        points.append((clock_time(first, phase + at, edge / 2), level(new)))
 
     for index, (sign, magnitude) in enumerate(periods):
         # a new sign is set in the middle of the low phase before its edge
@@ -254,14 +254,20 @@ def input_points(periods, first, edge):
     return points
 
 
-def neuron_bench(periods, first=2e-6, open_lead=1e-6, **extra):
+def sign_points(periods, first, edge):
+    return input_points([(1 if high else -1, 1.0) for high in periods], first, edge)
+
+
+def neuron_bench(periods, wsigns=None, first=2e-6, open_lead=1e-6, step=50e-9, **extra):
     edge = 1e-9
+    wsigns = wsigns or [[0] * 4 for _ in periods]
     inputs = [input_points([period[k] for period in periods], first, edge) for k in range(4)]
+    signs = [sign_points([period[k] for period in wsigns], first, edge) for k in range(4)]
     select = [("0", "{vdd}"), (spice_number(first - open_lead - edge), "{vdd}"),
               (spice_number(first - open_lead), "0")]
-    return dict({"step": 50e-9, "edge": edge, "ibias": 1e-6, "iw": 400e-9, "first": first, "open_lead": open_lead,
-                 "periods": periods, "inputs": inputs, "select": select,
-                 "stop": clock_time(first, len(periods), 50e-9)}, **extra)
+    return dict({"step": step, "edge": edge, "ibias": 1e-6, "iw": 400e-9, "first": first, "open_lead": open_lead,
+                 "periods": periods, "wsigns": wsigns, "inputs": inputs, "signs": signs, "select": select,
+                 "stop": clock_time(first, len(periods), step)}, **extra)
 
 
 ZERO = (-1, 0.0)
@@ -271,6 +277,70 @@ MINUS = (-1, 1.0)
 OFFSET = neuron_bench([[ZERO] * 4])
 FULLSCALE = neuron_bench([[PLUS] * 4, [MINUS] * 4])
 SUPPLY = neuron_bench([[PLUS] * 4])
+
+
+def each_synapse_periods():
+    periods, wsigns, expected = [], [], []
+    for k in range(4):
+        for wsign in (0, 1):
+            for drive in (PLUS, MINUS):
+                periods.append([drive if j == k else ZERO for j in range(4)])
+                wsigns.append([wsign if j == k else 0 for j in range(4)])
+                # WSIGN high is a negative weight
+                expected.append(drive[0] * (-1 if wsign else 1))
+    return periods, wsigns, expected
+
+
+def residue_bench():
+    saturated = [[PLUS] * 4, [ZERO] * 4, [MINUS] * 4, [ZERO] * 4]
+    periods, wsigns, expected = each_synapse_periods()
+    bench = neuron_bench(saturated + periods, [[0] * 4] * len(saturated) + wsigns)
+    bench["after"] = [2, 4]
+    bench["synapse_periods"] = [(len(saturated) + index + 1, sign) for index, sign in enumerate(expected)]
+    return bench
+
+
+RESIDUE = residue_bench()
+
+# Four inputs at Din = 0.41 give the first neuron Dout near 0.5. Its
+# saturated periods give the second neuron's gain of one synapse for each
+# polarity.
+CHAIN_DRIVE = 0.41
+
+
+def chain_bench():
+    drives = [PLUS, (1, CHAIN_DRIVE), MINUS, (-1, CHAIN_DRIVE)]
+    bench = neuron_bench([[drive] * 4 for drive in drives])
+    second = neuron_bench([[ZERO] * 4 for _ in drives])
+    edge = bench["edge"]
+    # IN1 of the second neuron is OUT of the first
+    zero = input_points([ZERO] * len(drives), bench["first"], edge, phase=0.5)
+    bench["second"] = dict(second, inputs=[None, zero, zero, zero])
+    bench["stop"] = clock_time(bench["first"], len(drives) + 0.5, bench["step"])
+    bench["gains"] = [(1, 2), (3, 4)]
+    return bench
+
+
+CHAIN = chain_bench()
+
+# The weights are read in the middle of a low phase, at the same phase of the
+# clock at both ends of each hold, so the coupling of the clocked cells onto W
+# drops out. The line moves from VDD to VSS late in the low phase after the
+# first hold has been read.
+DROOP_PERIODS = 50
+
+
+def droop_bench():
+    bench = neuron_bench([[PLUS] * 4] * (2 * DROOP_PERIODS + 2), step=200e-9)
+    first = bench["first"]
+    bench["line_on"] = spice_number(first - bench["open_lead"] / 2)
+    bench["line_low"] = clock_time(first, DROOP_PERIODS + 0.9)
+    bench["holds"] = [(1, DROOP_PERIODS + 1), (DROOP_PERIODS + 2, 2 * DROOP_PERIODS + 2)]
+    bench["stop"] = clock_time(first, 2 * DROOP_PERIODS + 1.75, bench["step"])
+    return bench
+
+
+DROOP = droop_bench()
 
 # hold_low writes 0.1 V, below any weight that sets a useful synapse current,
 # and hold_high 0.8 V, the top of the weight range, with the timing of hold
@@ -292,12 +362,15 @@ BENCHES = {
     "offset": ("offset.sp.j2", OFFSET),
     "fullscale": ("fullscale.sp.j2", FULLSCALE),
     "supply": ("supply.sp.j2", SUPPLY),
+    "residue": ("residue.sp.j2", RESIDUE),
+    "chain": ("chain.sp.j2", CHAIN),
+    "droop": ("droop.sp.j2", DROOP),
 }
 
 
 def deck(name):
     template, parameters = BENCHES[name]
-    return render(template, [TEMPLATES], **parameters)
+    return render(template, [TEMPLATES], bench=parameters, **parameters)
 
 
 def main(argv=None):

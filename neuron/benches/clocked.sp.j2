@@ -10,11 +10,7 @@ Iweight vdd iw {{ iw | spice }}
 {{ name }} {{ node }} 0 PWL({% for time, level in points %}{{ " " if not loop.first }}{{ time }} {{ level }}{% endfor %})
 {%- endmacro %}
 {% macro clock(name, node, first, edge, inverted=false) %}
-{% if inverted %}
-{{ name }} {{ node }} 0 PULSE({vdd} 0 {{ "{" }}{{ first | spice }} - {{ (edge / 2) | spice }}{{ "}" }} {{ edge | spice }} {{ edge | spice }} {tclk/2 - {{ edge | spice }}} {tclk})
-{% else %}
-{{ name }} {{ node }} 0 PULSE(0 {vdd} {{ "{" }}{{ first | spice }} - {{ (edge / 2) | spice }}{{ "}" }} {{ edge | spice }} {{ edge | spice }} {tclk/2 - {{ edge | spice }}} {tclk})
-{% endif %}
+{{ name }} {{ node }} 0 PULSE({{ "{vdd} 0" if inverted else "0 {vdd}" }} {{ "{" }}{{ first | spice }} - {{ (edge / 2) | spice }}{{ "}" }} {{ edge | spice }} {{ edge | spice }} {tclk/2 - {{ edge | spice }}} {tclk})
 {%- endmacro %}
 {% macro dout(tag, clock, sign, out, period, inverted=false) %}
 meas tran rise{{ tag }} when v({{ clock }})=$&half rise={{ period }}
@@ -27,4 +23,18 @@ meas tran high{{ tag }} integ v({{ out }}) from=$&fall{{ tag }} to=$&end{{ tag }
 let level{{ tag }} = sign{{ tag }} gt half
 let tout{{ tag }} = level{{ tag }} * high{{ tag }} / supply + (1 - level{{ tag }}) * (span{{ tag }} - high{{ tag }} / supply)
 let dout{{ tag }} = (2 * level{{ tag }} - 1) * tout{{ tag }} / span{{ tag }}
+{%- endmacro %}
+{% macro stimulus(bench, tag="", clock="clk") %}
+{{ source("Vsel" ~ tag, "sel" ~ tag, bench.select) }}
+{% for points in bench.inputs %}
+{% if points %}
+{{ source("Vin" ~ loop.index ~ tag, "in" ~ loop.index ~ tag, points) }}
+{% endif %}
+{% endfor %}
+{% for points in bench.signs %}
+{{ source("Vwsign" ~ loop.index ~ tag, "wsign" ~ loop.index ~ tag, points) }}
+{% endfor %}
+{%- endmacro %}
+{% macro instance(name, tag="", clock="clk", out="out", first_input="") %}
+{{ name }} {{ first_input or "in1" ~ tag }} in2{{ tag }} in3{{ tag }} in4{{ tag }} wsign1{{ tag }} wsign2{{ tag }} wsign3{{ tag }} wsign4{{ tag }} sel{{ tag }} sel{{ tag }} sel{{ tag }} sel{{ tag }} iw{{ tag }} ibias{{ tag }} {{ clock }} {{ out }} vmid vmid vdd vss neuron
 {%- endmacro %}

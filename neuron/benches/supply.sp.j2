@@ -10,13 +10,8 @@ neuron supply bench, the mean current from VDD over one period at Din = +1 with 
 
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
-{{ clocked.source("Vsel", "sel", select) }}
-{% for points in inputs %}
-{{ clocked.source("Vin" ~ loop.index, "in" ~ loop.index, points) }}
-{% endfor %}
-Vwsign wsign 0 0
-
-Xneuron in1 in2 in3 in4 wsign wsign wsign wsign sel sel sel sel iw ibias clk out vmid vmid vdd vss neuron
+{{ clocked.stimulus(bench) }}
+{{ clocked.instance("Xneuron") }}
 
 .tran {{ step | spice }} {{ stop }} 0 {{ step | spice }}
 
