@@ -3,7 +3,7 @@ import re
 import pytest
 
 from neuron import synapse
-from neuron.benches import OFFSET, deck, input_points
+from neuron.benches import CHAIN, DROOP, MINUS, OFFSET, PLUS, RESIDUE, ZERO, deck, input_points
 from neuron.comparator import Comparator
 from neuron.feedback import Feedback
 from neuron.integrator import Integrator
@@ -22,8 +22,13 @@ def cell_ports(text, name):
     return re.search(rf"^\.subckt {name} (.*)$", text, re.MULTILINE).group(1).split()
 
 
+def instance_line(text, name):
+    line, = [line for line in text.splitlines() if line.startswith(name + " ")]
+    return line
+
+
 def instance(text, name):
-    fields = next(line for line in text.splitlines() if line.startswith(name + " ")).split()
+    fields = instance_line(text, name).split()
     return fields[1:-1], fields[-1]
 
 
@@ -37,6 +42,16 @@ def seconds(text):
     text = re.sub(r"(\d+(?:\.\d+)?(?:e-?\d+)?)([fpnum]?)\b", lambda match: f"({match.group(1)}*{SUFFIXES[match.group(2)]!r})",
                   text)
     return eval(text, {"__builtins__": {}})
+
+
+def figures(output, name):
+    return [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)]
+
+
+# the run stops in the given period, so the readings after it are missing
+def cut(text, periods):
+    return re.sub(r"^\.tran (\S+) \{[^}]*\}", lambda match: f".tran {match.group(1)} {{2u + {periods}*tclk}}", text,
+                  flags=re.MULTILINE)
 
 
 def test_netlist_has_the_ports_in_order():
@@ -142,10 +157,14 @@ def steps(start, changes):
 # further from VMID just after each falling edge as the feedback charge step
 # would, so a read at the wrong edge or phase gives a wrong figure. The
 # current drawn from VDD is higher in the first high phase than elsewhere.
-def stand_in(douts, swings=(), drawn=0.0, pulse=0.0, sign=True, cap=True):
+# Each held weight is W inside its own synapse instance, 5 mV up from 2 us
+# before each rising edge to 2 us after the falling edge, as clock coupling
+# would move it, so only a read at the same phase of the low phase at both
+# ends of a hold drops that out.
+def stand_in(douts=(), swings=(), drawn=0.0, pulse=0.0, sign=True, cap=True, weights=(), first=FIRST, name="neuron"):
     signs, outs, offsets = [], [], [(0.0, 0.0)]
     for index, dout in enumerate(douts):
-        rise = FIRST + index * PERIOD
+        rise = first + index * PERIOD
         fall = rise + HALF
         level, other = (VDD, 0.0) if dout > 0 else (0.0, VDD)
         signs += [(rise + 1e-6, other), (fall + 1e-6, level)]
@@ -153,19 +172,26 @@ def stand_in(douts, swings=(), drawn=0.0, pulse=0.0, sign=True, cap=True):
         if abs(dout) < 1:
             outs.append((fall + abs(dout) * HALF, other))
     for index, swing in enumerate(swings):
-        fall = FIRST + index * PERIOD + HALF
+        fall = first + index * PERIOD + HALF
         step = 0.2 if swing > 0 else -0.2
         offsets += [(fall - HALF, 0.0), (fall - EDGE / 2, swing), (fall + EDGE / 2, swing + step), (fall + HALF / 2, 0.0)]
-    lines = [".subckt neuron " + " ".join(PORTS),
+    lines = [f".subckt {name} " + " ".join(PORTS),
              "Rbias IBIAS VSS 100k",
              "Rweight IW VSS 100k",
-             f"Idrawn VDD VSS {steps(drawn, [(FIRST, drawn + pulse), (FIRST + HALF, drawn)])}",
+             f"Idrawn VDD VSS {steps(drawn, [(first, drawn + pulse), (first + HALF, drawn)])}",
              f"Vout OUT VSS {steps(0.0, outs)}"]
     if sign:
-        lines.append(f"Vsign SIGN VSS {steps(signs[0][1], signs)}")
+        lines.append(f"Vsign SIGN VSS {steps(signs[0][1] if signs else 0.0, signs)}")
     if cap:
         lines.append(f"Vcap CAP VMID {pwl(offsets)}")
-    return "\n".join(lines + [".ends", ""])
+    held = []
+    for k, points in enumerate(weights, 1):
+        lines.append(f"Xsynapse{k} VSS {name}_weight{k}")
+        ripple = f"PULSE(5m 0 {first + HALF + 2e-6 - EDGE / 2!r} 1n 1n {HALF - 4e-6 - EDGE!r} {PERIOD!r})"
+        held.append(f".subckt {name}_weight{k} VSS\n"
+                    + (f"Vw W ripple {pwl(points)}\nVripple ripple VSS {ripple}\n" if points else "Vw held VSS 0.6\n")
+                    + ".ends\n")
+    return "\n".join(lines + [".ends", ""]) + "".join(held)
 
 
 def bench(tmp_path, name, *args, text=None, **options):
@@ -229,7 +255,7 @@ def test_missing_sign_prints_no_figure(tmp_path, name, douts, result):
                                                  ("supply", [1], "dout1")])
 def test_missing_out_prints_no_figure(tmp_path, name, douts, result):
     text = deck(name)
-    line, = [line for line in text.splitlines() if line.startswith("Xneuron ")]
+    line = instance_line(text, "Xneuron")
     text = text.replace(line, line.replace(" clk out vmid ", " clk lost vmid "))
     output = bench(tmp_path, name, douts, [0.5, -0.5], text=text)
     assert printed(output, "fall1")
@@ -240,3 +266,155 @@ def test_missing_cap_prints_no_swing(tmp_path):
     output = bench(tmp_path, "fullscale", [0.95, -0.95], cap=False)
     assert figure(output, "dout_fs") == pytest.approx(0.95, abs=2e-5)
     assert not printed(output, "cap_swing")
+
+
+def test_residue_deck_states_its_step_and_periods():
+    text = deck("residue")
+    assert "* maximum step 50ns, 20 periods of {tclk} from the rising edge at 2us\n" in text
+    assert "\n.tran 50n {2u + 20*tclk + 50n} 0 50n\n" in text
+    assert RESIDUE["periods"][:4] == [[PLUS] * 4, [ZERO] * 4, [MINUS] * 4, [ZERO] * 4]
+    assert RESIDUE["after"] == [2, 4]
+
+
+def test_each_synapse_runs_alone_with_the_sign_of_its_product():
+    seen = set()
+    for period, sign in RESIDUE["synapse_periods"]:
+        drives, wsigns = RESIDUE["periods"][period - 1], RESIDUE["wsigns"][period - 1]
+        k, = [k for k, drive in enumerate(drives) if drive != ZERO]
+        assert [wsign for j, wsign in enumerate(wsigns) if j != k] == [0, 0, 0]
+        # WSIGN high is a negative weight
+        assert sign == drives[k][0] * (-1 if wsigns[k] else 1)
+        seen.add((k, wsigns[k], drives[k]))
+    assert len(seen) == len(RESIDUE["synapse_periods"]) == 16
+
+
+def residue_douts(after, products):
+    signs = [sign for _, sign in RESIDUE["synapse_periods"]]
+    return [1, after[0], -1, after[1]] + [sign * product for sign, product in zip(signs, products)]
+
+
+@pytest.mark.parametrize("after, expected", [((0.0201, -0.01), 0.0201), ((0.01, -0.0201), -0.0201)])
+def test_dout_after_is_the_one_farther_from_zero(tmp_path, after, expected):
+    output = bench(tmp_path, "residue", residue_douts(after, [0.3] * 16))
+    assert figure(output, "dout_after") == pytest.approx(expected, abs=2e-5)
+
+
+@pytest.mark.parametrize("first, last", [(0.2499, 0.4201), (0.4201, 0.2499)])
+def test_synapse_dout_is_the_least_and_the_greatest(tmp_path, first, last):
+    output = bench(tmp_path, "residue", residue_douts((0, 0), [first] + [0.3] * 14 + [last]))
+    assert figures(output, "synapse_dout") == pytest.approx([0.2499, 0.4201], abs=2e-5)
+
+
+def test_synapse_dout_of_the_wrong_sign_reads_negative(tmp_path):
+    output = bench(tmp_path, "residue", residue_douts((0, 0), [0.3] * 7 + [-0.3] + [0.3] * 8))
+    assert figures(output, "synapse_dout") == pytest.approx([-0.3, 0.3], abs=2e-5)
+
+
+def test_residue_without_sign_prints_no_figure(tmp_path):
+    output = bench(tmp_path, "residue", residue_douts((0, 0), [0.3] * 16), sign=False)
+    assert printed(output, "fall20")
+    assert not printed(output, "dout_after") and not printed(output, "synapse_dout")
+
+
+def test_residue_without_out_prints_no_figure(tmp_path):
+    text = deck("residue").replace(" clk out vmid ", " clk lost vmid ")
+    output = bench(tmp_path, "residue", residue_douts((0, 0), [0.3] * 16), text=text)
+    assert printed(output, "fall20")
+    assert not printed(output, "dout_after") and not printed(output, "synapse_dout")
+
+
+def test_residue_missing_its_last_period_prints_no_synapse_dout(tmp_path):
+    output = bench(tmp_path, "residue", residue_douts((0.01, 0), [0.3] * 16), text=cut(deck("residue"), 19.25))
+    assert figure(output, "dout_after") == pytest.approx(0.01, abs=2e-5)
+    assert not printed(output, "synapse_dout")
+
+
+def test_chain_deck_drives_the_second_neuron_from_the_first():
+    text = deck("chain")
+    assert "* maximum step 50ns, 4 periods of {tclk} of the first neuron from the rising edge at 2us,\n" in text
+    assert "\n.tran 50n {2u + 4.5*tclk + 50n} 0 50n\n" in text
+    assert "\nVclk_second clk_second 0 PULSE({vdd} 0 {2u - 500p} 1n 1n {tclk/2 - 1n} {tclk})\n" in text
+    assert "\nIweight_second vdd iw_second 400n\n" in text
+    first = dict(zip(PORTS, instance(text, "Xfirst")[0]))
+    second = dict(zip(PORTS, instance(text, "Xsecond")[0]))
+    assert second["IN1"] == first["OUT"] == "out"
+    assert (second["CLK"], second["OUT"], second["IW"]) == ("clk_second", "out_second", "iw_second")
+    assert first["VREF"] == first["VMID"] == second["VREF"] == second["VMID"] == "vmid"
+    assert CHAIN["gains"] == [(1, 2), (3, 4)]
+
+
+def chain_run(tmp_path, second, text=None, **options):
+    text = text or deck("chain")
+    line = instance_line(text, "Xsecond")
+    text = text.replace(line, line + "_second")
+    cells = stand_in([1, 0.5, -1, -0.52]), stand_in(second, first=FIRST + HALF, name="neuron_second", **options)
+    return run(tmp_path, with_cells(text, *cells))
+
+
+# the gain is 0.3 for the positive periods and 0.28 for the negative ones
+@pytest.mark.parametrize("second", [[0.3, 0.1801, -0.28, -0.1556], [0.3, 0.14, -0.28, -0.1757]],
+                         ids=["first_worse", "second_worse"])
+def test_chain_error_is_the_larger_in_either_order(tmp_path, second):
+    output = chain_run(tmp_path, second)
+    assert figure(output, "gain2") == pytest.approx(0.28, abs=2e-5)
+    assert figure(output, "error") == pytest.approx(0.0301, abs=2e-5)
+
+
+@pytest.mark.parametrize("case", ["sign", "out", "cut"])
+def test_chain_with_a_missing_reading_prints_no_error(tmp_path, case):
+    text = deck("chain")
+    if case == "out":
+        text = text.replace(" clk_second out_second vmid ", " clk_second lost vmid ")
+    if case == "cut":
+        text = cut(text, 3.9)
+    output = chain_run(tmp_path, [0.3, 0.15, -0.3, -0.15], text=text, sign=case != "sign")
+    assert printed(output, "fall_first3")
+    assert not printed(output, "error")
+
+
+def test_droop_deck_states_its_step_and_holds():
+    text = deck("droop")
+    assert "* maximum step 200ns, 101.75 periods of {tclk} from the rising edge at 2us\n" in text
+    assert "\n.tran 200n {2u + 101.75*tclk + 200n} 0 200n\n" in text
+    assert DROOP["holds"] == [(1, 51), (52, 102)]
+    assert seconds(DROOP["line_low"]) == pytest.approx(FIRST + 50.9 * PERIOD, abs=1e-12)
+    assert "\nSline iw rail line_on 0 line_switch\n" in text
+
+
+def test_droop_reads_the_held_weight_of_each_synapse():
+    text = deck("droop")
+    assert "\nXhold LINE W SEL VMID VDD VSS weight_hold\n" in synapse.Synapse().netlist()
+    for k in range(1, 5):
+        assert f"Xsynapse{k} " in Neuron().netlist()
+        assert f"find v(xneuron.xsynapse{k}.w) at=$&start1\n" in text
+        assert f"find v(xneuron.xsynapse{k}.w) at=$&end2\n" in text
+
+
+def held(changes):
+    # W ramps over each hold between its reads in the middle of a low phase
+    weights = []
+    for first, second in zip(*changes):
+        level, points = 0.6, [(0.0, 0.6)]
+        for (start, end), change in zip(DROOP["holds"], (first, second)):
+            points += [(FIRST + (start - 0.25) * PERIOD, level), (FIRST + (end - 0.25) * PERIOD, level + change * 1e-3)]
+            level += change * 1e-3
+        weights.append(points)
+    return weights
+
+
+@pytest.mark.parametrize("changes", [([2.01, 0.5, -0.3, 0.1], [-0.4, 0.2, 0.3, -1.5]),
+                                     ([0.1, -0.3, 0.5, -1.5], [0.4, 0.2, 0.3, -2.01])], ids=["first_hold", "last_hold"])
+def test_droop_is_the_largest_change_in_either_order(tmp_path, changes):
+    output = bench(tmp_path, "droop", weights=held(changes))
+    assert figure(output, "droop_mv") == pytest.approx(2.01, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["weight", "cut"])
+def test_droop_with_a_missing_reading_prints_no_figure(tmp_path, case):
+    weights = held(([0.1] * 4, [0.2] * 4))
+    if case == "weight":
+        weights[2] = None
+    text = cut(deck("droop"), 101.4) if case == "cut" else deck("droop")
+    output = bench(tmp_path, "droop", weights=weights, text=text)
+    assert printed(output, "start_fall1")
+    assert not printed(output, "droop_mv")
