@@ -1,14 +1,16 @@
 Design review findings
 ======================
 
-This page lists the findings D1 to D19 of the design review of the neuron
+This page lists the findings D1 to D21 of the design review of the neuron
 plan, with the case that failed, its severity, the fix the plan now carries
 and the test or run that covers it. D1 to D10 come from the first review,
-D11 to D14 from the review of the schematic-first order and D15 to D19 from
+D11 to D14 from the review of the schematic-first order and D15 to D21 from
 the review after the analog cells. Steps refer to "Order of work" in the
-neuron architecture, and the status is the one after the analog cells in
-schematic (step 4). A row of a cell that has no layout yet is judged on its
-schematic, as the item ROW/schematic of the sign-off run.
+neuron architecture, and the status is the one after the neuron was
+assembled in schematic (step 5). A row of a cell that has no layout yet is
+judged on its schematic, as the item ROW/schematic of the sign-off run. "The
+sign-off run" below is the two-core run recorded in doc/neuron.rst (Sign-off
+run time).
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +32,13 @@ schematic, as the item ROW/schematic of the sign-off run.
      - Faults feedback_mirror_double and integration_cap_short, on the
        schematic at the four corners before layout, then as fault entries on
        the extracted neuron.
-     - Not built yet. The feedback and the integrator are built in
-       schematic, with Ifb of 126 to 134 nA at VMID, and row
-       synapse_ratio_source and synapse_ratio_sink hold four synapses over
-       Ifb between 1.1 and 1.6, where a doubled mirror gives about 0.6. The
-       faults come with the neuron at step 5.
+     - Met on the schematic. The sign-off run applies both faults to the
+       schematic neuron and each fails its row. With the patches applied,
+       ``signoff sim signoff/neuron.toml fullscale`` read dout_fs of 0.577
+       to 0.638 with feedback_mirror_double and cap_swing of 0.810 to 0.980 V
+       with integration_cap_short, each past its limit at all four corners.
+       A halved C no longer fails dout_fullscale reliably, because of the
+       gates on CAP (D20). The extracted faults come with the layout.
    * - D2. A saturated output voided the run
      - At Din = ±1 OUT has no edge in the low phase, so ``meas when`` fails and
        signoff voids the run. dout_fullscale failed at every corner.
@@ -45,8 +49,11 @@ schematic, as the item ROW/schematic of the sign-off run.
      - A bench test comparing the integral with a ``meas when`` edge in an
        unsaturated case, and a Din = +1 case that must read Dout within 0.01
        of 1.
-     - Not built yet. Comes with the first neuron bench (offset, full
-       scale) at step 5.
+     - Met. Every neuron bench reads Dout this way. tests/test_neuron.py
+       compares the reading with a ``meas when`` edge on stand-in cells and
+       reads a saturated Din = +1 case within 0.01 of 1. In the sign-off run
+       dout_fullscale read 0.99997 to 1.00000, and in the chain run at tt an
+       edge measured with ``meas when`` agreed with the reading to 5e-5.
    * - D3. Off switches on CAP leaked the offset away at hot corners
      - A 0.42/0.15 pfet switch with 0.99 V across it leaks 6.9 nA at ff_hot.
        The five switches on CAP together gave Dout of about +0.77 at Din = 0.
@@ -62,7 +69,10 @@ schematic, as the item ROW/schematic of the sign-off run.
        holds the current into CAP at VMID with every switch on it open to
        0.12 nA at ff_hot on the schematics of the four synapses, the
        integrator, the comparator and the feedback, and the bench prints the
-       same at VMID ± 0.5 V. The offset row comes with the neuron.
+       same at VMID ± 0.5 V. In the sign-off run the offset row on the
+       schematic neuron read −0.0063 to +0.0061 over the 30 samples at
+       ff_hot. The leakage line of the extracted CAP net comes with the
+       layout.
    * - D4. Minimum-length logic leaked the supply away at ff_hot
      - With pfets at 0.15 µm a gate leaks about 75 nA on average at ff_hot,
        and about sixty gates bring the supply to 15.7 µA against 15 µA.
@@ -76,7 +86,9 @@ schematic, as the item ROW/schematic of the sign-off run.
        gates with 0.5 µm pfets and 0.35 µm nfets. Rows leakage_inverter,
        leakage_nand2, leakage_nor2, leakage_tgate and leakage_latch of
        signoff/primitives.toml hold each extracted gate under 0.2 nA at
-       ff_hot in every input state. The supply row comes with the neuron.
+       ff_hot in every input state. In the sign-off run the supply row on the
+       schematic neuron read 8.45 to 9.88 µA. The logic line of the extracted
+       top comes with the layout.
    * - D5. An input change at the rising edge raced the input latch
      - At Din = 0 IN_k changes at the rising edge. The latch took the new level
        at ff_hot and ss_hot, and with all four inputs flipped Dout read ±1
@@ -92,7 +104,8 @@ schematic, as the item ROW/schematic of the sign-off run.
        signs with IN at the rising edge and 1 ns before and after it, both
        ways, on the extracted cell at the four corners, and the fault
        replica_bypassed, which feeds IN straight to the latch, fails it. The
-       offset row comes with the neuron.
+       offset bench switches every input at the rising edge, and its row is
+       met on the schematic neuron at the four corners.
    * - D6. The reset pulse overlapped the start of integration
      - The synapses start while the reset still ties CAP to VMID. At ss_hot
        with a 200 ns pulse the slope error was −20 % against ±5 %, with a dead
@@ -119,7 +132,7 @@ schematic, as the item ROW/schematic of the sign-off run.
        and after a step from 1 mV before VMID to 1 mV past it, both
        directions, to 120 ns at the four corners on the schematic. The
        feedback's charge step is sized from the ramp delay. The offset row
-       comes with the neuron.
+       is met on the schematic neuron at the four corners.
    * - D8. The weight line did not settle at small weights
      - At IW = 4 nA the diode has gm near 0.12 µS, so the 1 pF weight capacitor
        settles with τ of about 8 µs, too slow for the 10 µs low phase.
@@ -187,9 +200,11 @@ schematic, as the item ROW/schematic of the sign-off run.
      - The write bench with one synapse selected at ss_hot and ff_hot, and
        the jitter bench from the settled start.
      - In part. The write bench selects one synapse, and every bench of
-       the analog cells starts from an operating point with WSEL high and IW
-       at its weight, with the weight switches open before the first rising
-       edge. The jitter bench comes at step 7.
+       the analog cells and of the neuron starts from an operating point with
+       every WSEL high and IW at its weight, with the weight switches open
+       before the first rising edge. The offset, fullscale, supply, residue,
+       chain and droop benches of the sign-off run start this way. The
+       jitter bench comes at step 7.
    * - D13. The synapse current through the reset gate offset CAP
      - The synapses started at the rising edge, so their 160 nA flowed
        through the reset gate during the pulse, and a 1 µm gate at ss_hot
@@ -205,8 +220,9 @@ schematic, as the item ROW/schematic of the sign-off run.
        within 1 mV of VMID after the reset pulse of each corner from
        VMID ± 0.6 V, on the integrator's schematic, whose reset switch is
        6/0.5 µm with charge-compensating dummies. Row two_edges holds the
-       charge window of the synapse to tin. The residue row of the neuron and
-       the offset row come with the neuron.
+       charge window of the synapse to tin. In the sign-off run the neuron's
+       residue row read Dout after a saturated period between −0.0094 and
+       +0.0055, and the offset row is met at the four corners.
    * - D14. The CI table left out four benches and passed its guard
      - The table summed to 92 CPU minutes, 46 on two cores, and had no line
        for the residue, each_synapse, two_edges and chain benches.
@@ -215,7 +231,10 @@ schematic, as the item ROW/schematic of the sign-off run.
        benches share one deck a corner, and the table lists them all.
      - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
        that adds a bench.
-     - Runs from now, as D9.
+     - Met for step 5. The offset bench runs one period, residue and
+       each_synapse share one deck a corner, and the sign-off run recorded
+       in doc/neuron.rst, with every bench of the neuron, took TWO_CORE_TIME
+       on two cores.
    * - D15. The jitter bench's noise step put CI past 60 minutes
      - Every trnoise sample is a breakpoint. A 25 ns noise step cost 4.7
        times a plain 50 ns step a period on a small deck and 7.7 times the
@@ -229,7 +248,8 @@ schematic, as the item ROW/schematic of the sign-off run.
      - The two-core ``signoff run`` recorded by the noise issue, and the cost
        of one neuron period in the CI time table of doc/neuron.rst, first
        given by the issue that assembles the neuron in schematic.
-     - Not built yet. Steps 5 and 7.
+     - In part. The cost of one neuron period at tt is in the CI time table
+       of doc/neuron.rst. The jitter bench comes at step 7.
    * - D16. The reset gate does not clear CAP at cold and low supply
      - Near VDD/2 both halves of the 0.5 µm gate have body-effect thresholds
        close to the gate drive, so at ss, 1.62 V, −40 °C the on-resistance at
@@ -287,6 +307,37 @@ schematic, as the item ROW/schematic of the sign-off run.
        of 0.42/4.2 µm, each drawn as a single device, and row
        synapse_window holds the window on both extracted cells. The layout
        that folds them comes at step 9.
+   * - D20. A halved integration capacitor still reached full scale
+     - The gates on CAP add about 0.8 pF to the 2 pF of plates, so with both
+       plates at half length a rough assembly read dout_fs of 0.99 (ff_cold),
+       0.95 (ff_hot), 0.93 (tt) and 0.87 (ss_hot). dout_fullscale caught the
+       fault at one corner only.
+     - High
+     - Row cap_swing holds the larger distance of CAP from VMID at the
+       falling edges of Din = ±1 to 0.75 V, which keeps the synapse sources
+       in saturation, and integration_cap_short names that row.
+     - integration_cap_short with fails = spec:cap_swing/schematic at the
+       four corners, later on the extracted neuron.
+     - Met on the schematic. In the sign-off run cap_swing read 0.599 to
+       0.719 V. On the patched copy the fault read 0.810 (ss_hot), 0.899
+       (tt), 0.969 (ff_hot) and 0.980 V (ff_cold), and dout_fs 0.774 at
+       ss_hot and 0.93 to 1.00 elsewhere, as the rough assembly did.
+   * - D21. The kit's binned models break width ratios
+     - pfet_01v8 at L = 2 µm carries 42.3 nA at W = 1 µm, 41.7 nA at W = 2
+       µm and 58.2 nA at W = 4 µm at the feedback source's bias, so a
+       feedback mirror at twice its width doubled only the sink.
+     - Medium
+     - Every current ratio is a count of equal units, and the
+       feedback_mirror_double patch says that its pfet half does not double.
+       The comparator's tail and sink follow the rule when it is redesigned
+       at step 6.
+     - The mirror primitive, feedback_mirror_double through Din = +1, and
+       the comparator of the crossings issue.
+     - In part. The feedback and bias cells and the synapse's mirrors use
+       repeated equal units. feedback_mirror_double, whose patch says so,
+       read Dout at Din = +1 of 0.577 to 0.638 and at Din = −1 of −0.986 to −1.000 at
+       the four corners. The comparator's tail and sink are still single wide
+       devices.
 
 Correction to the droop run
 ---------------------------
@@ -421,5 +472,15 @@ forces the comparator edge 5 ns before and 5 ns after the falling clock
 edge, in both directions, and row late_edge holds the number of low phases
 in which OUT did not flip at zero at the four corners on the schematic. For
 case 1 the feedback's OUT follows COMP while CLK is high, so the new sign is
-on OUT before the falling edge. The two-neuron bench that gates it comes
-with the neuron.
+on OUT before the falling edge.
+
+Cases 1, 3 and 5 are gated on the schematic neuron at the four corners.
+Row chain runs two neurons on inverted clocks with OUT of the first on IN1
+of the second, and holds the second's Dout within 0.03 of the first's Dout
+times the second's gain of one synapse, at Dout near +0.5 and −0.5 (case 1).
+Row residue holds Dout at Din = 0 after a saturated period of each polarity
+within ±0.02 (case 3). dout_fs is the smaller of Dout at Din = +1 and −Dout
+at Din = −1, and row each_synapse holds each synapse alone, with both signs
+of Din and WSIGN, to a Dout of the product's sign and a magnitude between
+0.25 and 0.42 (case 5). In the sign-off run chain read at most 0.0080,
+residue −0.0094 to +0.0055 and each_synapse 0.289 to 0.311.

@@ -6,12 +6,335 @@ on a single 1.8 V SKY130 supply. Four synapse current sources
 charge one capacitor while the clock is high, a fixed feedback current
 removes the charge while the clock is low, and the time that the feedback
 needs is the output. The analog ground VMID at VDD/2 stands in for the
-paper's mid-supply ground. The neuron is built cell by cell. This page
-describes each cell with the figures of the run that measured it.
+paper's mid-supply ground. This page describes the neuron and then each of
+its cells, with the figures of the run that measured them.
 weight_hold, reset_pulse and synapse_control are laid out and signed off on
 their extracted netlists. The synapse, the weight line, the integrator, the
-comparator, the bias and the feedback are designed in schematic, and their
-rows hold on the schematic until each is laid out.
+comparator, the bias and the feedback are designed in schematic, and the
+neuron is assembled from them in schematic. Their rows hold on the schematic
+until each is laid out.
+
+neuron
+------
+
+neuron is the whole clocked neuron of the charge-and-discharge neuron paper
+(sections II and III), assembled from its cells in schematic. Four synapses
+share the weight line on IW and the integration node CAP. reset_pulse makes
+the reset pulse after every rising clock edge, which closes the integrator's
+reset gate from CAP to VREF, and gives the synapses CLKD, on which their
+windows open. The comparator compares CAP with VMID. The feedback latches
+the comparator's output as the sign at the falling clock edge, drives CAP
+back toward VMID and flips OUT when the comparator answers. The bias cell
+sinks IBIAS and gives its gate voltage on the IBIAS net to the comparator
+and the feedback sink as NBIAS, and PBIAS to the feedback source. The output
+of the sign latch is the net SIGN. The cell comes from
+neuron/templates/neuron.sp.j2 and is listed in signoff/neuron.toml with no
+layout, so each of its rows is judged on the schematic as the item
+ROW/schematic until the top cell is laid out.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Function
+   * - IN1 to IN4
+     - digital input
+     - time-encoded inputs, sampled at the rising clock edge through the
+       replica delay, setup time 250 ns
+   * - WSIGN1 to WSIGN4
+     - digital input
+     - weight sign of synapse k, high is negative
+   * - WSEL1 to WSEL4
+     - digital input
+     - high closes the weight switch of synapse k
+   * - IW
+     - analog input
+     - weight current during a write, 0 to 400 nA, sunk into the weight line
+   * - IBIAS
+     - analog input
+     - 1 µA reference current, sunk into the bias diode
+   * - CLK
+     - digital input
+     - clock, 20 µs period, 50 % duty
+   * - OUT
+     - digital output
+     - time-encoded output
+   * - VREF
+     - analog input
+     - reset level of CAP, the threshold of equation (5), tied to VMID in
+       every bench
+   * - VMID
+     - analog input
+     - analog ground, VDD/2
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+
+Reading Dout
+~~~~~~~~~~~~
+
+Each bench reads Dout in the run that signoff judges. The sign is the level
+of SIGN in the middle of the low phase, and tout is the integral of OUT over
+the low phase at the level of that sign, divided by the supply. Dout is the
+sign times tout over the half period. An output that saturates has no edge
+in the low phase, and the integral then gives exactly the half period
+without a failed measure (finding D2).
+
+tests/test_neuron.py checks the reading on stand-in cells whose SIGN, OUT
+and CAP are ideal sources. On the real schematic the chain run at tt below
+read Dout of the first neuron as 0.499636 and −0.518222 in its two
+unsaturated periods, where a ``meas when`` on the edge of OUT in the same
+run gave 0.499591 and −0.518220.
+
+Benches
+~~~~~~~
+
+Every neuron bench starts from an operating point with every WSEL high and
+IW at 400 nA, so each weight is written at full scale, and opens the weight
+switches 1 µs before the first rising clock edge at 2 µs. The ideal VDD/2
+source reaches VMID through 1 kΩ, IBIAS and IW are ideal sources drawn from
+VDD, and VREF is tied to VMID. CLK and every input switch in 1 ns. A new
+input sign is set in the middle of the low phase before its period, well
+before the setup time. An input at Din = 0 rises at the rising clock edge,
+so the latch holds the low level and the window closes as it opens. WSIGN is
+low except where a bench sets it.
+
+.. list-table:: Neuron benches
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Periods
+     - Maximum step
+     - Prints
+   * - offset
+     - every input at Din = 0
+     - 1
+     - 50 ns
+     - dout
+   * - fullscale
+     - every input at Din = +1, then at Din = −1
+     - 2
+     - 50 ns
+     - dout_fs, cap_swing
+   * - supply
+     - every input at Din = +1, the mean current of the VDD source over the
+       period
+     - 1
+     - 50 ns
+     - idd_ua
+   * - residue
+     - every input at Din = +1, 0, −1 and 0, then each synapse alone at
+       Din = +1 and −1 with WSIGN low and high, the other inputs at Din = 0
+     - 20
+     - 50 ns
+     - dout_after, synapse_dout
+   * - chain
+     - a first neuron at Din = +1, +0.41, −1 and −0.41 on every input, its
+       OUT on IN1 of a second neuron on the inverted clock, whose other
+       inputs are at Din = 0
+     - 4 of each neuron
+     - 50 ns
+     - error
+   * - droop
+     - every input at Din = +1, 50 periods with the weight line tied to VDD
+       and 50 with it at VSS, every weight read in the middle of a low phase
+     - 101.75
+     - 200 ns
+     - droop_mv
+
+dout_fs is the smaller of Dout at Din = +1 and −Dout at Din = −1, so an
+inverted output reads negative (second review, case 5). cap_swing is the
+larger distance of CAP from VMID as each falling clock edge of fullscale
+starts, before the charge step of the feedback moves CAP. dout_after is the
+Dout of the two periods at Din = 0 that lies farther from zero. synapse_dout
+is the Dout of each synapse alone times the sign of its product, printed
+twice, the least and the greatest of the sixteen. In chain the second
+neuron's Dout in the period after a saturated period of the first is its
+gain of one synapse for that polarity, and error is the larger distance of
+the second's Dout from that gain times the first's Dout in the two
+unsaturated periods. droop sets gmin to 1e-15 S, as the hold benches do.
+
+.. list-table:: Rows of the neuron
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - offset
+     - offset.dout
+     - −0.02 to 0.02, each of 30 mismatch samples
+     - all four
+   * - dout_fullscale
+     - fullscale.dout_fs
+     - at least 0.90
+     - all four
+   * - supply_current
+     - supply.idd_ua
+     - at most 15 µA
+     - all four
+   * - droop
+     - droop.droop_mv
+     - at most 2 mV
+     - ss_hot, ff_hot
+   * - cap_swing
+     - fullscale.cap_swing
+     - at most 0.75 V
+     - all four
+   * - residue
+     - residue.dout_after
+     - −0.02 to 0.02
+     - all four
+   * - each_synapse
+     - residue.synapse_dout
+     - 0.25 to 0.42
+     - all four
+   * - chain
+     - chain.error
+     - at most 0.03
+     - all four
+
+The first four rows are the specification's. cap_swing, residue,
+each_synapse and chain are the project's rows from the second review (cases
+1, 3 and 5) and finding D20. cap_swing keeps the synapse sources in
+saturation at full scale, and it is the row that a smaller integration
+capacitance fails (finding D20).
+
+Results
+~~~~~~~
+
+Schematic neuron, from the two-core ``signoff run signoff/neuron.toml`` of
+the run-time table below. The offset gives the least and the greatest of
+the 30 samples of each corner.
+
+.. list-table:: Schematic neuron
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - offset, least
+     - −0.0066
+     - −0.0086
+     - −0.0044
+     - −0.0063
+   * - offset, greatest
+     - +0.0052
+     - +0.0057
+     - +0.0055
+     - +0.0061
+   * - dout_fullscale
+     - 0.99998
+     - 1.00000
+     - 1.00000
+     - 0.99997
+   * - cap_swing (V)
+     - 0.667
+     - 0.719
+     - 0.600
+     - 0.599
+   * - supply_current (µA)
+     - 9.45
+     - 9.88
+     - 8.81
+     - 8.45
+   * - droop (mV)
+     - not run
+     - 0.010
+     - not run
+     - 0.034
+   * - residue
+     - −0.0085
+     - −0.0086
+     - −0.0094
+     - −0.0082
+   * - each_synapse, least
+     - 0.303
+     - 0.309
+     - 0.293
+     - 0.289
+   * - each_synapse, greatest
+     - 0.307
+     - 0.311
+     - 0.303
+     - 0.301
+   * - chain
+     - 0.0030
+     - 0.0025
+     - 0.0080
+     - 0.0031
+
+Every row is met at every corner. cap_swing has the least margin, 31 mV at
+ss_hot, where the sinks at Din = −1 take CAP down to 0.09 V. The comparator's
+input pair is off there, so CAP carries less gate and swings further than at
+the other corners. The offset samples have a standard deviation of 0.0032
+(ff_cold) to 0.0047 (ss_hot) of full scale.
+
+One synapse alone reads 0.289 to 0.311 of full scale. The synapse_current
+bench gives four times a synapse's current over the feedback current of
+the same direction as 1.184 to 1.260, so one synapse should read 0.296 to
+0.315, less the small charge of the three inputs at Din = 0. The gain of one
+synapse in the chain bench, 0.291 to 0.311, agrees with both.
+
+The droop of 0.010 mV (ss_hot) and 0.034 mV (ff_hot) is that of the
+schematic weight_hold, whose devices have no drain junction areas. On the
+extracted weight_hold, the junctions on W set the droop, and rows
+hold_droop, hold_droop_low and hold_droop_high read up to 1.22 mV. droop on
+the extracted neuron comes with the layout of the top cell.
+
+Faults
+~~~~~~
+
+feedback_mirror_double draws every unit of the feedback source and sink at
+twice its width. The kit's binned models give pfet_01v8 at L = 2 µm no more
+current at W = 2 µm than at W = 1 µm (finding D21), so only the sink doubles,
+Din = −1 still reads −1 and Din = +1 fails dout_fullscale.
+integration_cap_short draws both plates of the integration capacitor at half
+their length. The gates on CAP keep Dout at full scale at three corners, and
+the fault is caught by cap_swing (finding D20). Each fault is run by the
+sign-off on the schematic neuron. The figures below are from ``signoff sim
+signoff/neuron.toml fullscale`` on a copy of the project with each patch
+applied.
+
+.. list-table:: Faults on the schematic neuron
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - feedback_mirror_double, dout_fs
+     - 0.596
+     - 0.577
+     - 0.625
+     - 0.638
+   * - feedback_mirror_double, Dout at Din = −1
+     - −1.000
+     - −1.000
+     - −1.000
+     - −0.986
+   * - integration_cap_short, cap_swing (V)
+     - 0.899
+     - 0.810
+     - 0.980
+     - 0.969
+   * - integration_cap_short, dout_fs
+     - 0.932
+     - 0.774
+     - 1.000
+     - 1.000
+
+Special cases
+~~~~~~~~~~~~~
+
+An input at Din = 0 has no sign. The benches switch it from low to high at
+the rising edge, so all four synapses would sink for the whole high phase if
+a latch took the new level (finding D5).
 
 weight_hold
 -----------

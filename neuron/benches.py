@@ -336,7 +336,8 @@ def droop_bench():
     bench["line_on"] = spice_number(first - bench["open_lead"] / 2)
     bench["line_low"] = clock_time(first, DROOP_PERIODS + 0.9)
     bench["holds"] = [(1, DROOP_PERIODS + 1), (DROOP_PERIODS + 2, 2 * DROOP_PERIODS + 2)]
-    bench["stop"] = clock_time(first, 2 * DROOP_PERIODS + 1.75, bench["step"])
+    bench["duration"] = 2 * DROOP_PERIODS + 1.75
+    bench["stop"] = clock_time(first, bench["duration"], bench["step"])
     return bench
 
 

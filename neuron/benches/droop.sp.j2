@@ -1,6 +1,6 @@
 neuron droop bench, every held weight over 1 ms of clocking with the weight line at VDD and 1 ms with it at VSS
 {% import "clocked.sp.j2" as clocked %}
-* maximum step {{ step | spice }}s, {{ holds[1][1] - 1 }}.75 periods of {tclk} from the rising edge at {{ first | spice }}s
+* maximum step {{ step | spice }}s, {{ duration }} periods of {tclk} from the rising edge at {{ first | spice }}s
 
 * The operating point has every WSEL high and IW at {{ (iw * 1e9) | round(3) }} nA, so each weight is
 * written at full scale, and the weight switches open {{ open_lead | spice }}s before the first

@@ -2,7 +2,7 @@
 
 aarcell is a Python library of parameterised SKY130 analog layout primitives: guard rings, switches, current mirrors, matched pairs, MIM capacitor arrays and logic gates. Each primitive renders its SPICE subcircuit from a Jinja2 template and writes its layout as a Magic Tcl script, with devices from Magic's SKY130 generators and rings, wires, vias and port labels painted by the library.
 
-The library is proven on the clocked charge-and-discharge neuron, which integrates the charge of four synapse current sources on a capacitor while the clock is high and removes it with a fixed feedback current while the clock is low. Inputs and output are time-encoded edges. The signed-off cells are `weight_hold`, the weight switch and 1 pF weight capacitor of one synapse, `reset_pulse`, the one-shot that resets the integration capacitor after each rising clock edge, and `synapse_control`, which turns one synapse's current on for its input window. The other cells of the neuron, the synapse, the weight line, the bias, the integrator, the comparator and the feedback, are designed in schematic and hold their rows there until they are laid out. Four current mirrors and the five logic gates (inverter, nand2, nor2, transmission gate and latch) are signed off as library instances. The datasheet is doc/neuron.rst and the findings of the design review with what covers each are in doc/design_review.rst.
+The library is proven on the clocked charge-and-discharge neuron, which integrates the charge of four synapse current sources on a capacitor while the clock is high and removes it with a fixed feedback current while the clock is low. Inputs and output are time-encoded edges. The signed-off cells are `weight_hold`, the weight switch and 1 pF weight capacitor of one synapse, `reset_pulse`, the one-shot that resets the integration capacitor after each rising clock edge, and `synapse_control`, which turns one synapse's current on for its input window. The other cells of the neuron, the synapse, the weight line, the bias, the integrator, the comparator and the feedback, are designed in schematic and hold their rows there until they are laid out. The whole neuron, `neuron`, is assembled from these cells in schematic. The offset, full-scale, supply and droop rows of the specification are measured on it, together with the project's rows for the reset residue, each synapse alone, two chained neurons and the swing of the integration capacitor. Four current mirrors and the five logic gates (inverter, nand2, nor2, transmission gate and latch) are signed off as library instances. The datasheet is doc/neuron.rst and the findings of the design review with what covers each are in doc/design_review.rst.
 
 ## Commands
 
