@@ -10,6 +10,7 @@ from neuron.bias import Bias
 from neuron.comparator import Comparator
 from neuron.feedback import Feedback
 from neuron.integrator import Integrator
+from neuron.neuron import Neuron
 from neuron.reset_pulse import reset_pulse
 from neuron.synapse import Synapse
 from neuron.synapse_control import synapse_control
@@ -34,6 +35,10 @@ CELLS = {
     "synapse": (lambda: Synapse().netlist(),
                 "Xsynapse in wsign sel line clk clkd cap vmid vdd vss synapse", "xsynapse.w"),
     "weight_line": (lambda: WeightLine().netlist(), "Xweight_line line vss weight_line", "line"),
+    "neuron": (lambda: Neuron().netlist(),
+               "Ineuron_line vdd neuron_line 400n\nIneuron_bias vdd neuron_bias 1u\n"
+               "Xneuron in in in in wsign wsign wsign wsign sel sel sel sel neuron_line neuron_bias clk neuron_out "
+               "vmid vmid vdd vss neuron", "xneuron.sign"),
 }
 
 SOURCES = """
