@@ -162,7 +162,9 @@ run time).
        reset, window and race benches and the leakage benches, 19.7 minutes
        for the neuron run on two cores, and the analog cells issue the fourth, with the
        comparator, comparator_offset, integrator_reset, late_edge, write,
-       two_edges, synapse_current and cap_leakage benches, 22.0 minutes.
+       two_edges, synapse_current and cap_leakage benches, 22.0 minutes, and
+       the issue that assembles the neuron the fifth, with the offset,
+       fullscale, supply, residue, chain and droop benches, 34.8 minutes.
    * - D10. The jitter budget was thin and the noise sources read low
      - One synapse at Din = +1 gave 7.9 ns of jitter against 10 ns, where the
        plan had 4.9 ns. The trnoise and held weight sources read 15 to 30 % low
@@ -232,9 +234,9 @@ run time).
      - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
        that adds a bench.
      - Met for step 5. The offset bench runs one period, residue and
-       each_synapse share one deck a corner, and the sign-off run recorded
-       in doc/neuron.rst, with every bench of the neuron, took TWO_CORE_TIME
-       on two cores.
+       each_synapse share one deck a corner, and the sign-off run, with every
+       bench of the neuron, took 34.8 minutes on two cores against the 45
+       minute guard.
    * - D15. The jitter bench's noise step put CI past 60 minutes
      - Every trnoise sample is a breakpoint. A 25 ns noise step cost 4.7
        times a plain 50 ns step a period on a small deck and 7.7 times the

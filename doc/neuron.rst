@@ -82,10 +82,11 @@ in the low phase, and the integral then gives exactly the half period
 without a failed measure (finding D2).
 
 tests/test_neuron.py checks the reading on stand-in cells whose SIGN, OUT
-and CAP are ideal sources. On the real schematic the chain run at tt below
-read Dout of the first neuron as 0.499636 and −0.518222 in its two
-unsaturated periods, where a ``meas when`` on the edge of OUT in the same
-run gave 0.499591 and −0.518220.
+and CAP are ideal sources. On the real schematic, the deck of ``signoff sim
+signoff/neuron.toml chain --corner tt`` was run again with a ``meas when``
+on the edge of OUT added. The reading gave Dout of the first neuron as
+0.499636 and −0.518222 in its two unsaturated periods, and the edges gave
+0.499591 and −0.518220.
 
 Benches
 ~~~~~~~
@@ -225,7 +226,7 @@ the 30 samples of each corner.
    * - offset, greatest
      - +0.0052
      - +0.0057
-     - +0.0055
+     - +0.0054
      - +0.0061
    * - dout_fullscale
      - 0.99998
@@ -268,10 +269,9 @@ the 30 samples of each corner.
      - 0.0080
      - 0.0031
 
-Every row is met at every corner. cap_swing has the least margin, 31 mV at
-ss_hot, where the sinks at Din = −1 take CAP down to 0.09 V. The comparator's
-input pair is off there, so CAP carries less gate and swings further than at
-the other corners. The offset samples have a standard deviation of 0.0032
+Every row is met at every corner. CAP swings further at Din = −1 than at
+Din = +1 at every corner, and cap_swing has the least margin at ss_hot, 31
+mV, where the sinks take CAP down to 0.09 V. The offset samples have a standard deviation of 0.0032
 (ff_cold) to 0.0047 (ss_hot) of full scale.
 
 One synapse alone reads 0.289 to 0.311 of full scale. The synapse_current
@@ -2095,11 +2095,12 @@ The cell is not laid out yet, so late_edge is met on the schematic only.
 Sign-off run time
 -----------------
 
-The window bench, the 30 offset samples of the comparator and the fault
-copies take most of the time, and the whole sign-off stays under the 45
-minute guard. The runs below were made on two cores of an 8-core build
-machine on 2026-12-24, each pinned with ``taskset -c 0,1``, after
-``make clean``, on commit 1042b12. Only wall times were taken.
+The 120 offset samples of the neuron, the window bench and the residue,
+droop and chain benches take most of the time, and the whole sign-off stays
+under the 45 minute guard. The runs below were made on two cores of an
+8-core build machine on 2026-12-24, each pinned with ``taskset -c 0,1``, in
+a fresh clone of commit cd74a61. Other work ran on the remaining cores
+meanwhile. Only wall times were taken.
 
 .. list-table:: Two-core run times
    :header-rows: 1
@@ -2108,19 +2109,20 @@ machine on 2026-12-24, each pinned with ``taskset -c 0,1``, after
      - Wall time
      - What it ran
    * - ``make -j2 all``
-     - 16.7 s
+     - 14.9 s
      - netlists, layouts and decks of weight_hold, reset_pulse and
-       synapse_control, netlists of the six schematic cells, the four
-       mirrors and the five logic gates, and every bench deck
+       synapse_control, netlists of the six schematic cells and the neuron,
+       the four mirrors and the five logic gates, and every bench deck
    * - ``signoff run signoff/neuron.toml``
-     - 1317.1 s
+     - 2086.0 s
      - DRC, LVS and extraction of weight_hold, reset_pulse and
-       synapse_control, every bench of the table below (spec 646 s), and the
+       synapse_control, every bench of the table below (spec 1531 s), and the
        fault copies of pulldown_removed, guard_ring_deleted,
-       replica_bypassed and stop_latch_ignored (671 s), ending in SIGNOFF
-       OPEN with every failure on signoff/pending
+       replica_bypassed, stop_latch_ignored, feedback_mirror_double and
+       integration_cap_short (554 s), ending in SIGNOFF OPEN with every
+       failure on signoff/pending
    * - ``signoff run signoff/primitives.toml``
-     - 13.1 s
+     - 14.0 s
      - DRC, LVS and extraction of the four mirrors and the five logic gates,
        the ratio benches at tt, ss_hot, ff_cold and ff_hot, 30 mismatch
        samples of the 1:4 mirror at tt, and the leakage benches at ff_hot,
@@ -2128,8 +2130,8 @@ machine on 2026-12-24, each pinned with ``taskset -c 0,1``, after
 
 Each bench's share below is the sum over its runs of the time from the
 writing of the run's deck to the last line of its log, in the same neuron
-run. signoff runs two at a time, so the sum, 1280 s, is about twice the
-646 s of the spec check.
+run. signoff runs two at a time, so the sum, 3002 s, is about twice the
+1531 s of the spec check.
 
 .. list-table:: Bench shares of the neuron run
    :header-rows: 1
@@ -2138,56 +2140,88 @@ run. signoff runs two at a time, so the sum, 1280 s, is about twice the
      - Runs
      - Time (s)
      - Share
+   * - offset
+     - 120
+     - 831.9
+     - 27.7 %
    * - window
      - 4
-     - 739.9
-     - 57.8 %
+     - 495.7
+     - 16.5 %
+   * - residue
+     - 4
+     - 450.2
+     - 15.0 %
+   * - droop
+     - 2
+     - 344.4
+     - 11.5 %
+   * - chain
+     - 4
+     - 322.3
+     - 10.7 %
    * - comparator_offset
      - 30
-     - 281.3
-     - 22.0 %
+     - 246.8
+     - 8.2 %
    * - race
      - 4
-     - 85.7
-     - 6.7 %
+     - 74.9
+     - 2.5 %
    * - late_edge
      - 4
-     - 69.8
-     - 5.5 %
+     - 66.3
+     - 2.2 %
+   * - fullscale
+     - 4
+     - 40.2
+     - 1.3 %
    * - two_edges
      - 4
-     - 23.8
-     - 1.9 %
-   * - comparator
-     - 4
-     - 21.1
-     - 1.6 %
+     - 30.4
+     - 1.0 %
    * - synapse_current
      - 4
-     - 19.3
-     - 1.5 %
+     - 25.9
+     - 0.9 %
+   * - supply
+     - 4
+     - 21.3
+     - 0.7 %
+   * - comparator
+     - 4
+     - 19.4
+     - 0.6 %
    * - reset
      - 4
-     - 13.9
-     - 1.1 %
+     - 11.6
+     - 0.4 %
    * - write
      - 2
-     - 6.0
-     - 0.5 %
-   * - hold, hold_low, hold_high
-     - 6
-     - 12.6
-     - 1.0 %
+     - 8.2
+     - 0.3 %
    * - cap_leakage
      - 1
-     - 4.3
-     - 0.3 %
+     - 6.3
+     - 0.2 %
    * - integrator_reset
      - 4
-     - 2.6
-     - 0.2 %
+     - 2.1
+     - 0.1 %
+   * - hold, hold_low, hold_high
+     - 6
+     - 3.7
+     - 0.1 %
+
+One period of the schematic neuron at tt costs about 3.5 s when Dout
+saturates, the fullscale run (two periods, 8.9 s) less the supply run (one
+period, 5.4 s). The residue run at tt, whose 20 periods mostly end with a
+comparator crossing in the low phase, took 126.4 s, 6.3 s a period. The 30
+offset runs at tt, one period each from the operating point, took 6.6 s on
+average. Each time includes the operating point and the loading of the
+models, and it is wall time with the other core busy with a second run.
 
 The figures of this page that name the sign-off run come from the neuron
 run in this table, and the leakage figures of doc/library.rst from the
-primitives run. The earlier figures of the logic issue's run on commit
-4c5f645 were 1181.6 s for the neuron and 15.4 s for the primitives.
+primitives run. The analog cells issue's run on commit 1042b12 took 1317.1 s
+for the neuron (spec 646 s, faults 671 s) and 13.1 s for the primitives.
