@@ -2100,7 +2100,10 @@ droop and chain benches take most of the time, and the whole sign-off stays
 under the 45 minute guard. The runs below were made on two cores of an
 8-core build machine on 2026-12-24, each pinned with ``taskset -c 0,1``, in
 a fresh clone of commit cd74a61. Other work ran on the remaining cores
-meanwhile. Only wall times were taken.
+meanwhile. Only wall times were taken. After the run the droop deck gives
+the closing time of its line switch as 1.501u instead of {1.5u + 1n}, and
+``signoff sim signoff/neuron.toml droop`` on the changed deck read the same
+droop_mv at ss_hot and ff_hot.
 
 .. list-table:: Two-core run times
    :header-rows: 1

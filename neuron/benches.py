@@ -223,7 +223,6 @@ SYNAPSE_CURRENT = {
 }
 
 
-
 def clock_time(first, periods, shift=0.0):
     text = f"{spice_number(first)} + {periods:.6g}*tclk"
     if shift:
@@ -333,8 +332,9 @@ DROOP_PERIODS = 50
 def droop_bench():
     bench = neuron_bench([[PLUS] * 4] * (2 * DROOP_PERIODS + 2), step=200e-9)
     first = bench["first"]
-    bench["line_on"] = spice_number(first - bench["open_lead"] / 2)
-    bench["line_low"] = clock_time(first, DROOP_PERIODS + 0.9)
+    line_on = first - bench["open_lead"] / 2
+    bench["line_on"] = (spice_number(line_on), spice_number(line_on + bench["edge"]))
+    bench["line_low"] = (clock_time(first, DROOP_PERIODS + 0.9), clock_time(first, DROOP_PERIODS + 0.9, bench["edge"]))
     bench["holds"] = [(1, DROOP_PERIODS + 1), (DROOP_PERIODS + 2, 2 * DROOP_PERIODS + 2)]
     bench["duration"] = 2 * DROOP_PERIODS + 1.75
     bench["stop"] = clock_time(first, bench["duration"], bench["step"])

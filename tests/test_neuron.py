@@ -377,7 +377,8 @@ def test_droop_deck_states_its_step_and_holds():
     assert "* maximum step 200ns, 101.75 periods of {tclk} from the rising edge at 2us\n" in text
     assert "\n.tran 200n {2u + 101.75*tclk + 200n} 0 200n\n" in text
     assert DROOP["holds"] == [(1, 51), (52, 102)]
-    assert seconds(DROOP["line_low"]) == pytest.approx(FIRST + 50.9 * PERIOD, abs=1e-12)
+    assert seconds(DROOP["line_low"][0]) == pytest.approx(FIRST + 50.9 * PERIOD, abs=1e-12)
+    assert seconds(DROOP["line_low"][1]) - seconds(DROOP["line_low"][0]) == pytest.approx(EDGE, abs=1e-15)
     assert "\nSline iw rail line_on 0 line_switch\n" in text
 
 

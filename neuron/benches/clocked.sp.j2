@@ -24,7 +24,7 @@ let level{{ tag }} = sign{{ tag }} gt half
 let tout{{ tag }} = level{{ tag }} * high{{ tag }} / supply + (1 - level{{ tag }}) * (span{{ tag }} - high{{ tag }} / supply)
 let dout{{ tag }} = (2 * level{{ tag }} - 1) * tout{{ tag }} / span{{ tag }}
 {%- endmacro %}
-{% macro stimulus(bench, tag="", clock="clk") %}
+{% macro stimulus(bench, tag="") %}
 {{ source("Vsel" ~ tag, "sel" ~ tag, bench.select) }}
 {% for points in bench.inputs %}
 {% if points %}

@@ -20,8 +20,8 @@ neuron droop bench, every held weight over 1 ms of clocking with the weight line
 {{ clocked.stimulus(bench) }}
 {{ clocked.instance("Xneuron") }}
 
-Vrail rail 0 PWL(0 {vdd} {{ line_low }} {vdd} {{ "{" }}{{ line_low[1:-1] }} + {{ edge | spice }}{{ "}" }} 0)
-Vline_on line_on 0 PWL(0 0 {{ line_on }} 0 {{ "{" }}{{ line_on }} + {{ edge | spice }}{{ "}" }} 1)
+Vrail rail 0 PWL(0 {vdd} {{ line_low[0] }} {vdd} {{ line_low[1] }} 0)
+Vline_on line_on 0 PWL(0 0 {{ line_on[0] }} 0 {{ line_on[1] }} 1)
 Sline iw rail line_on 0 line_switch
 .model line_switch sw vt=0.5 ron=1 roff=1e15
 
