@@ -271,8 +271,8 @@ the 30 samples of each corner.
 
 Every row is met at every corner. CAP swings further at Din = −1 than at
 Din = +1 at every corner, and cap_swing has the least margin at ss_hot, 31
-mV, where the sinks take CAP down to 0.09 V. The offset samples have a standard deviation of 0.0032
-(ff_cold) to 0.0047 (ss_hot) of full scale.
+mV, where the sinks take CAP down to 0.09 V. The offset samples have a
+standard deviation of 0.0032 (ff_cold) to 0.0047 (ss_hot) of full scale.
 
 One synapse alone reads 0.289 to 0.311 of full scale. The synapse_current
 bench gives four times a synapse's current over the feedback current of
@@ -292,12 +292,13 @@ Faults
 feedback_mirror_double draws every unit of the feedback source and sink at
 twice its width. The kit's binned models give pfet_01v8 at L = 2 µm no more
 current at W = 2 µm than at W = 1 µm (finding D21), so only the sink doubles,
-Din = −1 still reads −1 and Din = +1 fails dout_fullscale.
+Din = −1 still reads close to −1 and Din = +1 fails dout_fullscale.
 integration_cap_short draws both plates of the integration capacitor at half
-their length. The gates on CAP keep Dout at full scale at three corners, and
-the fault is caught by cap_swing (finding D20). Each fault is run by the
-sign-off on the schematic neuron. The figures below are from ``signoff sim
-signoff/neuron.toml fullscale`` on a copy of the project with each patch
+their length. The gates on CAP keep dout_fs above 0.90 at three corners, and
+the fault is caught by cap_swing (finding D20). The sign-off run applies
+each patch to a copy and runs its row on the schematic neuron, and both
+were caught at all four corners. The figures below are from ``signoff
+sim signoff/neuron.toml fullscale`` on a copy of the project with each patch
 applied.
 
 .. list-table:: Faults on the schematic neuron
