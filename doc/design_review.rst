@@ -222,9 +222,10 @@ run time).
        within 1 mV of VMID after the reset pulse of each corner from
        VMID ± 0.6 V, on the integrator's schematic, whose reset switch is
        6/0.5 µm with charge-compensating dummies. Row two_edges holds the
-       charge window of the synapse to tin. In the sign-off run the neuron's
-       residue row read Dout after a saturated period between −0.0094 and
-       +0.0055, and the offset row is met at the four corners.
+       charge window of the synapse to tin. In the sign-off run the residue
+       bench of the neuron read Dout at Din = 0 of +0.0046 to +0.0055 after a
+       period at Din = +1 and −0.0082 to −0.0094 after one at Din = −1, and
+       the offset row is met at the four corners.
    * - D14. The CI table left out four benches and passed its guard
      - The table summed to 92 CPU minutes, 46 on two cores, and had no line
        for the residue, each_synapse, two_edges and chain benches.
@@ -337,9 +338,9 @@ run time).
        the comparator of the crossings issue.
      - In part. The feedback and bias cells and the synapse's mirrors use
        repeated equal units. feedback_mirror_double, whose patch says so,
-       read Dout at Din = +1 of 0.577 to 0.638 and at Din = −1 of −0.986 to −1.000 at
-       the four corners. The comparator's tail and sink are still single wide
-       devices.
+       read Dout at Din = +1 of 0.577 to 0.638 and at Din = −1 of −0.986 to
+       −1.000 at the four corners. The comparator's tail and sink are still
+       single wide devices.
 
 Correction to the droop run
 ---------------------------
@@ -485,4 +486,4 @@ within ±0.02 (case 3). dout_fs is the smaller of Dout at Din = +1 and −Dout
 at Din = −1, and row each_synapse holds each synapse alone, with both signs
 of Din and WSIGN, to a Dout of the product's sign and a magnitude between
 0.25 and 0.42 (case 5). In the sign-off run chain read at most 0.0080,
-residue −0.0094 to +0.0055 and each_synapse 0.289 to 0.311.
+residue −0.0082 to −0.0094 and each_synapse 0.289 to 0.311.

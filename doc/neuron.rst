@@ -248,11 +248,16 @@ the 30 samples of each corner.
      - 0.010
      - not run
      - 0.034
-   * - residue
+   * - residue, after Din = −1
      - −0.0085
      - −0.0086
      - −0.0094
      - −0.0082
+   * - Dout at Din = 0 after Din = +1
+     - +0.0046
+     - +0.0055
+     - +0.0053
+     - +0.0053
    * - each_synapse, least
      - 0.303
      - 0.309
@@ -269,7 +274,9 @@ the 30 samples of each corner.
      - 0.0080
      - 0.0031
 
-Every row is met at every corner. CAP swings further at Din = −1 than at
+Every row is met at every corner. The Dout after Din = −1 lies farther from
+zero than the one after Din = +1 at every corner, so it is the residue row's
+figure. CAP swings further at Din = −1 than at
 Din = +1 at every corner, and cap_swing has the least margin at ss_hot, 31
 mV, where the sinks take CAP down to 0.09 V. The offset samples have a
 standard deviation of 0.0032 (ff_cold) to 0.0047 (ss_hot) of full scale.
