@@ -1,23 +1,32 @@
 from pathlib import Path
 
 from aarcell import render
-from aarcell.rules import ParameterError, check_cap_mosfet, check_count, check_mim, merge_sizes, snap
+from aarcell.rules import (MOSFETS, ParameterError, check_cap_mosfet, check_count, check_mim, check_mosfet,
+                           merge_sizes, snap)
 from aarcell.templates import write_view
 
 TEMPLATES = Path(__file__).parent / "templates"
 
 PORTS = ["CAP", "VREF", "RST", "RSTB", "VDD", "VSS"]
 
-# two plates of the weight capacitor's 22.2 um make 2 pF, and the one plate
-# length sets every plate
+# At 1.62 V and -40 C a standard nfet near VDD/2 has a body-effect threshold
+# close to its gate drive and the pfet is off, so the n half is low-threshold
+# (finding D16). Behind the 1 kOhm of the chip reference alone VREF rose as the
+# switch opened and pushed more than half of the n half's channel charge onto
+# CAP, so gate capacitors hold VREF and the charge splits evenly.
+# Two plates of the weight capacitor's 22.2 um make 2 pF, and the one plate
+# length sets every plate.
 DEFAULTS = {
-    "reset_n": {"model": "nfet_01v8", "w": 6.0, "l": 0.5},
-    "reset_p": {"model": "pfet_01v8", "w": 6.0, "l": 0.5},
+    "reset_n": {"model": "nfet_01v8_lvt", "w": 10.0, "l": 0.5},
+    "reset_p": {"model": "pfet_01v8", "w": 4.0, "l": 0.5},
+    "reference": {"model": "nfet_01v8_lvt", "w": 5.0, "l": 5.0},
+    "reference_units": 6,
     "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},
     "plates": 2,
 }
 
 MIN_PLATES = 2
+HALF_UNITS = 2
 
 
 class Integrator:
@@ -27,25 +36,37 @@ class Integrator:
         self.sizes = merge_sizes("integrator", DEFAULTS, sizes)
         capacitor = self.sizes["capacitor"]
         check_mim("capacitor", capacitor["model"], capacitor["w"], capacitor["l"])
-        plates = self.sizes["plates"]
-        check_count("integrator.plates", plates, MIN_PLATES, "plates")
-        n, p = self.sizes["reset_n"], self.sizes["reset_p"]
-        if (n["w"], n["l"]) != (p["w"], p["l"]):
-            raise ParameterError(f"integrator: the reset halves differ, n {n['w']}/{n['l']} against "
-                                 f"p {p['w']}/{p['l']}, so their channel charges would not cancel")
+        check_count("integrator.plates", self.sizes["plates"], MIN_PLATES, "plates")
+        check_count("integrator.reference_units", self.sizes["reference_units"], 1, "devices")
 
-        # A dummy of half the width, source and drain on CAP and its gate on
-        # the opposite phase, takes back the channel and overlap charge that
-        # each half leaves on CAP as it opens.
-        for half, dummy in (("reset_n", "dummy_n"), ("reset_p", "dummy_p")):
+        reference = self.sizes["reference"]
+        check_mosfet("reference", reference["model"], reference["w"], reference["l"])
+        self.check_polarity("reference", "n")
+
+        # Each half is two equal devices, and its dummy a third one with
+        # source and drain on CAP and its gate on the opposite phase, so the
+        # dummy takes back the half of the channel and overlap charge that its
+        # own half leaves on CAP, in whichever bin of the kit's models the
+        # device falls.
+        for half, unit in (("reset_n", "unit_n"), ("reset_p", "unit_p")):
             size = self.sizes[half]
-            self.sizes[dummy] = dict(size, w=snap(size["w"] / 2))
-        for key in ("reset_n", "reset_p", "dummy_n", "dummy_p"):
-            size = self.sizes[key]
-            check_cap_mosfet(key, size["model"], size["w"], size["l"])
+            check_cap_mosfet(half, size["model"], size["w"], size["l"])
+            width = size["w"] / HALF_UNITS
+            if snap(width) != round(width, 6):
+                raise ParameterError(f"{half}.w: {size['w']} um does not split into {HALF_UNITS} devices "
+                                     "on the 5 nm grid")
+            self.sizes[unit] = dict(size, w=snap(width))
+            check_cap_mosfet(unit, size["model"], self.sizes[unit]["w"], size["l"])
+        self.check_polarity("reset_n", "n")
+        self.check_polarity("reset_p", "p")
+
+    def check_polarity(self, key, polarity):
+        model = self.sizes[key]["model"]
+        if MOSFETS[model]["polarity"] != polarity:
+            raise ParameterError(f"{key}.model: give an {polarity} device, got {model}")
 
     def netlist(self):
-        return render("integrator.sp.j2", [TEMPLATES], **self.sizes)
+        return render("integrator.sp.j2", [TEMPLATES], half_units=HALF_UNITS, **self.sizes)
 
 
 def main(argv=None):

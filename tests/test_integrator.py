@@ -6,7 +6,7 @@ import pytest
 
 from aarcell import ParameterError, render
 from neuron.benches import BENCHES, INTEGRATOR_RESET, TEMPLATES as BENCH_TEMPLATES, deck
-from neuron.integrator import DEFAULTS, TEMPLATES, Integrator
+from neuron.integrator import DEFAULTS, HALF_UNITS, TEMPLATES, Integrator
 from decks import figure, run, with_cells
 
 OFFSET = INTEGRATOR_RESET["offset"]
@@ -17,13 +17,18 @@ def plates(text):
     return re.findall(rf"^XPLATE\d+ CAP VSS {PLATE} w=(\S+) l=(\S+)$", text, re.MULTILINE)
 
 
-def test_netlist_has_the_switch_its_dummies_and_two_plates():
+def devices(text, name):
+    return re.findall(rf"^{name}\d* (.*)$", text, re.MULTILINE)
+
+
+def test_netlist_has_the_switch_its_dummies_the_reference_and_two_plates():
     text = Integrator().netlist()
     assert ".subckt integrator CAP VREF RST RSTB VDD VSS" in text
-    assert "XRESETN CAP RST VREF VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5" in text
-    assert "XRESETP CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.5" in text
-    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5" in text
-    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.5" in text
+    assert devices(text, "XRESETN") == ["CAP RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5"] * 2
+    assert devices(text, "XRESETP") == ["CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5"] * 2
+    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5" in text
+    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5" in text
+    assert devices(text, "XREFERENCE") == ["VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=5.0"] * 6
     assert plates(text) == [("22.2", "22.2")] * 2
     assert " m=" not in text
 
@@ -33,10 +38,22 @@ def test_plate_length_sets_every_plate():
     assert plates(text) == [("22.2", "11.1")] * 3
 
 
-def test_dummies_follow_the_switch():
-    text = Integrator(reset_n={"w": 4.0}, reset_p={"w": 4.0}).netlist()
-    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5" in text
-    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5" in text
+def test_each_dummy_is_one_of_the_two_devices_of_its_own_half():
+    text = Integrator(reset_n={"w": 4.0}, reset_p={"model": "pfet_01v8", "w": 7.0, "l": 0.6}).netlist()
+    assert devices(text, "XRESETN") == ["CAP RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5"] * 2
+    assert devices(text, "XRESETP") == ["CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6"] * 2
+    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5" in text
+    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6" in text
+
+
+def test_a_standard_n_half_is_accepted():
+    text = Integrator(reset_n={"model": "nfet_01v8", "w": 6.0}, reset_p={"w": 6.0}).netlist()
+    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5" in text
+
+
+def test_reference_count_sets_the_gate_capacitor():
+    text = Integrator(reference_units=3, reference={"w": 4.0, "l": 4.0}).netlist()
+    assert devices(text, "XREFERENCE") == ["VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0"] * 3
 
 
 @pytest.mark.parametrize("plates", [1, 0, 2.0, "2"])
@@ -45,30 +62,48 @@ def test_fewer_than_two_plates_or_a_fraction_is_rejected(plates):
         Integrator(plates=plates)
 
 
+@pytest.mark.parametrize("units", [0, 2.0])
+def test_no_reference_or_a_fraction_is_rejected(units):
+    with pytest.raises(ParameterError, match="reference_units"):
+        Integrator(reference_units=units)
+
+
 @pytest.mark.parametrize("length", [30.5, 1.5])
 def test_plate_outside_the_kit_range_is_rejected(length):
     with pytest.raises(ParameterError, match="capacitor.l"):
         Integrator(capacitor={"l": length})
 
 
-def test_gate_shorter_than_half_a_micron_is_rejected():
+@pytest.mark.parametrize("half", ["reset_n", "reset_p"])
+def test_gate_shorter_than_half_a_micron_is_rejected(half):
     with pytest.raises(ParameterError, match="under 0.5 um"):
-        Integrator(reset_n={"l": 0.45}, reset_p={"l": 0.45})
+        Integrator(**{half: {"l": 0.45}})
 
 
 def test_gate_of_half_a_micron_is_accepted():
     Integrator(reset_n={"l": 0.5}, reset_p={"l": 0.5})
 
 
-@pytest.mark.parametrize("n, p", [({"w": 6.0}, {"w": 5.0}), ({"l": 0.6}, {})])
-def test_unequal_halves_are_rejected(n, p):
-    with pytest.raises(ParameterError, match="halves differ"):
-        Integrator(reset_n=n, reset_p=p)
+@pytest.mark.parametrize("half, model, polarity", [("reset_n", "pfet_01v8", "n"), ("reset_p", "nfet_01v8_lvt", "p"),
+                                                   ("reference", "pfet_01v8", "n")])
+def test_device_of_the_wrong_polarity_is_rejected(half, model, polarity):
+    with pytest.raises(ParameterError, match=f"{half}.model: give an {polarity} device"):
+        Integrator(**{half: {"model": model}})
+
+
+def test_unknown_device_is_rejected():
+    with pytest.raises(ParameterError, match="reset_n.model: unknown device"):
+        Integrator(reset_n={"model": "nfet_01v8_hvt"})
+
+
+def test_half_that_does_not_split_on_the_grid_is_rejected():
+    with pytest.raises(ParameterError, match="reset_p.w: 4.005 um does not split"):
+        Integrator(reset_p={"w": 4.005})
 
 
 def test_dummy_under_the_minimum_width_is_rejected():
-    with pytest.raises(ParameterError, match="dummy_n.w"):
-        Integrator(reset_n={"w": 0.8}, reset_p={"w": 0.8})
+    with pytest.raises(ParameterError, match="unit_n.w"):
+        Integrator(reset_n={"w": 0.8})
 
 
 def test_unknown_parameter_is_rejected():
@@ -76,12 +111,12 @@ def test_unknown_parameter_is_rejected():
         Integrator(gate={"w": 4.0})
 
 
-@pytest.mark.parametrize("missing", ["plates", "capacitor", "dummy_p"])
+@pytest.mark.parametrize("missing", ["plates", "capacitor", "unit_p", "reference_units", "half_units"])
 def test_template_without_a_parameter_fails(missing):
-    sizes = dict(Integrator().sizes)
-    del sizes[missing]
+    parameters = dict(Integrator().sizes, half_units=HALF_UNITS)
+    del parameters[missing]
     with pytest.raises(jinja2.UndefinedError, match="integrator.sp.j2"):
-        render("integrator.sp.j2", [TEMPLATES], **sizes)
+        render("integrator.sp.j2", [TEMPLATES], **parameters)
 
 
 def test_defaults_are_two_pf_in_plates_of_one_size():
