@@ -1212,7 +1212,7 @@ VSS, top plates on CAP and bottom plates on VSS. One plate may be at most
 capacitor. The plate length is one parameter that sets every plate, and the
 fault integration_cap_short halves it.
 
-A transmission gate of a 6/0.5 µm nfet and a 6/0.5 µm pfet ties CAP to VMID
+A transmission gate of a 10/0.5 µm nfet and a 4/0.5 µm pfet ties CAP to VMID
 while RST is high, which reset_pulse holds for its pulse after each rising
 clock edge. RSTB, the complement, drives the pfet. Both channels that touch
 CAP are 0.5 µm long (finding D3).
@@ -1261,19 +1261,19 @@ pulse ended. With the dummies the 6 µm switch leaves at most 0.34 mV.
      - Connection
    * - reset_n
      - nfet_01v8
-     - 6/0.5
+     - 10/0.5
      - CAP to VMID, gate RST
    * - reset_p
      - pfet_01v8
-     - 6/0.5
+     - 4/0.5
      - CAP to VMID, gate RSTB
    * - dummy_n
      - nfet_01v8
-     - 3/0.5
+     - 5/0.5
      - source and drain CAP, gate RSTB
    * - dummy_p
      - pfet_01v8
-     - 3/0.5
+     - 2/0.5
      - source and drain CAP, gate RST
    * - plate0, plate1
      - cap_mim_m3_1
@@ -1288,7 +1288,7 @@ The capacitance follows the kit's MIM corners. The model column is the
 capacitor alone from the kit's model. The operating point column is the
 whole cell with CAP at VMID and the switch open, from the AC current of a
 source on CAP at 100 kHz in a schematic study with the corner models that
-signoff uses. It adds 20 to 26 fF of drain junctions and gate overlaps.
+signoff uses. It adds 29 to 33 fF of drain junctions and gate overlaps.
 
 .. list-table:: Capacitance on CAP (pF)
    :header-rows: 1
@@ -1298,20 +1298,20 @@ signoff uses. It adds 20 to 26 fF of drain junctions and gate overlaps.
      - Operating point, whole cell
    * - tt
      - 1.998
-     - 2.019
+     - 2.027
    * - ss_hot
      - 1.763
-     - 1.785
+     - 1.793
    * - ff_cold
      - 2.247
-     - 2.267
+     - 2.276
    * - ff_hot
      - 2.247
-     - 2.273
+     - 2.280
 
 In the same study, with gmin at 1e-15 S and the switch open, CAP drew at
-most 0.21 pA at VMID and at VMID ± 0.6 V over the four corners, which moves
-CAP by about 1 µV over a high phase.
+most 1.4 pA at VMID and at VMID ± 0.6 V over the four corners, which moves
+CAP by about 7 µV over a high phase.
 
 Reset bench
 ~~~~~~~~~~~
@@ -1350,24 +1350,24 @@ VMID at ff_cold, which ended 0.10 mV above.
      - residue_mv
    * - tt
      - 100.1
-     - 0.050
-     - 0.148
-     - 0.148
+     - 0.043
+     - 0.043
+     - 0.043
    * - ss_hot
      - 168.5
-     - 0.095
-     - 0.111
-     - 0.111
+     - 0.032
+     - 0.032
+     - 0.032
    * - ff_cold
      - 59.8
-     - 0.100
-     - 0.251
-     - 0.251
+     - 0.073
+     - 0.074
+     - 0.074
    * - ff_hot
      - 91.8
-     - 0.338
-     - 0.340
-     - 0.340
+     - 0.100
+     - 0.100
+     - 0.100
 
 The pulse column is the copy from above VMID. The copy from below read 0.3
 to 0.5 ns longer, because its RST rose sooner.
@@ -1387,10 +1387,10 @@ at tt, between 100 and 120 ns at ss_hot and between 50 and 60 ns at ff_cold,
 and ff_hot met it at 50 ns. ff_cold has the least margin, its 59.8 ns pulse
 less than 10 ns longer than it needs.
 
-RST carries 12 fF with the switch open and 27 fF with it closed at tt (29 fF
-at ff_cold), and RSTB 11 to 21 fF (23 fF at ff_cold), from the AC current of
+RST carries 16 fF with the switch open and 41 fF with it closed at tt (44 fF
+at ff_cold), and RSTB 12 to 25 fF (27 fF at ff_cold), from the AC current of
 a source on each in the same kind of study. The reset and window benches
-load each with 30 fF, and there the pulse reads 58.9 ns at ff_cold. In the
+load each with 45 fF, and there the pulse reads 58.2 ns at ff_cold. In the
 integrator's own bench, where the real switch is the load, it reads 59.8 ns.
 
 comparator
