@@ -25,7 +25,13 @@ PRIMITIVE_DECKS := $(PRIMITIVE_BENCHES:%=build/benches/%.sp)
 # the ring check reads layouts and builds none, so it is no input to them
 LIBRARY := $(filter-out aarcell/ring_check.py,$(wildcard aarcell/*.py aarcell/templates/*.j2))
 
-.PHONY: all signoff test rings clean
+# the crossings of the specification's ranges, corners of signoff/crossings.toml
+CROSSING_POINTS := ss_cold_1v62 ss_cold_1v98 tt_cold_1v62 fs_cold_1v62 ff_hot_1v62 ss_hot_passives ff_cold_passives
+CROSSING_BENCHES := hold reset race window integrator_reset comparator late_edge synapse_current write two_edges cap_leakage \
+	offset fullscale supply residue
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_POINTS:%=build/crossings/$(bench)/%.txt))
+
+.PHONY: all signoff test rings clean crossings
 
 all: $(NETLISTS) $(LAYOUTS) $(LOGIC_NETLISTS) $(LOGIC_LAYOUTS) $(DECKS) $(PRIMITIVE_NETLISTS) $(PRIMITIVE_LAYOUTS) $(PRIMITIVE_DECKS)
 
@@ -63,6 +69,16 @@ signoff: all
 
 rings: $(LAYOUTS) $(LOGIC_LAYOUTS) $(PRIMITIVE_LAYOUTS)
 	$(PYTHON) -m aarcell.ring_check $(LAYOUTS) $(LOGIC_LAYOUTS) $(PRIMITIVE_LAYOUTS)
+
+# One run a bench and point, so that a run without a value does not hide the
+# figures of the other points. A missed row is the study's finding, not an
+# error of the run.
+$(CROSSING_RUNS): build/crossings/%.txt: all
+	mkdir -p $(@D)
+	-$(SIGNOFF) sim signoff/crossings.toml $(notdir $(*D)) --corner $(notdir $*) --samples 0 --out $(basename $@) > $@
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m neuron.crossings signoff/crossings.toml build/crossings > build/crossings/table.rst
 
 test: rings
 	$(PYTHON) -m pytest -q tests
