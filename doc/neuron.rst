@@ -1154,6 +1154,178 @@ two currents to agree within 3 %, so a factor of 2 fails. In the runs of this
 section they read 39.604 against 39.602 nA at tt and 39.679 against
 39.678 nA at ss_hot.
 
+Write at the crossing of ss and high passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 125 °C, 1.62 V with the kit's high resistor and capacitor corner
+(ss_hot_passives in signoff/crossings.toml) the write bench reads
+write_error_pct of 1.289 against the 1 % of write_error. The case that fails
+is the write from 400 to 40 nA. The figures of this section come from
+``signoff sim signoff/crossings.toml write --corner C --samples 0 --out DIR``
+for each point C, with the deck of that run repeated with measures of W
+added, and from small-signal and noise decks that use the model lines of the
+same run and hold one selected synapse on its own line at IW = 40 nA.
+
+.. list-table:: Settling of the write from 400 to 40 nA, schematic, before any change
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_hot_passives
+     - ff_hot
+     - ff_hot_1v62
+   * - write_error_pct
+     - 0.521
+     - 1.289
+     - 0.956
+     - 0.976
+   * - weight capacitor (pF)
+     - 0.882
+     - 1.123
+     - 1.123
+     - 1.123
+   * - gates of the ten line units (pF)
+     - 0.241
+     - 0.241
+     - 0.230
+     - 0.230
+   * - rest of the synapse on W (pF)
+     - 0.074
+     - 0.074
+     - 0.071
+     - 0.071
+   * - gm of the line (µS)
+     - 0.648
+     - 0.648
+     - 0.674
+     - 0.674
+   * - capacitance over gm (µs)
+     - 1.85
+     - 2.22
+     - 2.11
+     - 2.11
+   * - decay of W from 8 to 9.95 µs (µs)
+     - 1.86
+     - 2.23
+     - 2.11
+     - 2.11
+   * - W written less W of the reference at 9.95 µs, before SEL falls (µV)
+     - 323
+     - 796
+     - 572
+     - 583
+   * - the same, 500 ns after the rising edge (µV)
+     - 320
+     - 790
+     - 567
+     - 578
+   * - step of the reference W as SEL falls (mV)
+     - −1.40
+     - −1.12
+     - −1.73
+     - −1.17
+
+The error is the settling of the line. The written W decays with the time
+constant of the whole capacitance on the line over the gm of the ten units,
+and the opening of the switch freezes what is left. The charge that SEL's
+fall injects moves W by 1.1 to 1.7 mV, but by the same amount in the written
+and the reference synapse, so it changes their difference by 6 µV at most.
+The on-resistance of the switch does not appear, since the decay of W
+matches C over gm of the line alone. The pfet mirror follows W within the
+high phase, because 790 µV at the gm/I of 16.2 /V of MN1 at 4 nA gives the
+1.29 % that the bench reads. ss_hot and ss_hot_passives differ only in the
+MIM corner, which adds 0.241 pF (27 % of the capacitor, 20 % of the line).
+
+At ss_hot_passives 1 % needs W within about 615 µV, a time constant of about
+2.10 µs, so at most 1.36 pF on the line at its gm. The weight capacitor and
+the gates of the line units alone are 1.364 pF. In a study with MN1COPY's
+gate driven from W by an ideal buffer the bench read 1.149 %, and with MN1
+and MN1COPY both driven that way 1.019 %, so no change of the synapse's own
+load reaches 1 %. The units' channel noise, sampled on the line, falls as
+the capacitance grows, while the time constant grows with it, so at the gm
+that IW and the units set, a faster line carries more noise on W.
+
+The noise column is the noise on W of one selected synapse at IW = 40 nA at
+ss_hot_passives, from a .noise run integrated from 10 kHz to 1 GHz. Before
+any change it reads 86.5 µV (ss_hot), 77.3 µV (ss_hot_passives), 77.0 µV
+(ff_hot) and 77.0 µV (ff_hot_1v62) at 40 nA, 101.2, 91.4, 93.5 and 92.6 µV at
+400 nA, and 71.4 and 83.4 µV at tt. The noise on W reads above kT/C of the
+line, so these figures lie above the 64 µV that the jitter budget
+takes for a weight; the noise sizing study has still to take them up. Each
+attempt below is judged against them.
+
+.. list-table:: Attempts on the write at the four points
+   :header-rows: 1
+
+   * - Change
+     - ss_hot (%)
+     - ff_hot (%)
+     - ss_hot_passives (%)
+     - ff_hot_1v62 (%)
+     - Other rows
+     - Noise on W (µV)
+     - Result
+   * - none, the design
+     - 0.521
+     - 0.956
+     - 1.289
+     - 0.976
+     - two_edges 11.4 to 33.2 ns, ratio_source 1.184 to 1.252, ratio_sink 1.208 to 1.260
+     - 77.3
+     - write_error missed at ss_hot_passives
+   * - 1, the sink's idle branch feeds the pfet diode instead of VMID, and MN1COPY leaves W
+     - 0.442
+     - 0.851
+     - 1.150
+     - 0.870
+     - two_edges 11.3 to 33.2 ns (ff_hot 29.3 ns, was 23.2), ratio_source 1.184 to 1.252, ratio_sink 1.208 to 1.259
+     - 78.5
+     - write_error missed, noise grows, and the idle sink no longer sits at VMID
+   * - 2, the line units' gates driven from their drains by a 1/1 nfet_01v8_lvt follower, a 1 µA sink of 25 bias units on IBIAS, 16 by 16 µm of MIM on the drains
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - two_edges 11.4 to 33.2 ns, ratio_source 1.176 to 1.246, ratio_sink 1.193 to 1.254, and the 1 µA of the sink on the supply (not run)
+     - 176
+     - write_error met, noise 2.3 times
+   * - 3, as 2 with 24 by 24 µm of MIM, which meets 1 % at ss_hot_passives where 26 by 26 µm read 1.82 %
+     - 0.184
+     - 0.677
+     - 0.814
+     - 0.683
+     - as 2
+     - 146
+     - write_error met, noise 1.9 times
+
+Each write figure comes from ``signoff sim signoff/crossings.toml write
+--corner C --samples 0 --out DIR`` with the change built by ``make all``, the
+other rows from ``signoff sim signoff/neuron.toml two_edges synapse_current
+-j 2 --samples 0 --out DIR`` at the four locked corners. Attempts 2 and 3 give
+weight_line the ports IW, LINE, NBIAS, VDD and VSS, and the synapse benches
+a bias cell where they had none. Every attempt leaves weight_hold as it is,
+so hold_droop, hold_droop_low and hold_droop_high keep the figures of
+``signoff sim signoff/neuron.toml hold hold_low hold_high --corner C -j 2
+--samples 0``, 1.220, 0.193 and 1.222 mV at ss_hot and 0.929, 1.278 and
+0.954 mV at ff_hot. They were not run again on the attempts.
+
+The follower of attempts 2 and 3 puts its own channel noise and that of its
+sink on the line, and in the study decks even 30 by 30 µm of compensation,
+with write_error at 5.6 %, left 137 µV. Attempt 1 missed write_error and
+attempts 2 and 3 the noise, so the synapse and the weight line stay as they
+are and ss_hot_passives stays out of reach at 1.289 %.
+
+A line of twelve units of MN1's size, with IW from 0 to 480 nA, gives the
+line a fifth more gm at every weight for 3 % more capacitance. It was run as
+a study with the synapse benches at 480 and 48 nA. It reads 0.232 %
+(ss_hot), 0.447 % (ff_hot), 0.636 % (ss_hot_passives) and 0.459 %
+(ff_hot_1v62), with two_edges, ratio_source and ratio_sink as in the design
+to the third decimal and the noise on W at 77.3 µV at 48 nA and 90.0 µV at
+480 nA. Eleven units with IW to 440 nA read 0.900 % at ss_hot_passives. Both
+change the weight line and the IW range of the architecture, the twelve units
+take 80 nA more at full scale, and the neuron benches were not run with
+either. Neither is in the design.
+
 Special cases
 ~~~~~~~~~~~~~
 
@@ -1172,7 +1344,8 @@ on IW and source on VSS, written as ten instances so that each matches MN1
 as drawn. MN1 on the same voltage carries a tenth of IW, so IW of 0 to
 400 nA sets synapse currents of 0 to 40 nA. The diode is as slow as its
 smallest current. The weight capacitor of one synapse on the line settles
-within 1 % in one 10 µs low phase from 400 to 40 nA (the write bench above).
+within 1 % in one 10 µs low phase from 400 to 40 nA at the locked corners,
+but not at ss with high passives (the write bench and its crossing above).
 
 .. list-table:: Ports
    :header-rows: 1
