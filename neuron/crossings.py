@@ -16,10 +16,10 @@ def read_config(path, root):
         config = tomllib.loads((root / path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CrossingError(f"{path}: {error}") from error
-    rows, corners = [], [corner["name"] for corner in config.get("corner", [])]
+    rows, corners = [], []
     if "include" in config:
-        included_rows, _ = read_config(config["include"], root)
-        rows += included_rows
+        rows, corners = read_config(config["include"], root)
+    corners += [corner["name"] for corner in config.get("corner", [])]
     rows += [row for row in config.get("spec", []) if not row.get("stretch")]
     return rows, corners
 
@@ -72,11 +72,16 @@ def shown(row, corners):
 
 
 def table(rows, corners, folder):
-    benches = {}
+    benches, points = {}, set()
     for path in sorted(Path(folder).glob("*/*/spec/values.csv")):
         benches.setdefault(path.parts[-4], []).append(path)
+        points.add(path.parts[-3])
     if not benches:
         raise CrossingError(f"{folder}: no BENCH/POINT/spec/values.csv")
+    unknown = points - set(corners)
+    if unknown:
+        raise CrossingError(f"{folder}: runs at {', '.join(sorted(unknown))}, which the configuration does not name")
+    corners = [corner for corner in corners if corner in points]
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in corners]
     for row in rows:
@@ -93,13 +98,11 @@ def table(rows, corners, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m neuron.crossings")
-    parser.add_argument("config", help="the study configuration, whose own corners are the crossing points")
-    parser.add_argument("folder", help="a folder BENCH/POINT for each run of signoff sim, each holding spec/values.csv")
+    parser.add_argument("config", help="the study configuration")
+    parser.add_argument("folder", help="a folder BENCH/POINT for each run of signoff sim at one corner, each holding spec/values.csv")
     arguments = parser.parse_args(argv)
     try:
         rows, corners = read_config(arguments.config, Path.cwd())
-        if not corners:
-            raise CrossingError(f"{arguments.config} names no corner of its own")
         sys.stdout.write(table(rows, corners, arguments.folder))
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)

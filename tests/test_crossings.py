@@ -67,7 +67,7 @@ def cells(text, row):
     return [line.removeprefix("     - ") for line in lines[start + 1:start + 4]]
 
 
-def test_table_has_a_column_for_each_point(tmp_path):
+def test_table_has_a_column_for_each_point_run(tmp_path):
     text = render(tmp_path, {"cold": HEADER + "residue,cold,0.5,mV,schematic\n",
                              "hot": HEADER + "residue,hot,0.25,mV,schematic\n"})
     assert "     - cold\n     - hot\n" in text
@@ -124,8 +124,13 @@ def test_missing_include_fails(tmp_path):
         crossings.read_config("crossings.toml", tmp_path)
 
 
-def test_config_without_points_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "crossings.toml").write_text(LIMITS.replace('[[corner]]\nname = "tt"\nprocess = "tt"\n', ""))
+def test_run_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="warm"):
+        render(tmp_path, {"cold": HEADER, "warm": HEADER})
+
+
+def test_main_reports_an_error(tmp_path, monkeypatch, capsys):
+    project(tmp_path, {})
     monkeypatch.chdir(tmp_path)
     assert crossings.main(["crossings.toml", "runs"]) == 1
-    assert "names no corner of its own" in capsys.readouterr().err
+    assert "no BENCH/POINT" in capsys.readouterr().err
