@@ -337,6 +337,85 @@ applied.
      - 1.000
      - 1.000
 
+Crossing points
+~~~~~~~~~~~~~~~
+
+The locked corners pair slow devices with heat and fast devices with cold,
+so they never reach the ends of the specification's ranges where process,
+temperature, supply and passives pull the other way. The study
+configuration signoff/crossings.toml adds those ends as corners, and
+``make -j4 crossings`` runs the shortest bench of each cell and the
+neuron's offset, fullscale, supply and residue benches at each of them,
+one run a bench and point, without mismatch. It writes
+build/crossings/table.rst with each row's figure at every point, which
+``python3 -m neuron.crossings`` makes from the values that signoff leaves.
+Rows that hold at fewer corners or over mismatch have a copy in the study
+configuration, named ROW_crossing, which gates nothing. fs_cold_1v62 and
+ss_hot_passives are corners of signoff/neuron.toml itself, because rows
+are kept there.
+
+.. list-table:: Crossing points
+   :header-rows: 1
+
+   * - Point
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - Passives
+   * - ss_cold_1v62
+     - ss
+     - 1.62
+     - −40
+     - low
+   * - ss_cold_1v98
+     - ss
+     - 1.98
+     - −40
+     - low
+   * - tt_cold_1v62
+     - tt
+     - 1.62
+     - −40
+     - typical
+   * - fs_cold_1v62
+     - fs
+     - 1.62
+     - −40
+     - typical
+   * - ff_hot_1v62
+     - ff
+     - 1.62
+     - 125
+     - high
+   * - ss_hot_passives
+     - ss
+     - 1.62
+     - 125
+     - high
+   * - ff_cold_passives
+     - ff
+     - 1.98
+     - −40
+     - low
+
+fs_cold_1v62 is beyond the points that the crossings issue names. Design
+review findings D16 and D17 saw a rough neuron fail there, so it is run
+too.
+
+The table below is the run before the mends. The reset gate of standard
+halves left 280 to 295 mV at the three cold points at 1.62 V, and the
+neuron's residue row failed at the same points, because the reset never
+cleared the saturated period. At fs_cold_1v62 one synapse alone then read
+Dout of 0.00002 in each_synapse. The comparator found no output edge in
+its two step cases at ss_cold_1v62, so comparator_delay has no value there.
+write_error read 1.29 % at ss_hot_passives, where the weight capacitor is
+at its high corner. cap_swing passed everywhere but came within 1.6 mV of
+its 0.75 V at ss_cold_1v98. hold_droop has no value at the cold points,
+since the droop there is 1.0 to 50 µV and signoff takes a figure that small
+for one printed in the wrong unit.
+
+.. include:: crossings/before.rst
+
 Special cases
 ~~~~~~~~~~~~~
 
