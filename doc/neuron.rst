@@ -619,29 +619,29 @@ follows the drive of the long devices, slowest at ss_hot and fastest at
 ff_cold, 2.8 times apart on the extracted cell.
 
 The reset bench runs one and a half clock periods from the low phase at a
-maximum step of 1 ns, with 1 ns clock edges. RST and RSTB each carry 30 fF,
+maximum step of 1 ns, with 1 ns clock edges. RST and RSTB each carry 45 fF,
 the integrator's reset switch with its dummies, and CLKD 8 fF for four
 synapse controls. It prints width_ns, the time RST stays above
 half the supply, and falling_edge_rst_v, the highest RST after the falling
 clock edge.
 
-.. list-table:: Extracted reset_pulse, reset bench
+.. list-table:: Extracted reset_pulse, reset bench, ``signoff sim signoff/neuron.toml reset``
    :header-rows: 1
 
    * - Corner
      - width_ns
      - falling_edge_rst_v
    * - tt
-     - 99.0
+     - 98.2
      - 0.005
    * - ss_hot
-     - 167.3
-     - 0.006
+     - 165.9
+     - 0.005
    * - ff_cold
-     - 58.9
-     - 0.007
+     - 58.2
+     - 0.005
    * - ff_hot
-     - 91.1
+     - 90.5
      - 0.007
 
 Row reset_width holds the width between 50 and 200 ns at every corner.
@@ -1464,23 +1464,29 @@ VSS, top plates on CAP and bottom plates on VSS. One plate may be at most
 capacitor. The plate length is one parameter that sets every plate, and the
 fault integration_cap_short halves it.
 
-A transmission gate of a 10/0.5 µm nfet and a 4/0.5 µm pfet ties CAP to VMID
-while RST is high, which reset_pulse holds for its pulse after each rising
-clock edge. RSTB, the complement, drives the pfet. Both channels that touch
-CAP are 0.5 µm long (finding D3).
+A transmission gate ties CAP to VREF while RST is high, which reset_pulse
+holds for its pulse after each rising clock edge. RSTB, the complement,
+drives the pfet half. Near mid-rail both halves of a standard gate have
+body-effect thresholds close to the gate drive, and at 1.62 V and −40 °C a
+gate of 6/0.5 nfet_01v8 and pfet_01v8 halves left 280 to 295 mV (finding
+D16, the crossing points below the neuron section). The n half is therefore
+an nfet_01v8_lvt of 10/0.5 µm and the p half a pfet_01v8 of 4/0.5 µm. Coming
+down from VMID + 0.6 V the n half has only about half the supply of gate
+drive, and with the 0.8 pF that the neuron's other cells add to CAP it needs
+about 10 µm to settle at fs_cold_1v62. Both channels that touch CAP are
+0.5 µm long (finding D3).
 
 As the switch opens, each half leaves part of its channel charge and the
-charge of its gate overlap on CAP. Equal halves did not cancel these charges
-in simulation. The switch alone left CAP below VMID at every corner, by 0.34
-to 0.43 mV for each µm of its width. Two dummies take the charge back, an
-nfet gated by RSTB and a pfet gated by RST, each half as wide as the switch,
-with source and drain on CAP. They turn on as the switch turns off. A
-schematic study at the four corners, with the bench below and the extracted
-reset_pulse, found no width of the switch alone that met 1 mV. The switch
-alone read 1.4 to 3.4 mV at 4 µm and 2.1 to 2.5 mV at 6 µm. A narrower
-switch does not settle in the 60 ns pulse of ff_cold: at 5 µm, with the
-dummies, the copy from VMID + 0.6 V was still 1.6 mV away 5 ns before the
-pulse ended. With the dummies the 6 µm switch leaves at most 0.34 mV.
+charge of its gate overlap on CAP. Each half is drawn as two equal devices,
+and its dummy is a third device of the same size with source and drain on
+CAP and its gate on the opposite phase, so it takes back half of the charge
+of its own half in whichever bin of the kit's models the device falls. The
+charge splits evenly between CAP and VREF only when VREF is about as stiff
+as CAP. Behind the 1 kΩ of the benches' VDD/2 source, VREF rose as the lvt
+half opened and sent more than half of its charge onto CAP, and the switch
+left up to 1.57 mV. Six nfet_01v8_lvt gates of 5/5 µm from VREF to VSS,
+about 1.1 pF, hold VREF, and the worst residue over the four corners and
+the crossing points is then 0.100 mV. Without the dummies it was 7.0 mV.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1491,9 +1497,9 @@ pulse ended. With the dummies the 6 µm switch leaves at most 0.34 mV.
    * - CAP
      - analog
      - integration node, top plates of the capacitor
-   * - VMID
+   * - VREF
      - analog input
-     - analog ground, VDD/2, the reset level
+     - the reset level, tied to VMID in every bench
    * - RST
      - digital input
      - high closes the reset switch, from reset_pulse
@@ -1511,30 +1517,35 @@ pulse ended. With the dummies the 6 µm switch leaves at most 0.34 mV.
      - Model
      - W/L (µm)
      - Connection
-   * - reset_n
-     - nfet_01v8
-     - 10/0.5
-     - CAP to VMID, gate RST
-   * - reset_p
+   * - resetn0, resetn1
+     - nfet_01v8_lvt
+     - 5/0.5 each
+     - CAP to VREF, gate RST
+   * - resetp0, resetp1
      - pfet_01v8
-     - 4/0.5
-     - CAP to VMID, gate RSTB
-   * - dummy_n
-     - nfet_01v8
+     - 2/0.5 each
+     - CAP to VREF, gate RSTB
+   * - dummyn
+     - nfet_01v8_lvt
      - 5/0.5
      - source and drain CAP, gate RSTB
-   * - dummy_p
+   * - dummyp
      - pfet_01v8
      - 2/0.5
      - source and drain CAP, gate RST
+   * - reference0 to reference5
+     - nfet_01v8_lvt
+     - 5/5 each
+     - gate VREF, source, drain and bulk VSS
    * - plate0, plate1
      - cap_mim_m3_1
      - 22.2/22.2
      - top plate CAP, bottom plate VSS, 1.0 pF each at nominal
 
-The nfet bulks are on VSS and the pfet bulks on VDD. The dummy widths follow
-the switch, and the generator rejects halves of unequal size, a channel on
-CAP shorter than 0.5 µm and fewer than two plates.
+The nfet bulks are on VSS and the pfet bulks on VDD. The dummies follow the
+halves, and the generator rejects a half that does not split into two
+devices on the grid, a half or gate capacitor of the wrong polarity, a
+channel on CAP shorter than 0.5 µm and fewer than two plates.
 
 The capacitance follows the kit's MIM corners. The model column is the
 capacitor alone from the kit's model. The operating point column is the
@@ -1589,8 +1600,7 @@ Results
 
 Schematic integrator with the extracted reset_pulse, from ``signoff sim
 signoff/neuron.toml integrator_reset --corner C`` for each corner C. The
-residues are magnitudes. Every one was negative except the copy from above
-VMID at ff_cold, which ended 0.10 mV above.
+residues are magnitudes, and every one was negative.
 
 .. list-table:: integrator_reset
    :header-rows: 1
@@ -1621,14 +1631,16 @@ VMID at ff_cold, which ended 0.10 mV above.
      - 0.100
      - 0.100
 
-The pulse column is the copy from above VMID. The copy from below read 0.3
-to 0.5 ns longer, because its RST rose sooner.
+The pulse column is the copy from above VMID. The copy from below read up to
+0.3 ns shorter.
 
 Pulse length
 ~~~~~~~~~~~~
 
-The switch relies on the reset pulse tracking the corner. It conducts least
-at ss_hot, where the pulse is longest. The copy from above VMID settles
+The study of this subsection was run on the former switch of 6/0.5 standard
+halves and has not been repeated with the lvt half. The switch relies on the
+reset pulse tracking the corner. It conducts least at ss_hot, where the
+pulse is longest. The copy from above VMID settles
 slowest, because the nfet then has its source on VMID and only half the
 supply of gate drive. In a schematic study the reset_pulse was replaced by
 an ideal pulse with 1 ns edges and an exact complement on RSTB. With a 50 ns
