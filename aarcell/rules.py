@@ -6,11 +6,16 @@ MOSFETS = {
     "nfet_01v8": {"polarity": "n", "w_min": 0.42, "l_min": 0.15, "narrow_l_max": 18.0},
     "nfet_01v8_lvt": {"polarity": "n", "w_min": 0.42, "l_min": 0.15},
     "pfet_01v8": {"polarity": "p", "w_min": 0.42, "l_min": 0.15, "narrow_l_max": 18.0},
+    "pfet_01v8_lvt": {"polarity": "p", "w_min": 0.42, "l_min": 0.35, "pclm_gap": (0.545, 0.55, 0.85)},
 }
 
 # the ss model of the narrow bin has a negative Pclm from L = 19 um (nfet)
 # and 20 um (pfet), and ngspice stops on it
 NARROW_W = 0.55
+
+# the ff model of pfet_01v8_lvt has a negative Pclm from 0.545 to 0.55 um
+# wide and 0.85 um long, at the edge of its 0.55 um bin, and ngspice stops
+# on it; 0.555 um and 0.8 um run
 
 # the kit's combined models, which the benches and sign-off load, end every
 # transistor bin at L = 20.2 um, and a longer device finds no model
@@ -72,6 +77,11 @@ def check_mosfet(name, model, w, l):
     if "narrow_l_max" in limits and w < NARROW_W and l > limits["narrow_l_max"]:
         raise ParameterError(f"{name}.l: {l} um is over the maximum {limits['narrow_l_max']} um of {model} "
                              f"narrower than {NARROW_W} um, where the ss model stops ngspice")
+    if "pclm_gap" in limits:
+        w_low, w_high, l_low = limits["pclm_gap"]
+        if w_low <= w <= w_high and l >= l_low:
+            raise ParameterError(f"{name}.w: {w} um of {model} at {l} um long is in the width gap "
+                                 f"from {w_low} to {w_high} um, where the ff model stops ngspice")
 
 
 def check_logic_mosfet(name, model, w, l):

@@ -6,6 +6,7 @@ import pytest
 from aarcell import render
 from aarcell.rules import ParameterError
 from neuron.benches import COMPARATOR, COMPARATOR_OFFSET, deck
+from neuron.bias import DEFAULTS as BIAS
 from neuron.comparator import DEFAULTS, TEMPLATES, Comparator
 from decks import figure, printed, run, with_cells
 
@@ -20,33 +21,82 @@ Rreference PBIAS VSS 1meg
 CASES = len(COMPARATOR["cases"])
 
 
-def test_netlist_has_the_ports_and_the_lvt_pair():
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_netlist_has_the_ports_and_both_stages():
     text = Comparator().netlist()
     assert ".subckt comparator CAP VMID NBIAS COMP VDD VSS" in text
-    assert "XINPUT_CAP FIRST CAP TAIL VSS sky130_fd_pr__nfet_01v8_lvt" in text
-    assert "XINPUT_VMID MIRROR VMID TAIL VSS sky130_fd_pr__nfet_01v8_lvt" in text
-    assert "XTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8" in text
-    assert "XSINK SECOND NBIAS VSS VSS sky130_fd_pr__nfet_01v8" in text
+    assert "XINPUT_CAP FIRST CAP TAIL VSS sky130_fd_pr__nfet_01v8 w=50.0 l=2.0" in text
+    assert "XINPUT_VMID MIRROR VMID TAIL VSS sky130_fd_pr__nfet_01v8 w=50.0 l=2.0" in text
+    assert "XLOAD_DIODE MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt" in text
+    assert "XLOAD FIRST MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt" in text
+    assert "XSECOND_FIRST SECOND FIRST SECOND_TAIL VDD sky130_fd_pr__pfet_01v8_lvt" in text
+    assert "XSECOND_MIRROR RETURN MIRROR SECOND_TAIL VDD sky130_fd_pr__pfet_01v8_lvt" in text
+    assert "XRETURN SECOND RETURN VSS VSS sky130_fd_pr__nfet_01v8" in text
     assert "XOUTPUT_INVERTER_P COMP INVERTED VDD VDD sky130_fd_pr__pfet_01v8" in text
     assert " m=" not in text
     assert "\n\n\n" not in text
 
 
+def test_both_halves_of_each_stage_are_equal():
+    found = {line[0]: line[5:] for line in devices(Comparator().netlist())}
+    for left, right in (("XINPUT_CAP", "XINPUT_VMID"), ("XLOAD", "XLOAD_DIODE"), ("XSHUNT_FIRST", "XSHUNT_MIRROR"),
+                        ("XSECOND_FIRST", "XSECOND_MIRROR"), ("XRETURN", "XRETURN_DIODE")):
+        assert found[left] == found[right]
+
+
+def units(text, name):
+    return [line for line in devices(text) if line[0].rstrip("0123456789") == "X" + name]
+
+
+@pytest.mark.parametrize("name, count, drain, gate, source, unit", [
+    ("TAIL", 120, "TAIL", "NBIAS", "VSS", BIAS["nfet_unit"]),
+    ("REFERENCE", 2, "PBIAS", "NBIAS", "VSS", BIAS["nfet_unit"]),
+    ("REFERENCE_DIODE", 2, "PBIAS", "PBIAS", "VDD", BIAS["pfet_unit"]),
+    ("SECOND_TAIL", 50, "SECOND_TAIL", "PBIAS", "VDD", BIAS["pfet_unit"]),
+])
+def test_currents_are_counts_of_the_bias_units(name, count, drain, gate, source, unit):
+    found = units(Comparator().netlist(), name)
+    assert len(found) == count
+    expected = [drain, gate, source, source, f"sky130_fd_pr__{unit['model']}", f"w={unit['w']}", f"l={unit['l']}"]
+    assert all(line[1:] == expected for line in found)
+
+
+def test_a_changed_count_changes_the_units():
+    text = Comparator(tail_units=100, second_tail_units=25).netlist()
+    assert len(units(text, "TAIL")) == 100
+    assert len(units(text, "SECOND_TAIL")) == 25
+
+
+def test_no_drain_that_swings_sits_on_a_gate_of_nbias():
+    # the second stage's edges reached the tail through the sink's drain
+    # while both shared NBIAS, and the comparator rang at its trip point
+    on_nbias = [line for line in devices(Comparator().netlist()) if line[2] == "NBIAS"]
+    assert {line[1] for line in on_nbias} == {"TAIL", "PBIAS"}
+
+
 def test_missing_size_fails():
     sizes = dict(Comparator().sizes)
-    del sizes["gain"]
+    del sizes["second_input"]
     with pytest.raises(jinja2.UndefinedError, match="comparator.sp.j2"):
-        render("comparator.sp.j2", [TEMPLATES], **sizes)
+        render("comparator.sp.j2", [TEMPLATES], nfet_unit=BIAS["nfet_unit"], pfet_unit=BIAS["pfet_unit"], **sizes)
 
 
 @pytest.mark.parametrize("sizes, message", [
-    ({"input": {"model": "nfet_01v8"}}, "is not nfet_01v8_lvt"),
+    ({"input": {"model": "nfet_01v8_lvt"}}, "is not nfet_01v8"),
     ({"input": {"w": 0.3}}, "under the minimum"),
+    ({"load": {"model": "pfet_01v8"}}, "is not pfet_01v8_lvt"),
+    ({"load": {"l": 0.3}}, "under the minimum 0.35 um of pfet_01v8_lvt"),
+    ({"load": {"w": 0.42, "l": 20.5}}, "over the maximum"),
+    ({"shunt": {"w": 0.55, "l": 1.0}}, "width gap"),
+    ({"second_load": {"model": "nfet_01v8_lvt"}}, "is not nfet_01v8"),
     ({"first_inverter_p": {"l": 0.3}}, "shortest pfet in logic"),
     ({"output_inverter_p": {"l": 0.15}}, "shortest pfet in logic"),
-    ({"tail": {"l": 1.0}}, "bias diode"),
-    ({"sink": {"l": 4.0}}, "bias diode"),
-    ({"load": {"w": 0.42, "l": 20.0}}, "over the maximum"),
+    ({"tail_units": 0}, "whole number"),
+    ({"reference_units": 1.5}, "whole number"),
+    ({"second_tail_units": "50"}, "whole number"),
     ({"latch": {"w": 1.0}}, "unknown parameter"),
 ])
 def test_bad_sizes_fail(sizes, message):
@@ -203,8 +253,3 @@ def test_offset_is_the_input_at_the_trip_point(tmp_path, offset):
 ])
 def test_offset_without_a_trip_point_gives_no_figure(tmp_path, comp):
     assert not printed(offset_run(tmp_path, comp), "offset_mv")
-
-
-def test_nbias_is_decoupled_inside_the_comparator():
-    found = [line for line in Comparator().netlist().splitlines() if line.startswith("XDECOUPLE")]
-    assert found == [f"XDECOUPLE{index} VSS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20.0 l=20.0" for index in range(4)]

@@ -219,6 +219,17 @@ def test_long_devices_outside_the_narrow_region_are_accepted(model, w, l):
     Layout("cell").mosfet("m1", model, w, l, 0, 0)
 
 
+@pytest.mark.parametrize("w, l", [(0.545, 0.85), (0.55, 20.0)])
+def test_lvt_pfet_in_the_width_gap_fails(w, l):
+    with pytest.raises(ParameterError, match=r"\.w: 0\.5\d+ um of pfet_01v8_lvt .* width gap"):
+        Layout("cell").mosfet("m1", "pfet_01v8_lvt", w, l, 0, 0)
+
+
+@pytest.mark.parametrize("w, l", [(0.54, 1.0), (0.555, 1.0), (0.55, 0.8)])
+def test_lvt_pfet_beside_the_width_gap_is_accepted(w, l):
+    Layout("cell").mosfet("m1", "pfet_01v8_lvt", w, l, 0, 0)
+
+
 @pytest.mark.parametrize("model", ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"])
 def test_device_just_over_the_longest_model_bin_fails(model):
     with pytest.raises(ParameterError, match=r"\.l: 20\.205 .* no bin"):

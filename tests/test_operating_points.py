@@ -124,3 +124,12 @@ def test_a_missing_operating_point_is_found():
     assert problems("v(ibias) = 5.1e-01\n", ["ibias"]) == []
     assert problems("", ["ibias"]) == ["no operating point for v(ibias)"]
     assert problems("v(ibias) = 5.1e-01\nError: no such vector\n", ["ibias"])
+
+
+# the ff model of pfet_01v8_lvt has a negative Pclm at the edge of its
+# 0.55 um bin from 0.85 um long, the gap that aarcell.rules refuses
+@pytest.mark.parametrize("width, length, fatal", [(0.55, 1.0, True), (0.555, 1.0, False), (0.55, 0.8, False)])
+def test_the_width_gap_of_the_lvt_pfet_stops_the_ff_model(tmp_path, width, length, fatal):
+    cell = (f".subckt gap D G VDD\nXM D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w={width} l={length}\n.ends gap\n")
+    output = operating_point(tmp_path, "ff", cell, ["Xgap line line vdd gap", "Rload line vss 1meg"], ["line"])
+    assert bool(problems(output, ["line"])) == fatal, output[-3000:]
