@@ -53,9 +53,9 @@ def units(text, name):
 
 @pytest.mark.parametrize("name, count, drain, gate, source, unit", [
     ("TAIL", 120, "TAIL", "NBIAS", "VSS", BIAS["nfet_unit"]),
-    ("REFERENCE", 2, "PBIAS", "NBIAS", "VSS", BIAS["nfet_unit"]),
-    ("REFERENCE_DIODE", 2, "PBIAS", "PBIAS", "VDD", BIAS["pfet_unit"]),
-    ("SECOND_TAIL", 50, "SECOND_TAIL", "PBIAS", "VDD", BIAS["pfet_unit"]),
+    ("REFERENCE", 2, "SECOND_BIAS", "NBIAS", "VSS", BIAS["nfet_unit"]),
+    ("REFERENCE_DIODE", 2, "SECOND_BIAS", "SECOND_BIAS", "VDD", BIAS["pfet_unit"]),
+    ("SECOND_TAIL", 50, "SECOND_TAIL", "SECOND_BIAS", "VDD", BIAS["pfet_unit"]),
 ])
 def test_currents_are_counts_of_the_bias_units(name, count, drain, gate, source, unit):
     found = units(Comparator().netlist(), name)
@@ -74,7 +74,7 @@ def test_no_drain_that_swings_sits_on_a_gate_of_nbias():
     # the second stage's edges reached the tail through the sink's drain
     # while both shared NBIAS, and the comparator rang at its trip point
     on_nbias = [line for line in devices(Comparator().netlist()) if line[2] == "NBIAS"]
-    assert {line[1] for line in on_nbias} == {"TAIL", "PBIAS"}
+    assert {line[1] for line in on_nbias} == {"TAIL", "SECOND_BIAS"}
 
 
 def test_missing_size_fails():

@@ -17,13 +17,13 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} sky130_fd_pr__{{ size
 
 * bias line of the second stage's tail
 {% for index in range(reference_units) %}
-{{ device("REFERENCE" ~ index, "PBIAS", "NBIAS", "VSS", "VSS", nfet_unit) }}
-{{ device("REFERENCE_DIODE" ~ index, "PBIAS", "PBIAS", "VDD", "VDD", pfet_unit) }}
+{{ device("REFERENCE" ~ index, "SECOND_BIAS", "NBIAS", "VSS", "VSS", nfet_unit) }}
+{{ device("REFERENCE_DIODE" ~ index, "SECOND_BIAS", "SECOND_BIAS", "VDD", "VDD", pfet_unit) }}
 {% endfor %}
 
 * second stage, SECOND rises while FIRST is below MIRROR
 {% for index in range(second_tail_units) %}
-{{ device("SECOND_TAIL" ~ index, "SECOND_TAIL", "PBIAS", "VDD", "VDD", pfet_unit) }}
+{{ device("SECOND_TAIL" ~ index, "SECOND_TAIL", "SECOND_BIAS", "VDD", "VDD", pfet_unit) }}
 {% endfor %}
 {{ device("SECOND_FIRST", "SECOND", "FIRST", "SECOND_TAIL", "VDD", second_input) }}
 {{ device("SECOND_MIRROR", "RETURN", "MIRROR", "SECOND_TAIL", "VDD", second_input) }}
