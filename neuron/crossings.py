@@ -65,10 +65,10 @@ def cell(row, values):
     return text
 
 
-def shown(row, corners):
-    if "at" in row:
-        return False
-    return any(corner in row.get("corners", corners) for corner in corners)
+# signoff sim judges every row at the corner that it is given, so a row of
+# its own corners or points is left to its study copy
+def shown(row):
+    return "at" not in row and "corners" not in row
 
 
 def table(rows, corners, folder):
@@ -86,7 +86,7 @@ def table(rows, corners, folder):
              "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in corners]
     for row in rows:
         bench = row["figure"].split(".")[0]
-        if bench not in benches or not shown(row, corners):
+        if bench not in benches or not shown(row):
             continue
         values = {}
         for path in benches[bench]:

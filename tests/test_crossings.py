@@ -98,8 +98,8 @@ def test_point_without_a_value_says_so(tmp_path):
     assert cells(text, "residue")[1:] == ["no value", "0.25"]
 
 
-def test_rows_of_other_corners_and_stretch_rows_are_left_out(tmp_path):
-    text = render(tmp_path, {"cold": HEADER + "residue,cold,0.5,mV,schematic\n"})
+def test_rows_of_their_own_corners_and_stretch_rows_are_left_out(tmp_path):
+    text = render(tmp_path, {"cold": HEADER + "residue,cold,0.5,mV,schematic\noffset,cold,0.5,,schematic\n"})
     assert "offset" not in text
     assert "residue_stretch" not in text
 
