@@ -6,8 +6,8 @@ plan, with the case that failed, its severity, the fix the plan now carries
 and the test or run that covers it. D1 to D10 come from the first review,
 D11 to D14 from the review of the schematic-first order and D15 to D21 from
 the review after the analog cells. Steps refer to "Order of work" in the
-neuron architecture, and the status is the one after the neuron was
-assembled in schematic (step 5). A row of a cell that has no layout yet is
+neuron architecture, and the status is the one after the crossings of the
+specification's ranges were run and mended in schematic (step 6). A row of a cell that has no layout yet is
 judged on its schematic, as the item ROW/schematic of the sign-off run. "The
 sign-off run" below is the two-core run recorded in doc/neuron.rst (Sign-off
 run time).
@@ -266,10 +266,15 @@ run time).
        the residue there is kept as a row.
      - reset_residue and the neuron's residue row at ss, 1.62 V, −40 °C, from
        the crossings issue.
-     - Open. ``signoff sim signoff/neuron.toml integrator_reset comparator
-       --corner ss_hot --at temp=-40 --samples 0`` on the current schematic
-       reads 295.39 mV from VMID + 0.6 V and 1.09 mV from VMID − 0.6 V.
-       Step 6.
+     - Met on the schematic. The n half is an nfet_01v8_lvt of 10/0.5 µm,
+       each half two equal devices with a third as its dummy, and gate
+       capacitors hold VREF. In ``make crossings`` (Neuron datasheet,
+       Crossing points) reset_residue reads at most 0.100 mV at the four
+       corners and the seven crossing points, the neuron's residue −0.0076
+       to −0.0060 at the cold points, and the steering switches and the
+       weight switch's pull-down conduct at every point (Neuron datasheet,
+       integrator). reset_residue_cold, residue_cold and each_synapse_cold
+       hold ss, tt and fs at 1.62 V, −40 °C in the sign-off run.
    * - D17. The comparator does not switch at slow and cold
      - At ss, 1.62 V, −40 °C the comparator bench finds no output edge in its
        step cases although the dc trip point is 1.2 mV, so the fault is
@@ -280,9 +285,15 @@ run time).
        and its margin sought. comparator_delay, the offset at Din = 0 and the
        supply at the failing points are kept as rows there.
      - The crossings issue, with those rows at their points in CI.
-     - Open. The run named under D16 finds no edge in the two step cases
-       (measures switch2 and switch4), so comparator_delay has no figure
-       there. Step 6.
+     - Met on the schematic. The comparator was redesigned with a standard
+       nfet pair on counted tail units, lvt pfet loads and an lvt pfet
+       second pair on a bias line of its own (Neuron datasheet,
+       comparator). In ``make crossings`` comparator_delay reads 67 to 89 ns
+       at the crossing points, Dout at Din = 0 −0.0019 to +0.0019 and the
+       supply at Din = +1 7.2 to 8.9 µA. comparator_delay_cold and
+       offset_cold hold ss, tt and fs at 1.62 V, −40 °C in the sign-off
+       run, and supply_current runs at fs_cold_1v62, a corner of the
+       configuration.
    * - D18. The floor plan's area could not be reached
      - The four 20/20 decoupling nfets have 1,600 µm² of gate against 986
        µm² of integration plates, so at most two fit under them, and a folded
@@ -336,11 +347,11 @@ run time).
        at step 6.
      - The mirror primitive, feedback_mirror_double through Din = +1, and
        the comparator of the crossings issue.
-     - In part. The feedback and bias cells and the synapse's mirrors use
-       repeated equal units. feedback_mirror_double, whose patch says so,
+     - Met. The feedback and bias cells, the synapse's mirrors and now the
+       comparator's two tails and its second stage's bias line use repeated
+       units of the bias cell. feedback_mirror_double, whose patch says so,
        read Dout at Din = +1 of 0.577 to 0.638 and at Din = −1 of −0.986 to
-       −1.000 at the four corners. The comparator's tail and sink are still
-       single wide devices.
+       −1.000 at the four corners before the crossings issue.
 
 Correction to the droop run
 ---------------------------

@@ -24,9 +24,9 @@ HOLD = {
     "stop": HOLD_OPEN + 20e-6 + 2 * HOLD_TIME,
 }
 
-# gate loads of the integrator's reset switch with its dummies, at most 44 fF
+# gate loads of the integrator's reset switch with its dummies, at most 29 fF
 # on RST at ff_cold, and of the four synapse controls on CLKD
-SWITCH_LOAD = 45e-15
+SWITCH_LOAD = 30e-15
 CLOCK_LOAD = 8e-15
 
 RESET = {"step": 1e-9, "edge": 1e-9, "switch_load": SWITCH_LOAD, "clock_load": CLOCK_LOAD}
@@ -124,8 +124,10 @@ COMPARATOR = {
                  {"name": "supply_below", "title": "CAP 0.3 V below VMID", "offset": -0.3}],
 }
 
-# a sweep of 50 mV in steps of 10 uV reads the offset to 0.01 mV
-COMPARATOR_OFFSET = {"span": 25e-3, "resolution": 10e-6, "bias_current": 1e-6}
+# a coarse sweep of 50 mV in steps of 0.5 mV brackets the crossing, and a
+# fine sweep of that bracket on either side in steps of 10 uV reads the
+# offset to 0.01 mV
+COMPARATOR_OFFSET = {"span": 25e-3, "coarse": 0.5e-3, "resolution": 10e-6, "bias_current": 1e-6}
 
 # The comparator edge is placed by holding CAP a little way from VMID and
 # releasing it so that the ramp crosses VMID one comparator delay before the
