@@ -416,6 +416,65 @@ for one printed in the wrong unit.
 
 .. include:: crossings/before.rst
 
+After the mends of the reset gate (integrator) and the comparator
+(comparator), every row holds at every crossing point but two, both below.
+reset_residue reads at most 0.070 mV at the crossing points, the neuron's
+residue −0.0076 to −0.0057, Dout at Din = 0 −0.0019 to +0.0019 and the
+supply at Din = +1 7.2 to 8.9 µA. cap_swing keeps 12 mV of margin at
+ss_cold_1v98, where it had 1.6 mV.
+
+.. include:: crossings/after.rst
+
+The rows of the cases that failed are kept in signoff/neuron.toml at their
+points. ss_hot with ``at = {temp = -40, vdd = 1.62}`` is ss_cold_1v62, tt at
+the same ``at`` is tt_cold_1v62, and fs_cold_1v62 and ss_hot_passives are
+corners of the configuration. The locked rows that hold at every corner, and
+the project's rows whose benches are short, run at those two corners as
+well, among them supply_current at fs_cold_1v62. The benches of residue,
+each_synapse, chain and synapse_window run many periods, so those rows hold
+at the locked corners and have rows of their own at the points where they
+failed.
+
+.. list-table:: Rows kept from the crossing points
+   :header-rows: 1
+
+   * - Row
+     - Points
+     - Before the mends
+   * - reset_residue_cold
+     - ss, tt and fs at 1.62 V, −40 °C
+     - 280 to 295 mV
+   * - comparator_delay_cold
+     - ss, tt and fs at 1.62 V, −40 °C
+     - no edge at ss
+   * - offset_cold
+     - ss, tt and fs at 1.62 V, −40 °C, one sample
+     - met, kept because the comparator failed there
+   * - residue_cold
+     - ss, tt and fs at 1.62 V, −40 °C
+     - 0.090 to 0.19
+   * - each_synapse_cold
+     - ss, tt and fs at 1.62 V, −40 °C
+     - 0.00002 at fs
+   * - write_error_passives
+     - ss_hot_passives
+     - 1.289 %, out of reach (synapse)
+
+write_error stays out of reach at ss_hot_passives after three recorded
+attempts (synapse, Write at the crossing of ss and high passives), and
+write_error_passives carries them as its out_of_reach records.
+
+each_synapse failed at ff_cold_passives after the mends, with synapse 3
+alone at Din = −1 and WSIGN low reading +0.0045 instead of about −0.30. It
+held there before the mends. A study of that run's deck shows CAP
+integrating correctly and COMP rising 3 µs after the falling edge, as it
+should, but SIGN, the output of the sign latch, rising 45 ns after COMP in
+the low phase, when CLK is low and the latch should hold. The same deck run
+without the HSPICE compatibility that signoff selects reads −0.304. No
+static path in the latch explains the flip, and the cause is not found. The
+case has no row yet, because ff_cold_passives is not a corner of
+signoff/neuron.toml, and it stays open.
+
 Special cases
 ~~~~~~~~~~~~~
 
@@ -1661,14 +1720,28 @@ comparator
 ----------
 
 comparator is the two-stage open-loop comparator of the charge-and-discharge
-neuron paper, Fig. 8 b, which tells the sign of CAP against VMID. The first
-stage is an nfet_01v8_lvt pair with CAP and VMID on its gates, a pfet mirror
-load and an nfet tail on NBIAS. Its output FIRST, the drain of the CAP
-device, falls while CAP is above VMID. A pfet common source with an nfet
-sink on NBIAS makes SECOND, and two inverters give a full-swing COMP, high
-while CAP is above VMID. The low-threshold pair keeps the tail in saturation
-at VMID = 0.81 V at ss_hot, where by the architecture a standard nfet pair
-would need about 0.85 V. In the neuron NBIAS is the IBIAS net of the bias cell.
+neuron paper, Fig. 8 b, which tells the sign of CAP against VMID. It was
+redesigned in the crossings issue, because the former design of an
+nfet_01v8_lvt pair with pfet_01v8 loads and a pfet common-source second
+stage found no output edge in its step cases at ss, 1.62 V, −40 °C (finding
+D17). There the pfet_01v8 thresholds are about 1.07 V, the load diode took
+1.27 V and left the pair 0.06 to 0.10 V from drain to source, and the
+second stage swung only from 0.04 to 0.49 V.
+
+The first stage is a standard nfet_01v8 pair, CAP and VMID on its gates, on
+a tail of 120 units of the bias cell's nfet (W 1 L 2, 40 nA each from NBIAS).
+Its loads are a pfet_01v8_lvt mirror with a 1/8 µm lvt diode shunting each
+output, which holds the stage's gain near 27 so that FIRST leaves the side
+where the last input held it quickly. The second stage is a pfet_01v8_lvt
+pair that compares FIRST with MIRROR into an nfet mirror, on a tail of 50
+pfet units of the bias cell. That tail has a bias line of its own, two nfet
+units on NBIAS into a two-unit pfet diode on SECOND_BIAS, so no drain that
+swings sits on NBIAS and NBIAS needs no decoupling. Because the second stage
+compares the two outputs of the first, its trip point is where the first
+stage balances at every corner, with no replica of the load. Two inverters
+give a full-swing COMP, high while CAP is above VMID. Every current is a
+count of the bias cell's units (finding D21). In the neuron NBIAS is the
+IBIAS net of the bias cell.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1700,25 +1773,41 @@ would need about 0.85 V. In the neuron NBIAS is the IBIAS net of the bias cell.
      - W/L (µm)
      - Connection
    * - input_cap, input_vmid
-     - nfet_01v8_lvt
+     - nfet_01v8
      - 50/2
      - input pair, gates CAP and VMID, sources on TAIL
-   * - tail
+   * - tail0 to tail119
      - nfet_01v8
-     - 90/2
-     - TAIL to VSS, gate NBIAS, 3.9 to 4.8 µA
+     - 1/2 each
+     - TAIL to VSS, gate NBIAS
    * - load_diode, load
-     - pfet_01v8
-     - 13/3.5
-     - mirror load, diode on the VMID side, output FIRST
-   * - gain
-     - pfet_01v8
-     - 1/0.7
-     - second stage, gate FIRST, drain SECOND
-   * - sink
+     - pfet_01v8_lvt
+     - 10/8
+     - mirror load, diode on MIRROR, output FIRST
+   * - shunt_mirror, shunt_first
+     - pfet_01v8_lvt
+     - 1/8
+     - diodes on MIRROR and FIRST
+   * - reference0, reference1
      - nfet_01v8
-     - 50/2
-     - SECOND to VSS, gate NBIAS, 2.5 to 3.0 µA
+     - 1/2 each
+     - SECOND_BIAS to VSS, gate NBIAS
+   * - reference_diode0, reference_diode1
+     - pfet_01v8
+     - 1/2 each
+     - diode on SECOND_BIAS
+   * - second_tail0 to second_tail49
+     - pfet_01v8
+     - 1/2 each
+     - VDD to SECOND_TAIL, gate SECOND_BIAS
+   * - second_first, second_mirror
+     - pfet_01v8_lvt
+     - 4/1
+     - second pair, gates FIRST and MIRROR, drains SECOND and RETURN
+   * - return_diode, return
+     - nfet_01v8
+     - 2/2
+     - nfet mirror, diode on RETURN, output SECOND
    * - first_inverter_n, first_inverter_p
      - nfet_01v8, pfet_01v8
      - 0.42/1, 0.42/1
@@ -1727,55 +1816,25 @@ would need about 0.85 V. In the neuron NBIAS is the IBIAS net of the bias cell.
      - nfet_01v8, pfet_01v8
      - 0.42/0.35, 0.42/0.5
      - INVERTED to COMP
-   * - DECOUPLE0 to DECOUPLE3
-     - nfet_01v8
-     - 20/20
-     - gate NBIAS, drain, source and bulk VSS, about 9 pF in all
 
-The offset sets the input pair and the load. The kit's mismatch model
-varies only the threshold, by 5.46 mV·µm over the square root of the gate
-area for nfet_01v8_lvt and 5.86 mV·µm for pfet_01v8, so the 100 µm² input
-devices give 0.77 mV of σ. The load runs near strong inversion, where its
-gm is well below the pair's, and with 45.5 µm² a device it adds about
-0.4 mV, so the two give 0.86 mV at tt. At ss_hot the load's source-gate
-voltage is 1.02 V, which leaves the pair 0.22 V from drain to source, so a
-longer load has no room.
+At ss, 1.62 V, −40 °C with CAP at VMID the tail units leave TAIL at 0.18 V,
+against about 40 mV that each unit needs in saturation, so the standard pair
+works there in weak inversion. The comparator puts 0.20 to 0.78 pF on CAP
+between VMID − 0.7 V and VMID + 0.7 V, as the former design did, and 0.65 pF
+at its trip point, where the former put 1.9 to 2.5 pF. Its input noise
+integrated up to the first stage's bandwidth of 3 to 4 MHz is 0.066 mV at tt
+and 0.059 mV at ss, −40 °C, inside the 0.15 mV of the jitter budget. These
+figures come from study decks of a review of the design, not from a bench of
+the project. The generator refuses a pfet_01v8_lvt from 0.545 to 0.55 µm wide
+and 0.85 µm or longer, where the kit's ff model has a negative Pclm and
+ngspice stops.
 
-The delay is set by how fast FIRST leaves the side where the previous input
-held it, so FIRST carries only the pair's and the load's drains and the
-short gain pfet. The gain pfet is not a replica of the load, and its width
-sets the systematic offset. A 3.6/3.5 replica of the load with a 12.5 µm
-sink held the offset between −0.18 and −0.23 mV at every corner, but it
-loaded FIRST so much that the delay reached 338 ns at ff_hot. The tail and sink
-are single wide devices of the bias diode's length, which carry 10 to 50 %
-more per µm than a unit of the diode, measured with CAP 0.3 V above VMID.
-The first inverter is 1 µm long and the output inverter has the library's
-default sizes.
-
-Decoupling of NBIAS
-~~~~~~~~~~~~~~~~~~~
-
-Without the four capacitors on NBIAS the comparator rings at its trip point.
-With CAP held at VMID its second stage swung rail to rail at about 4 MHz,
-the edges coupled through the drain capacitance of the sink into NBIAS, and
-the tail current that followed drove the next swing. In the cap_leakage
-bench at ff_hot this read as 25 nA into CAP, the charge of the input pair's
-gates. In study runs of that bench an ideal 3 pF on NBIAS left a swing of
-0.15 V on the second stage and 10 pF none. The four capacitors give 2.2 to
-2.5 pF each at 0.5 V on the gate over the corners, from an AC study run of
-one device. A 0.42/18 nfet in series with the gate of the tail, which
-filters the tail from NBIAS, also stopped the ring, but it left the step up
-at ss_hot at 157 ns. The decoupling removes the help that the ring gave the
-edges, and the largest delay rose from 92 ns to 108 ns at ss_hot. The
-capacitors can sit under the plates of the integration capacitor, which lie
-between met3 and met4.
-
-The capacitors first stood at the end of the bias cell. In the mismatch
-samples the devices draw their thresholds in netlist order, and with four
-devices more ahead of the comparator the 30 samples read a σ of 1.11 mV
-against 0.86 mV, from the same design. The estimate of σ from 30 samples
-has a spread of about 13 %, so the margin of the offset row is thinner than
-0.86 mV against 1 mV suggests.
+The offset bench needed a change for this design. Under signoff's HSPICE
+compatibility ngspice finds every point of a dc sweep as a new operating
+point, and with the new comparator a sample of 5,000 points took minutes.
+A coarse sweep in 0.5 mV steps now brackets the crossing and a fine sweep of
+that bracket in 10 µV steps reads it. Six mismatch samples at tt read a σ of
+0.70 mV (``signoff sim signoff/neuron.toml comparator_offset --samples 6``).
 
 Benches
 ~~~~~~~
@@ -1817,9 +1876,10 @@ near 1 mV one of the steps would end at the threshold and COMP would not
 switch. The supply copies print the mean current of the comparator alone.
 
 The comparator_offset bench sweeps CAP from 25 mV below to 25 mV above VMID
-in steps of 10 µV with .dc on one bias cell and prints offset_mv, CAP − VMID
-where COMP crosses half the supply. A comparator that does not cross within
-the sweep prints no figure.
+in steps of 0.5 mV with .dc on one bias cell, sweeps again in steps of
+10 µV over 0.5 mV on either side of the first crossing, and prints
+offset_mv, CAP − VMID where COMP crosses half the supply. A comparator that
+does not cross within the sweep prints no figure.
 
 .. list-table:: Rows
    :header-rows: 1
@@ -1830,6 +1890,9 @@ the sweep prints no figure.
    * - comparator_delay
      - comparator.delay_ns
      - at most 120 ns at every corner (finding D7)
+   * - comparator_delay_cold
+     - comparator.delay_ns
+     - at most 120 ns at ss, tt and fs at 1.62 V and −40 °C (finding D17)
    * - comparator_offset
      - comparator_offset.offset_mv
      - σ of 30 mismatch samples at most 1 mV at tt, the comparator's share
@@ -1838,8 +1901,9 @@ the sweep prints no figure.
 Results
 ~~~~~~~
 
-Schematic figures from the comparator bench in the two-core
-``signoff run signoff/neuron.toml`` of the run-time table below.
+Schematic figures from ``signoff sim signoff/crossings.toml comparator
+--samples 0`` at the four corners on the redesigned comparator. The figures
+at the crossing points are in the crossing table of the neuron section.
 
 .. list-table:: Comparator bench, schematic (ns and µA)
    :header-rows: 1
@@ -1850,92 +1914,43 @@ Schematic figures from the comparator bench in the two-core
      - ff_cold
      - ff_hot
    * - ramp_up_delay_ns
-     - 69.2
-     - 92.2
-     - 56.2
-     - 83.2
-   * - ramp_down_delay_ns
-     - 70.2
-     - 73.2
-     - 69.2
-     - 89.2
+     - 77.1
+     - 89.1
+     - 67.1
+     - 90.1
    * - step_up_delay_ns
-     - 70.1
-     - 108.1
-     - 53.1
-     - 78.1
+     - 71.6
+     - 84.1
+     - 63.1
+     - 95.1
+   * - ramp_down_delay_ns
+     - 70.0
+     - 81.1
+     - 61.0
+     - 80.9
    * - step_down_delay_ns
-     - 72.9
-     - 70.1
-     - 75.0
-     - 99.1
+     - 65.1
+     - 76.5
+     - 56.0
+     - 69.1
    * - delay_ns
-     - 72.9
-     - 108.1
-     - 75.0
-     - 99.1
+     - 77.1
+     - 89.1
+     - 67.1
+     - 95.1
    * - supply_rest_ua, CAP at VMID
-     - 7.59
-     - 7.28
-     - 6.60
-     - 6.26
-   * - supply_above_ua, CAP 0.3 V above VMID
-     - 7.44
-     - 7.87
-     - 6.79
-     - 6.39
-   * - supply_below_ua, CAP 0.3 V below VMID
-     - 4.45
-     - 4.80
-     - 3.95
-     - 3.86
+     - 7.16
+     - 7.16
+     - 7.27
+     - 7.61
 
-While CAP is above VMID the gain pfet is on and the sink current adds to the
-tail current, so the comparator takes the most there, 7.9 µA at ss_hot,
-within the 8 µA of the supply budget. The ramp delays are the ones the
-charge step of the feedback source is sized from.
-
-Offset from ``signoff sim signoff/neuron.toml comparator_offset --corner C
---samples 0`` (systematic) and ``--corner C`` with the row's 30 samples
-(σ), run before the decoupling was added. The row judges the σ at tt only,
-and the two-core run below reads 0.865 mV there, with samples from −2.10 to
-+1.45 mV.
-
-.. list-table:: Comparator offset, schematic (mV)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - systematic offset_mv
-     - +0.005
-     - +0.31
-     - −0.21
-     - −0.14
-   * - σ of 30 samples
-     - 0.86
-     - 0.88
-     - 0.89
-     - 0.88
-   * - smallest and largest sample
-     - −2.11, +1.45
-     - −1.87, +1.80
-     - −2.37, +1.29
-     - −2.26, +1.34
-
-An operating point of sample 3 at tt showed the thresholds of the two
-input devices 0.59 mV apart and the run without mismatch showed them equal,
-so the samples do vary the lvt pair.
-
-A draw other than CI's shows how thin the margin is.
-``signoff sim signoff/neuron.toml comparator_offset --seed 20261224
---samples 30`` reads a σ of 1.007 mV, past the row's 1 mV, with samples from
-−2.17 to +2.05 mV, and the same command with ``--samples 300`` reads
-0.985 mV, with samples from −2.39 to +3.00 mV. Both ran on the present
-schematic with its NBIAS decoupling. The comparator gets its margin when it
-is mended at slow and cold (step 6), and until then
+The ramp delays lie in the middle of the former design's 56 to 92 ns, from
+which the charge step of the feedback source was sized, and the step was
+left as it is. The offset row's figure on the redesigned comparator is in
+the two-core run below. The former design read a σ of 0.865 mV on CI's
+samples, and 1.007 mV (30 samples) and 0.985 mV (300 samples) with
+``--seed 20261224``. The margin on a draw other than CI's has not been
+measured on the redesigned comparator in this issue, so
 open:neuron/comparator_margin stays on signoff/pending.
 
 Special cases
@@ -1947,8 +1962,9 @@ below VMID and at VDD from 5 mV above VMID to 30 mV below VDD, so the
 comparator reads the whole swing of CAP that the synapses reach.
 
 The schematic devices carry no drain and source areas, so the junctions of
-the wide pair, tail and sink are missing from these figures. On the
+the wide pair and the 170 tail units are missing from these figures. On the
 extracted cell they load TAIL, FIRST and SECOND, and the delay will grow.
+The dc sweep above was run on the former design and has not been repeated.
 
 bias
 ----
@@ -1958,8 +1974,9 @@ units and gives the gate voltage of that diode on the IBIAS net to the
 comparator and the feedback, whose current devices mirror it. Three more
 nfet units on IBIAS sink 120 nA from a pfet diode of three units, whose gate
 PBIAS sets the feedback source. A unit is 1/2 µm in both polarities, so one
-unit of either on its gate carries about 40 nA. The comparator holds the
-decoupling of the IBIAS net (comparator, Decoupling of NBIAS).
+unit of either on its gate carries about 40 nA. The IBIAS net carries no
+decoupling, because no drain that swings sits on it since the comparator
+was redesigned (comparator).
 
 .. list-table:: Ports
    :header-rows: 1
