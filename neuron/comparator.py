@@ -11,7 +11,7 @@ PORTS = ["CAP", "VMID", "NBIAS", "COMP", "VDD", "VSS"]
 
 # The second stage compares FIRST with MIRROR, so the trip point is where
 # the first stage balances at every corner and needs no replica of the load.
-# The shunt diodes lower the first stage's gain to about 40, which shortens
+# The shunt diodes lower the first stage's gain to about 27, which shortens
 # the time FIRST takes to leave the side where the last input held it.
 DEFAULTS = {
     "input": {"model": "nfet_01v8", "w": 50.0, "l": 2.0},
