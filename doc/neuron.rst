@@ -1946,9 +1946,8 @@ at the crossing points are in the crossing table of the neuron section.
 
 The ramp delays lie in the middle of the former design's 56 to 92 ns, from
 which the charge step of the feedback source was sized, and the step was
-left as it is. The offset row's figure on the redesigned comparator is in
-the two-core run below. The former design read a σ of 0.865 mV on CI's
-samples, and 1.007 mV (30 samples) and 0.985 mV (300 samples) with
+left as it is. On CI's 30 samples the offset row reads a σ of 0.609 mV in
+the two-core run below. The former design read 0.865 mV on those samples, and 1.007 mV (30 samples) and 0.985 mV (300 samples) with
 ``--seed 20261224``. The margin on a draw other than CI's has not been
 measured on the redesigned comparator in this issue, so
 open:neuron/comparator_margin stays on signoff/pending.
@@ -2384,15 +2383,13 @@ The cell is not laid out yet, so late_edge is met on the schematic only.
 Sign-off run time
 -----------------
 
-The 120 offset samples of the neuron, the window bench and the residue,
-droop and chain benches take most of the time, and the whole sign-off stays
-under the 45 minute guard. The runs below were made on two cores of an
-8-core build machine on 2026-12-24, each pinned with ``taskset -c 0,1``, in
-a fresh clone of commit cd74a61. Other work ran on the remaining cores
-meanwhile. Only wall times were taken. After the run the droop deck gives
-the closing time of its line switch as 1.501u instead of {1.5u + 1n}, and
-``signoff sim signoff/neuron.toml droop`` on the changed deck read the same
-droop_mv at ss_hot and ff_hot.
+The 120 offset samples of the neuron, the window, residue, droop and chain
+benches, and since the crossings issue the comparator benches, take most of
+the time. The whole sign-off is now past the 45 minute guard. The runs below
+were made on two cores of an 8-core build machine on 2026-12-24, each pinned
+with ``taskset -c 0,1``, in a fresh clone of commit 893a632, while .ci/run
+ran pinned to two other cores and other work used the rest. Only wall times
+were taken.
 
 .. list-table:: Two-core run times
    :header-rows: 1
@@ -2401,29 +2398,32 @@ droop_mv at ss_hot and ff_hot.
      - Wall time
      - What it ran
    * - ``make -j2 all``
-     - 14.9 s
-     - netlists, layouts and decks of weight_hold, reset_pulse and
-       synapse_control, netlists of the six schematic cells and the neuron,
-       the four mirrors and the five logic gates, and every bench deck
+     - 27.1 s
+     - netlists, layouts and decks of every cell and bench
    * - ``signoff run signoff/neuron.toml``
-     - 2086.0 s
+     - 3527.4 s
      - DRC, LVS and extraction of weight_hold, reset_pulse and
-       synapse_control, every bench of the table below (spec 1531 s), and the
-       fault copies of pulldown_removed, guard_ring_deleted,
-       replica_bypassed, stop_latch_ignored, feedback_mirror_double and
-       integration_cap_short (554 s), ending in SIGNOFF OPEN with every
-       failure on signoff/pending
+       synapse_control, every bench of the table below (spec 2925 s), and the
+       six fault copies, ending in SIGNOFF OPEN with every failure on
+       signoff/pending
    * - ``signoff run signoff/primitives.toml``
      - 14.0 s
-     - DRC, LVS and extraction of the four mirrors and the five logic gates,
-       the ratio benches at tt, ss_hot, ff_cold and ff_hot, 30 mismatch
-       samples of the 1:4 mirror at tt, and the leakage benches at ff_hot,
-       ending in SIGNOFF PASS
+     - the four mirrors and the five logic gates
+
+The neuron run took 58.8 minutes against the guard of 45. Against
+the run before the crossings issue (2086 s, spec 1531 s), the redesigned
+comparator, whose 170 unit devices sit in every neuron deck and seven times
+in the comparator bench, made each offset run about 60 % and each
+comparator run about 12 times slower, and the two corners fs_cold_1v62 and ss_hot_passives and the
+rows kept from the crossings added their runs. The benches have not been
+shortened yet, so the guard is missed, and the next issue that adds a bench
+starts by shortening them (fewer cases in one comparator deck, larger steps
+where a figure allows).
 
 Each bench's share below is the sum over its runs of the time from the
 writing of the run's deck to the last line of its log, in the same neuron
-run. signoff runs two at a time, so the sum, 3002 s, is about twice the
-1531 s of the spec check.
+run. signoff runs two at a time, so the sum, 5720.3 s, is about twice the
+2925 s of the spec check.
 
 .. list-table:: Bench shares of the neuron run
    :header-rows: 1
@@ -2433,77 +2433,96 @@ run. signoff runs two at a time, so the sum, 3002 s, is about twice the
      - Time (s)
      - Share
    * - offset
-     - 120
-     - 831.9
-     - 27.7 %
+     - 123
+     - 1380.3
+     - 24.1 %
+   * - residue
+     - 7
+     - 1000.0
+     - 17.5 %
    * - window
      - 4
-     - 495.7
-     - 16.5 %
-   * - residue
-     - 4
-     - 450.2
-     - 15.0 %
+     - 713.9
+     - 12.5 %
    * - droop
      - 2
-     - 344.4
-     - 11.5 %
-   * - chain
-     - 4
-     - 322.3
-     - 10.7 %
+     - 589.3
+     - 10.3 %
    * - comparator_offset
      - 30
-     - 246.8
-     - 8.2 %
-   * - race
-     - 4
-     - 74.9
-     - 2.5 %
-   * - late_edge
-     - 4
-     - 66.3
-     - 2.2 %
-   * - fullscale
-     - 4
-     - 40.2
-     - 1.3 %
-   * - two_edges
-     - 4
-     - 30.4
-     - 1.0 %
-   * - synapse_current
-     - 4
-     - 25.9
-     - 0.9 %
-   * - supply
-     - 4
-     - 21.3
-     - 0.7 %
+     - 568.6
+     - 9.9 %
    * - comparator
+     - 9
+     - 518.7
+     - 9.1 %
+   * - chain
      - 4
-     - 19.4
+     - 384.0
+     - 6.7 %
+   * - race
+     - 6
+     - 147.5
+     - 2.6 %
+   * - late_edge
+     - 6
+     - 119.4
+     - 2.1 %
+   * - fullscale
+     - 6
+     - 89.9
+     - 1.6 %
+   * - supply
+     - 6
+     - 62.1
+     - 1.1 %
+   * - two_edges
+     - 6
+     - 53.5
+     - 0.9 %
+   * - synapse_current
+     - 6
+     - 36.7
      - 0.6 %
    * - reset
-     - 4
-     - 11.6
+     - 6
+     - 21.9
      - 0.4 %
    * - write
-     - 2
-     - 8.2
-     - 0.3 %
+     - 3
+     - 12.4
+     - 0.2 %
    * - cap_leakage
      - 1
-     - 6.3
+     - 9.8
      - 0.2 %
    * - integrator_reset
-     - 4
-     - 2.1
+     - 9
+     - 8.4
      - 0.1 %
-   * - hold, hold_low, hold_high
-     - 6
-     - 3.7
-     - 0.1 %
+   * - hold_high
+     - 2
+     - 1.3
+     - 0.0 %
+   * - hold
+     - 2
+     - 1.3
+     - 0.0 %
+   * - hold_low
+     - 2
+     - 1.3
+     - 0.0 %
+   * - table.md
+     - 0
+     - 0.0
+     - 0.0 %
+   * - values.csv
+     - 0
+     - 0.0
+     - 0.0 %
+
+The cost of one neuron period below was measured before the crossings issue
+and was not measured again.
 
 One period of the schematic neuron at tt costs about 3.5 s when Dout
 saturates, the fullscale run (two periods, 8.9 s) less the supply run (one
