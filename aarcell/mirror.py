@@ -87,7 +87,8 @@ class Mirror:
     def netlist(self):
         devices = [{"name": name.upper(), "drain": net} for name, net in self.units()]
         return render("mirror.sp.j2", name=self.name, ports=self.ports, rail=self.rail,
-                      model=self.device, w=self.w, l=self.l, devices=devices)
+                      model=self.device, w=self.w, l=self.l, devices=devices,
+                      size={"model": self.device, "w": self.w, "l": self.l})
 
     def draw(self):
         lay = self.layout

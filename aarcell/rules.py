@@ -29,6 +29,10 @@ LOGIC_PFET_L_MIN = 0.35
 # at 0.5 um under a picoampere (finding D3)
 CAP_L_MIN = 0.5
 
+# the kit's xschem symbols give every drain and source stripe 0.29 um of
+# diffusion beside the gate, and with nf fingers the inner stripes are shared
+DIFFUSION = 0.29
+
 MIM = {"cap_mim_m3_1": {"w_min": 2.0, "l_min": 2.0, "w_max": 30.0, "l_max": 30.0}}
 
 TAPS = {
@@ -94,6 +98,17 @@ def check_cap_mosfet(name, model, w, l):
     check_logic_mosfet(name, model, w, l)
     if l < CAP_L_MIN:
         raise ParameterError(f"{name}.l: {l} um is under {CAP_L_MIN} um, the shortest channel on CAP")
+
+
+def junctions(name, w, nf=1):
+    if isinstance(w, bool) or not isinstance(w, (int, float)) or not w > 0:
+        raise ParameterError(f"{name}.w: give a width above 0 um for the junction areas, got {w!r}")
+    check_count(f"{name}.nf", nf, what="fingers")
+    finger = w / nf
+    drains = (nf + 1) // 2
+    sources = (nf + 2) // 2
+    return {"ad": drains * finger * DIFFUSION, "as": sources * finger * DIFFUSION,
+            "pd": 2 * drains * (finger + DIFFUSION), "ps": 2 * sources * (finger + DIFFUSION)}
 
 
 def check_mim(name, model, w, l):

@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from aarcell.rules import MOSFETS, ParameterError, junctions
+
 LIBRARY_TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -19,6 +21,23 @@ def spice_number(value):
     return f"{value / scale:.6g}{suffix}"
 
 
+def mosfet(size):
+    # a size is a dict of the generators or a Transistor of aarcell.rows
+    def value(key, default=None):
+        found = size.get(key, default) if isinstance(size, dict) else getattr(size, key, default)
+        if found is None:
+            raise jinja2.UndefinedError(f"the device has no {key}")
+        return found
+
+    model, w, l, nf = value("model"), value("w"), value("l"), value("nf", 1)
+    if model not in MOSFETS:
+        raise ParameterError(f"{model}: junction areas are given to transistors only")
+    parameters = {"w": w, "l": l} if nf == 1 else {"w": w, "l": l, "nf": nf}
+    areas = junctions(model, w, nf)
+    return " ".join([f"{key}={number}" for key, number in parameters.items()]
+                    + [f"{key}={number:.6g}" for key, number in areas.items()])
+
+
 def environment(*folders):
     search = [str(Path(folder)) for folder in folders] + [str(LIBRARY_TEMPLATES)]
     env = jinja2.Environment(
@@ -29,6 +48,7 @@ def environment(*folders):
         lstrip_blocks=True,
     )
     env.filters["spice"] = spice_number
+    env.filters["mosfet"] = mosfet
     return env
 
 

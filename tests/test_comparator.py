@@ -60,7 +60,8 @@ def units(text, name):
 def test_currents_are_counts_of_the_bias_units(name, count, drain, gate, source, unit):
     found = units(Comparator().netlist(), name)
     assert len(found) == count
-    expected = [drain, gate, source, source, f"sky130_fd_pr__{unit['model']}", f"w={unit['w']}", f"l={unit['l']}"]
+    expected = [drain, gate, source, source, f"sky130_fd_pr__{unit['model']}", f"w={unit['w']}", f"l={unit['l']}",
+                "ad=0.29", "as=0.29", "pd=2.58", "ps=2.58"]
     assert all(line[1:] == expected for line in found)
 
 

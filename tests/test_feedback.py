@@ -20,8 +20,8 @@ def subcircuits(text):
 def test_netlist_has_the_ports_and_repeated_units():
     text = Feedback().netlist()
     assert ".subckt feedback CAP VMID COMP CLK NBIAS PBIAS SIGN OUT VDD VSS" in text
-    assert len(re.findall(r"^XMPF\d SOURCE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=2.0$", text, re.M)) == 3
-    assert len(re.findall(r"^XMNF\d SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=2.0$", text, re.M)) == 3
+    assert len(re.findall(r"^XMPF\d SOURCE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58$", text, re.M)) == 3
+    assert len(re.findall(r"^XMNF\d SINK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58$", text, re.M)) == 3
     assert "XPCAP CAP FPUP_ SOURCE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5" in text
     assert "XNCAP CAP FPDN SINK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5" in text
     assert "XPMID VMID FPUP SOURCE VDD" in text
@@ -47,7 +47,7 @@ def test_every_device_on_cap_is_long():
     for line in Feedback().netlist().splitlines():
         fields = line.split()
         if line.startswith("X") and "CAP" in fields[1:4] and "sky130_fd_pr__cap_mim_m3_1" not in fields:
-            assert float(line.split("l=")[1]) >= 0.5, line
+            assert float(line.split("l=")[1].split()[0]) >= 0.5, line
 
 
 def test_missing_parameter_fails():

@@ -13,6 +13,11 @@ OFFSET = INTEGRATOR_RESET["offset"]
 PLATE = "sky130_fd_pr__cap_mim_m3_1"
 
 
+# ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um, for one finger
+AREAS = {2.0: "ad=0.58 as=0.58 pd=4.58 ps=4.58", 3.0: "ad=0.87 as=0.87 pd=6.58 ps=6.58",
+         3.5: "ad=1.015 as=1.015 pd=7.58 ps=7.58", 4.0: "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+         5.0: "ad=1.45 as=1.45 pd=10.58 ps=10.58"}
+
 def plates(text):
     return re.findall(rf"^XPLATE\d+ CAP VSS {PLATE} w=(\S+) l=(\S+)$", text, re.MULTILINE)
 
@@ -24,11 +29,11 @@ def devices(text, name):
 def test_netlist_has_the_switch_its_dummies_the_reference_and_two_plates():
     text = Integrator().netlist()
     assert ".subckt integrator CAP VREF RST RSTB VDD VSS" in text
-    assert devices(text, "XRESETN") == ["CAP RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5"] * 2
-    assert devices(text, "XRESETP") == ["CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5"] * 2
-    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5" in text
-    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5" in text
-    assert devices(text, "XREFERENCE") == ["VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=5.0"] * 6
+    assert devices(text, "XRESETN") == [f"CAP RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 {AREAS[5.0]}"] * 2
+    assert devices(text, "XRESETP") == [f"CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 {AREAS[2.0]}"] * 2
+    assert f"XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 {AREAS[5.0]}" in text
+    assert f"XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 {AREAS[2.0]}" in text
+    assert devices(text, "XREFERENCE") == [f"VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=5.0 {AREAS[5.0]}"] * 6
     assert plates(text) == [("22.2", "22.2")] * 2
     assert " m=" not in text
 
@@ -40,20 +45,20 @@ def test_plate_length_sets_every_plate():
 
 def test_each_dummy_is_one_of_the_two_devices_of_its_own_half():
     text = Integrator(reset_n={"w": 4.0}, reset_p={"model": "pfet_01v8", "w": 7.0, "l": 0.6}).netlist()
-    assert devices(text, "XRESETN") == ["CAP RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5"] * 2
-    assert devices(text, "XRESETP") == ["CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6"] * 2
-    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5" in text
-    assert "XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6" in text
+    assert devices(text, "XRESETN") == [f"CAP RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 {AREAS[2.0]}"] * 2
+    assert devices(text, "XRESETP") == [f"CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6 {AREAS[3.5]}"] * 2
+    assert f"XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 {AREAS[2.0]}" in text
+    assert f"XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6 {AREAS[3.5]}" in text
 
 
 def test_a_standard_n_half_is_accepted():
     text = Integrator(reset_n={"model": "nfet_01v8", "w": 6.0}, reset_p={"w": 6.0}).netlist()
-    assert "XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5" in text
+    assert f"XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 {AREAS[3.0]}" in text
 
 
 def test_reference_count_sets_the_gate_capacitor():
     text = Integrator(reference_units=3, reference={"w": 4.0, "l": 4.0}).netlist()
-    assert devices(text, "XREFERENCE") == ["VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0"] * 3
+    assert devices(text, "XREFERENCE") == [f"VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0 {AREAS[4.0]}"] * 3
 
 
 @pytest.mark.parametrize("plates", [1, 0, 2.0, "2"])

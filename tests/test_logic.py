@@ -6,8 +6,8 @@ from aarcell.ring_check import check_file
 from aarcell.rows import (DEVICE_SPACE, MODEL_SPACE, RING_CLEARANCE, SHARED_SPACE, TRACK_SPACE, Floorplan, Option,
                           Pin, Router, Site, Stack, arrange, assign_tracks, gate_orders, pads_clear)
 
-NFET = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.35"
-PFET = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.5"
+NFET = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+PFET = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
 
 def devices(text):

@@ -46,7 +46,7 @@ def test_netlist_repeats_units_without_multiplier():
     assert len(devices) == 10
     assert sum(line.startswith("XIN_") for line in devices) == 2
     assert all(line.split()[1:5] in (["IN", "IN", "VSS", "VSS"], ["OUT1", "IN", "VSS", "VSS"]) for line in devices)
-    assert all(line.endswith("sky130_fd_pr__nfet_01v8 w=1.0 l=2.0") for line in devices)
+    assert all(line.endswith("sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58") for line in devices)
     assert " m=" not in text
 
 

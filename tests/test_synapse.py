@@ -115,7 +115,8 @@ def test_weight_line_is_ten_instances_of_mn1():
     assert len({line.split()[0] for line in devices}) == 10
     for line in devices:
         assert line.split()[1:] == ["IW", "IW", "VSS", "VSS", f"sky130_fd_pr__{sink['model']}",
-                                    f"w={sink['w']}", f"l={sink['l']}"]
+                                    f"w={sink['w']}", f"l={sink['l']}",
+                                    "ad=0.1218", "as=0.1218", "pd=1.42", "ps=1.42"]
     assert f".subckt weight_line {' '.join(LINE_PORTS)}" in text
     assert " m=" not in text
 

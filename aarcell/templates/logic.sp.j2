@@ -1,49 +1,49 @@
 {% macro inverter(name, p, n) %}
 .subckt {{ name }} A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XN Y A VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
+XP Y A VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XN Y A VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
 .ends {{ name }}
 {% endmacro %}
 
 {% macro nand2(name, p, n) %}
 .subckt {{ name }} A B Y VDD VSS
-XP1 Y A VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XP2 Y B VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XN1 Y A X VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XN2 X B VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
+XP1 Y A VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XP2 Y B VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XN1 Y A X VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XN2 X B VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
 .ends {{ name }}
 {% endmacro %}
 
 {% macro nor2(name, p, n) %}
 .subckt {{ name }} A B Y VDD VSS
-XP1 X A VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XP2 Y B X VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XN1 Y A VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XN2 Y B VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
+XP1 X A VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XP2 Y B X VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XN1 Y A VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XN2 Y B VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
 .ends {{ name }}
 {% endmacro %}
 
 {% macro tgate(name, p, n) %}
 .subckt {{ name }} A B EN ENB VDD VSS
-XN A EN B VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XP A ENB B VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
+XN A EN B VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XP A ENB B VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
 .ends {{ name }}
 {% endmacro %}
 
 {% macro latch(name, p, n) %}
 .subckt {{ name }} D EN Q QB VDD VSS
-XPENABLE ENB EN VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XNENABLE ENB EN VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XPDATA P1 D VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XPPASS QB ENB P1 VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XNPASS QB EN N2 VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XNDATA N2 D VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XPKEEP P3 Q VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XPHOLD QB EN P3 VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XNHOLD QB ENB N4 VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XNKEEP N4 Q VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
-XPOUT Q QB VDD VDD sky130_fd_pr__{{ p.model }} w={{ p.w }} l={{ p.l }}
-XNOUT Q QB VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
+XPENABLE ENB EN VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XNENABLE ENB EN VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XPDATA P1 D VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XPPASS QB ENB P1 VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XNPASS QB EN N2 VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XNDATA N2 D VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XPKEEP P3 Q VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XPHOLD QB EN P3 VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XNHOLD QB ENB N4 VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XNKEEP N4 Q VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
+XPOUT Q QB VDD VDD sky130_fd_pr__{{ p.model }} {{ p | mosfet }}
+XNOUT Q QB VSS VSS sky130_fd_pr__{{ n.model }} {{ n | mosfet }}
 .ends {{ name }}
 {% endmacro %}
 
@@ -56,7 +56,7 @@ XNOUT Q QB VSS VSS sky130_fd_pr__{{ n.model }} w={{ n.w }} l={{ n.l }}
 X{{ instance.name }} {{ instance.nets | join(" ") }} {{ instance.gate }}
 {% endfor %}
 {% for device in devices %}
-X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.bulk }} sky130_fd_pr__{{ device.model }} w={{ device.w }} l={{ device.l }}
+X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.bulk }} sky130_fd_pr__{{ device.model }} {{ device | mosfet }}
 {% endfor %}
 .ends {{ name }}
 {% endmacro %}

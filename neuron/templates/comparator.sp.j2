@@ -1,7 +1,7 @@
 * comparator, a standard nfet pair with an lvt pfet mirror load, an lvt pfet pair against an nfet mirror, and two inverters
 .subckt comparator CAP VMID NBIAS COMP VDD VSS
 {% macro device(name, drain, gate, source, bulk, size) %}
-X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} sky130_fd_pr__{{ size.model }} w={{ size.w }} l={{ size.l }}
+X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} sky130_fd_pr__{{ size.model }} {{ size | mosfet }}
 {%- endmacro %}
 
 * first stage, FIRST falls while CAP is above VMID
