@@ -26,7 +26,8 @@ PRIMITIVE_DECKS := $(PRIMITIVE_BENCHES:%=build/benches/%.sp)
 LIBRARY := $(filter-out aarcell/ring_check.py,$(wildcard aarcell/*.py aarcell/templates/*.j2))
 
 # the crossings of the specification's ranges, corners of signoff/crossings.toml
-CROSSING_POINTS := ss_cold_1v62 ss_cold_1v98 tt_cold_1v62 fs_cold_1v62 ff_hot_1v62 ss_hot_passives ff_cold_passives
+CROSSING_POINTS := ss_cold_1v62 ss_cold_1v98 tt_cold_1v62 fs_cold_1v62 ff_hot_1v62 ss_hot_passives ff_cold_passives \
+	sf_hot_1v62 sf_hot_1v98 fs_hot_1v62 fs_hot_1v98
 CROSSING_BENCHES := hold reset race window integrator_reset comparator late_edge synapse_current write two_edges cap_leakage \
 	offset fullscale supply residue
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_POINTS:%=build/crossings/$(bench)/%.txt))
