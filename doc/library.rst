@@ -17,6 +17,38 @@ with its SPICE suffix (``2.03e-3`` becomes ``2.03m``). logic.sp.j2 holds a macro
 each logic gate, and inverter.sp.j2 passes its inverter on to the templates
 that import it from there, such as weight_hold's.
 
+Every transistor line that a template writes takes its sizes from the filter
+``mosfet``, which writes w and l and the junction areas of the drain and
+source, ``{{ size | mosfet }}`` for a size with model, w, l and optionally
+nf. The areas follow the kit's xschem symbols, with a diffusion stripe
+0.29 µm long beside each gate and the inner stripes shared between fingers.
+
+.. list-table:: Junction areas of a device of total width W in nf fingers
+   :header-rows: 1
+
+   * - Parameter
+     - Value (µm² or µm)
+   * - ad
+     - ⌊(nf + 1)/2⌋ × 0.29 W/nf
+   * - as
+     - ⌊(nf + 2)/2⌋ × 0.29 W/nf
+   * - pd
+     - 2 ⌊(nf + 1)/2⌋ (W/nf + 0.29)
+   * - ps
+     - 2 ⌊(nf + 2)/2⌋ (W/nf + 0.29)
+
+With one finger ad = as = 0.29 W and pd = ps = 2 (W + 0.29). Without these
+areas an internal node of a device stack has no junction to clamp it and a
+held node sees no junction leakage, so a schematic run misses what the
+extracted cell will do (findings D22 and D27 of the design review). The
+extracted weight_hold carries the same areas on its devices, for example
+0.1595 µm² and 1.68 µm on each side of its 0.55 µm capacitor-side nfet. A
+missing or non-positive width, a finger count that is not a whole number of
+at least one, and a capacitor given to the filter raise ``ParameterError``
+or an undefined-parameter error. netgen drops the four parameters in LVS.
+tests/test_junctions.py checks one and several fingers against hand values
+and every transistor of every rendered cell against the formula.
+
 Layout writer
 -------------
 

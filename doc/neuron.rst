@@ -287,11 +287,47 @@ the same direction as 1.184 to 1.260, so one synapse should read 0.296 to
 0.315, less the small charge of the three inputs at Din = 0. The gain of one
 synapse in the chain bench, 0.291 to 0.311, agrees with both.
 
-The droop of 0.010 mV (ss_hot) and 0.034 mV (ff_hot) is that of the
-schematic weight_hold, whose devices have no drain junction areas. On the
-extracted weight_hold, the junctions on W set the droop, and rows
-hold_droop, hold_droop_low and hold_droop_high read up to 1.22 mV. droop on
-the extracted neuron comes with the layout of the top cell.
+Since every schematic device carries its junction areas, the drain
+junctions on W set the droop of the schematic neuron as they do on the
+extracted weight_hold. Before, the schematic read 0.010 mV (ss_hot) and
+0.034 mV (ff_hot). The study runs below compare it with the weight_hold
+rows, each bench at ss_hot and ff_hot with ``signoff sim
+signoff/neuron.toml BENCH --corner ss_hot,ff_hot``, the hold benches once
+on the extracted cell and once with ``--schematic``.
+
+.. list-table:: Droop with junctions (mV over 1 ms)
+   :header-rows: 1
+
+   * - Bench and netlist
+     - Weight (V)
+     - ss_hot
+     - ff_hot
+   * - droop, schematic neuron
+     - 0.645 (ss_hot), 0.581 (ff_hot)
+     - 1.185
+     - 0.922
+   * - hold, extracted weight_hold
+     - 0.5
+     - 1.220
+     - 0.929
+   * - hold_high, extracted weight_hold
+     - 0.8
+     - 1.222
+     - 0.954
+   * - hold, schematic weight_hold
+     - 0.5
+     - 1.290
+     - 0.971
+
+Both now fall by the same junction current, and the two remaining
+differences are small. The extracted cell carries 48 fF of wiring from W to
+VSS beside its 1 pF plate, so the same current moves W about 5 % less, which
+is most of the gap between the schematic and extracted hold benches. The
+neuron holds its weights at the full-scale level that IW of 400 nA writes,
+between the 0.5 and 0.8 V of the hold benches, while the clock runs. The
+extracted weight_hold has the same areas on W as the schematic, 0.1595 µm²
+for the 0.55 µm capacitor-side nfet and 0.1218 µm² for the balancing pfet.
+droop on the extracted neuron comes with the layout of the top cell.
 
 Faults
 ~~~~~~
