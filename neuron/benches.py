@@ -2,6 +2,7 @@ from pathlib import Path
 
 from aarcell import render
 from aarcell.templates import spice_number, write_deck
+from neuron.comparator import DEFAULTS as COMPARATOR_SIZES
 
 TEMPLATES = Path(__file__).parent / "benches"
 
@@ -123,6 +124,12 @@ COMPARATOR = {
                  {"name": "supply_above", "title": "CAP 0.3 V above VMID", "offset": 0.3},
                  {"name": "supply_below", "title": "CAP 0.3 V below VMID", "offset": -0.3}],
 }
+
+# the study of the tail currents reads the devices of the comparator's
+# default sizes
+COMPARATOR_TAILS = dict({key: COMPARATOR_SIZES[key] for key in ("input", "second_input", "nfet_unit", "pfet_unit",
+                                                               "first_diode_units", "second_diode_units")},
+                        bias_current=1e-6)
 
 # a coarse sweep of 50 mV in steps of 0.5 mV brackets the crossing, and a
 # fine sweep of that bracket on either side in steps of 10 uV reads the
@@ -358,6 +365,7 @@ BENCHES = {
     "integrator_reset": ("integrator_reset.sp.j2", INTEGRATOR_RESET),
     "comparator": ("comparator.sp.j2", COMPARATOR),
     "comparator_offset": ("comparator_offset.sp.j2", COMPARATOR_OFFSET),
+    "comparator_tails": ("comparator_tails.sp.j2", COMPARATOR_TAILS),
     "late_edge": ("late_edge.sp.j2", LATE_EDGE),
     "write": ("write.sp.j2", WRITE),
     "two_edges": ("two_edges.sp.j2", TWO_EDGES),

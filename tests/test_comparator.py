@@ -5,10 +5,11 @@ import pytest
 
 from aarcell import render
 from aarcell.rules import ParameterError
-from neuron.benches import COMPARATOR, COMPARATOR_OFFSET, deck
+from neuron.benches import COMPARATOR, COMPARATOR_OFFSET, COMPARATOR_TAILS, deck
 from neuron.bias import DEFAULTS as BIAS
-from neuron.comparator import DEFAULTS, TEMPLATES, Comparator
-from decks import figure, printed, run, with_cells
+from neuron.bias import Bias
+from neuron.comparator import DEFAULTS, PORTS, TEMPLATES, Comparator
+from decks import CORNERS, figure, printed, run, run_with_models, with_cells
 
 
 BIAS_STAND_IN = """
@@ -27,7 +28,8 @@ def devices(text):
 
 def test_netlist_has_the_ports_and_both_stages():
     text = Comparator().netlist()
-    assert ".subckt comparator CAP VMID NBIAS COMP VDD VSS" in text
+    assert f".subckt comparator {' '.join(PORTS)}" in text
+    assert PORTS == ["CAP", "VMID", "NBIAS", "COMP", "VDD", "VSS"]
     assert "XINPUT_CAP FIRST CAP TAIL VSS sky130_fd_pr__nfet_01v8 w=50.0 l=2.0" in text
     assert "XINPUT_VMID MIRROR VMID TAIL VSS sky130_fd_pr__nfet_01v8 w=50.0 l=2.0" in text
     assert "XLOAD_DIODE MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt" in text
@@ -37,6 +39,7 @@ def test_netlist_has_the_ports_and_both_stages():
     assert "XRETURN SECOND RETURN VSS VSS sky130_fd_pr__nfet_01v8" in text
     assert "XOUTPUT_INVERTER_P COMP INVERTED VDD VDD sky130_fd_pr__pfet_01v8" in text
     assert " m=" not in text
+    assert " nf=" not in text
     assert "\n\n\n" not in text
 
 
@@ -51,38 +54,66 @@ def units(text, name):
     return [line for line in devices(text) if line[0].rstrip("0123456789") == "X" + name]
 
 
+def size_fields(unit):
+    return [f"sky130_fd_pr__{unit['model']}", f"w={unit['w']}", f"l={unit['l']}"]
+
+
 @pytest.mark.parametrize("name, count, drain, gate, source, unit", [
-    ("TAIL", 120, "TAIL", "NBIAS", "VSS", BIAS["nfet_unit"]),
-    ("REFERENCE", 2, "SECOND_BIAS", "NBIAS", "VSS", BIAS["nfet_unit"]),
-    ("REFERENCE_DIODE", 2, "SECOND_BIAS", "SECOND_BIAS", "VDD", BIAS["pfet_unit"]),
-    ("SECOND_TAIL", 50, "SECOND_TAIL", "SECOND_BIAS", "VDD", BIAS["pfet_unit"]),
+    ("TAIL", 15, "TAIL", "FIRST_BIAS", "VSS", DEFAULTS["nfet_unit"]),
+    ("FIRST_DIODE", 1, "FIRST_BIAS", "FIRST_BIAS", "VSS", DEFAULTS["nfet_unit"]),
+    ("FIRST_FEED", 1, "FIRST_BIAS", "SECOND_BIAS", "VDD", DEFAULTS["pfet_unit"]),
+    ("SECOND_DIODE", 1, "SECOND_BIAS", "SECOND_BIAS", "VDD", DEFAULTS["pfet_unit"]),
+    ("SECOND_TAIL", 7, "SECOND_TAIL", "SECOND_BIAS", "VDD", DEFAULTS["pfet_unit"]),
+    ("REFERENCE", 10, "SECOND_BIAS", "NBIAS", "VSS", BIAS["nfet_unit"]),
 ])
-def test_currents_are_counts_of_the_bias_units(name, count, drain, gate, source, unit):
+def test_currents_are_counts_of_equal_units(name, count, drain, gate, source, unit):
     found = units(Comparator().netlist(), name)
     assert len(found) == count
-    expected = [drain, gate, source, source, f"sky130_fd_pr__{unit['model']}", f"w={unit['w']}", f"l={unit['l']}",
-                "ad=0.29", "as=0.29", "pd=2.58", "ps=2.58"]
-    assert all(line[1:] == expected for line in found)
+    assert all(line[1:5] == [drain, gate, source, source] and line[5:8] == size_fields(unit) for line in found)
+
+
+def test_the_wide_unit_is_ten_bias_units_at_their_density():
+    # ten bias units of 40 nA into one pfet diode, one pfet unit into one
+    # nfet diode, so each wide unit carries ten bias units' current
+    for polarity in ("nfet", "pfet"):
+        unit, narrow = DEFAULTS[f"{polarity}_unit"], BIAS[f"{polarity}_unit"]
+        assert unit["model"] == narrow["model"] and unit["l"] == narrow["l"]
+        assert unit["w"] == 10 * narrow["w"]
+    assert DEFAULTS["reference_units"] / DEFAULTS["second_diode_units"] == 10
+    assert DEFAULTS["first_feed_units"] / DEFAULTS["first_diode_units"] == 1
+
+
+def test_every_mirror_copies_a_diode_of_its_own_unit():
+    found = devices(Comparator().netlist())
+    diodes = {line[1]: line[5:8] for line in found if line[1] == line[2] and line[1].endswith("_BIAS")}
+    assert sorted(diodes) == ["FIRST_BIAS", "SECOND_BIAS"]
+    for line in found:
+        if line[2] in diodes:
+            assert line[5:8] == diodes[line[2]], line[0]
+    assert {line[0].rstrip("0123456789") for line in found if line[2] == "NBIAS"} == {"XREFERENCE"}
+    assert all(line[5:8] == size_fields(BIAS["nfet_unit"]) for line in found if line[2] == "NBIAS")
 
 
 def test_a_changed_count_changes_the_units():
-    text = Comparator(tail_units=100, second_tail_units=25).netlist()
-    assert len(units(text, "TAIL")) == 100
-    assert len(units(text, "SECOND_TAIL")) == 25
+    text = Comparator(tail_units=12, second_tail_units=5, reference_units=8, first_diode_units=2).netlist()
+    assert len(units(text, "TAIL")) == 12
+    assert len(units(text, "SECOND_TAIL")) == 5
+    assert len(units(text, "REFERENCE")) == 8
+    assert len(units(text, "FIRST_DIODE")) == 2
 
 
 def test_no_drain_that_swings_sits_on_a_gate_of_nbias():
     # the second stage's edges reached the tail through the sink's drain
     # while both shared NBIAS, and the comparator rang at its trip point
     on_nbias = [line for line in devices(Comparator().netlist()) if line[2] == "NBIAS"]
-    assert {line[1] for line in on_nbias} == {"TAIL", "SECOND_BIAS"}
+    assert {line[1] for line in on_nbias} == {"SECOND_BIAS"}
 
 
 def test_missing_size_fails():
     sizes = dict(Comparator().sizes)
     del sizes["second_input"]
     with pytest.raises(jinja2.UndefinedError, match="comparator.sp.j2"):
-        render("comparator.sp.j2", [TEMPLATES], nfet_unit=BIAS["nfet_unit"], pfet_unit=BIAS["pfet_unit"], **sizes)
+        render("comparator.sp.j2", [TEMPLATES], bias_unit=BIAS["nfet_unit"], **sizes)
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -93,11 +124,17 @@ def test_missing_size_fails():
     ({"load": {"w": 0.42, "l": 20.5}}, "over the maximum"),
     ({"shunt": {"w": 0.55, "l": 1.0}}, "width gap"),
     ({"second_load": {"model": "nfet_01v8_lvt"}}, "is not nfet_01v8"),
+    ({"nfet_unit": {"model": "pfet_01v8"}}, "is not nfet_01v8"),
+    ({"pfet_unit": {"model": "pfet_01v8_lvt"}}, "is not pfet_01v8"),
+    ({"pfet_unit": {"w": 0.3}}, "under the minimum"),
     ({"first_inverter_p": {"l": 0.3}}, "shortest pfet in logic"),
     ({"output_inverter_p": {"l": 0.15}}, "shortest pfet in logic"),
     ({"tail_units": 0}, "whole number"),
     ({"reference_units": 1.5}, "whole number"),
-    ({"second_tail_units": "50"}, "whole number"),
+    ({"second_tail_units": "7"}, "whole number"),
+    ({"second_diode_units": 0}, "whole number"),
+    ({"first_feed_units": None}, "whole number"),
+    ({"first_diode_units": -1}, "whole number"),
     ({"latch": {"w": 1.0}}, "unknown parameter"),
 ])
 def test_bad_sizes_fail(sizes, message):
@@ -255,3 +292,47 @@ def test_offset_is_the_input_at_the_trip_point(tmp_path, offset):
 ])
 def test_offset_without_a_trip_point_gives_no_figure(tmp_path, comp):
     assert not printed(offset_run(tmp_path, comp), "offset_mv")
+
+
+def test_tail_deck_reads_the_default_devices():
+    text = deck("comparator_tails")
+    assert "Xcomparator reference vmid ibias comp vdd vss comparator" in text
+    assert "Ibias vdd ibias 1u" in text
+    assert "@m.xcomparator.xtail0.msky130_fd_pr__nfet_01v8[id]" in text
+    assert "@m.xcomparator.xsecond_tail0.msky130_fd_pr__pfet_01v8[id]" in text
+    for name in ("first_tail_ua", "second_tail_ua", "first_unit_ua", "second_unit_ua", "nfet_diode_ua",
+                 "pfet_diode_ua"):
+        assert f"print {name}" in text
+    assert all(COMPARATOR_TAILS[key] == DEFAULTS[key] for key in ("input", "second_input", "nfet_unit", "pfet_unit"))
+
+
+def tail_run(tmp_path, corner, comparator):
+    text = with_cells(deck("comparator_tails"), Bias().netlist(), comparator)
+    return run_with_models(tmp_path, corner, text, "tails.sp")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_tail_currents_are_counts_of_the_unit_current(tmp_path, corner):
+    output = tail_run(tmp_path, corner, Comparator().netlist())
+    first, second = figure(output, "first_tail_ua"), figure(output, "second_tail_ua")
+    first_unit, second_unit = figure(output, "first_unit_ua"), figure(output, "second_unit_ua")
+
+    # hand calculation: each tail, read through its pair, is its count
+    # times the current of one unit, to 1 %, which one unit more or less
+    # (7 % of the first tail) or a factor of 2 breaks
+    assert first == pytest.approx(15 * first_unit, rel=0.01)
+    assert second == pytest.approx(7 * second_unit, rel=0.01)
+
+    # each unit carries its diode's current, and each diode unit the
+    # current of ten bias units, 1 uA / 25 each
+    nfet_diode, pfet_diode = figure(output, "nfet_diode_ua"), figure(output, "pfet_diode_ua")
+    assert first_unit == pytest.approx(nfet_diode, rel=0.1)
+    assert second_unit == pytest.approx(pfet_diode, rel=0.1)
+    assert pfet_diode == pytest.approx(10 * 1.0 / 25, rel=0.15)
+    assert nfet_diode == pytest.approx(pfet_diode, rel=0.1)
+
+
+def test_tail_deck_without_a_diode_gives_no_unit_current(tmp_path):
+    text = "\n".join(line for line in Comparator().netlist().splitlines() if not line.startswith("XFIRST_DIODE"))
+    output = tail_run(tmp_path, "tt", text + "\n")
+    assert not printed(output, "nfet_diode_ua")

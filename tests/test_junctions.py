@@ -93,4 +93,4 @@ def test_every_transistor_the_library_renders_carries_its_junctions():
             assert float(values["pd"]) == pytest.approx(2 * (w + 0.29)), (name, line)
             assert float(values["ps"]) == pytest.approx(2 * (w + 0.29)), (name, line)
             seen += 1
-    assert seen > 300
+    assert seen > 200

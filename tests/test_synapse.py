@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -17,11 +14,9 @@ from neuron.synapse_control import synapse_control
 from neuron.weight_hold import WeightHold
 from neuron.weight_line import PORTS as LINE_PORTS
 from neuron.weight_line import WeightLine
-from decks import figure, printed, run, with_cells
+from decks import CORNERS, figure, printed, run, run_with_models, with_cells
 
 ROOT = Path(__file__).parent.parent
-
-CORNERS = {"tt": ("tt", 27, 1.8), "ss_hot": ("ss", 125, 1.62)}
 
 # an ideal delay line makes CLKD, as in the timing bench tests
 RESET_STAND_IN = """
@@ -306,26 +301,6 @@ def test_synapse_current_without_a_feedback_source_fails(tmp_path):
 
 # MN1 alone against the synapse, with the kit's models
 
-def model_header(corner):
-    process, temperature, vdd = CORNERS[corner]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    if not (kit / "continuous/models_fet.spice").exists():
-        pytest.fail(f"no combined models under {kit}")
-    passive = {"tt": "typical", "ss": "low"}[process]
-    lines = [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
-              f".include {kit}/continuous/parameters_fet_{process}.spice",
-              f".include {kit}/continuous/parameters_res_{'nom' if process == 'tt' else passive}.spice",
-              f".include {kit}/continuous/parameters_cap_{'nom' if process == 'tt' else passive}.spice"]
-    lines += [f".include {kit}/continuous/models_{part}.spice"
-              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    rescap = f"res_{passive}__cap_{passive}"
-    lines += [f".include {kit}/corners/{process}.spice", f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/{rescap}.spice", f".include {kit}/rescap/{rescap}__lin.spice",
-              f".temp {temperature}", f".param vdd={vdd}", ".param tclk=20u"]
-    return "\n".join(lines) + "\n"
-
-
 def library(*netlists):
     # the cells define the library's gates at default sizes with one text,
     # so a gate defined twice is kept once
@@ -335,18 +310,6 @@ def library(*netlists):
             name = block.split()[1]
             assert blocks.setdefault(name, block) == block, name
     return "\n".join(blocks.values()) + "\n"
-
-
-def run_with_models(tmp_path, corner, text, name):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, body = text.split("\n", 1)
-    path = tmp_path / name
-    path.write_text(title + "\n" + model_header(corner) + body)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    assert not re.search(r"Pclm|fatal", output, re.IGNORECASE), output
-    return output
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
