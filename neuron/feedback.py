@@ -23,9 +23,9 @@ DEFAULTS = {
     "sink_units": BIAS["reference_units"],
     "switch_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.5},
     "switch_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.5},
-    # Ifb times 70 ns, about the middle of the comparator's ramp delays of
-    # 56 to 92 ns over the corners
-    "step_charge": 8.4e-15,
+    # Ifb times 75 ns, the middle of the comparator's ramp delays of 58 to
+    # 92 ns over the corners and crossing points
+    "step_charge": 9.0e-15,
 }
 
 INVERTER = Inverter()

@@ -78,7 +78,11 @@ def test_bad_sizes_fail(sizes, message):
 def test_step_plates_give_the_charge():
     large, small = step_plates(7.2e-15)
     assert (large, small) == (2.425, 2.0)
-    assert Feedback().step_charge() == pytest.approx(8.4e-15, rel=0.01)
+    # Ifb of 120 nA times 75 ns, the middle of the comparator's ramp delays;
+    # 2 fF/um2 x 1.8 V x (2.67 um squared less 2.15 um squared) is 9.02 fC
+    assert DEFAULTS["step_charge"] == pytest.approx(120e-9 * 75e-9)
+    assert Feedback().large == 2.52
+    assert Feedback().step_charge() == pytest.approx(9.02e-15, rel=0.001)
     assert step_plates(0.0) == (2.0, 2.0)
     assert Feedback(step_charge=14.4e-15).step_charge() == pytest.approx(14.4e-15, rel=0.01)
     assert Feedback(step_charge=3.25e-12).large == 29.975
