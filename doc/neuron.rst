@@ -1756,28 +1756,51 @@ comparator
 ----------
 
 comparator is the two-stage open-loop comparator of the charge-and-discharge
-neuron paper, Fig. 8 b, which tells the sign of CAP against VMID. It was
-redesigned in the crossings issue, because the former design of an
-nfet_01v8_lvt pair with pfet_01v8 loads and a pfet common-source second
-stage found no output edge in its step cases at ss, 1.62 V, −40 °C (finding
-D17). There the pfet_01v8 thresholds are about 1.07 V, the load diode took
-1.27 V and left the pair 0.06 to 0.10 V from drain to source, and the
-second stage swung only from 0.04 to 0.49 V.
+neuron paper, Fig. 8 b, which tells the sign of CAP against VMID. The first
+stage is a standard nfet_01v8 pair, CAP and VMID on its gates, on a tail of
+15 wide nfet units. Its loads are a pfet_01v8_lvt mirror with a 1/8 µm lvt
+diode shunting each output, which holds the stage's gain near 27 so that
+FIRST leaves the side where the last input held it quickly. The second stage
+is a pfet_01v8_lvt pair that compares FIRST with MIRROR into an nfet mirror,
+on a tail of 7 wide pfet units. Because the second stage compares the two
+outputs of the first, its trip point is where the first stage balances at
+every corner, with no replica of the load. Two inverters give a full-swing
+COMP, high while CAP is above VMID. In the neuron NBIAS is the IBIAS net of
+the bias cell.
 
-The first stage is a standard nfet_01v8 pair, CAP and VMID on its gates, on
-a tail of 120 units of the bias cell's nfet (W 1 L 2, 40 nA each from NBIAS).
-Its loads are a pfet_01v8_lvt mirror with a 1/8 µm lvt diode shunting each
-output, which holds the stage's gain near 27 so that FIRST leaves the side
-where the last input held it quickly. The second stage is a pfet_01v8_lvt
-pair that compares FIRST with MIRROR into an nfet mirror, on a tail of 50
-pfet units of the bias cell. That tail has a bias line of its own, two nfet
-units on NBIAS into a two-unit pfet diode on SECOND_BIAS, so no drain that
-swings sits on NBIAS and NBIAS needs no decoupling. Because the second stage
-compares the two outputs of the first, its trip point is where the first
-stage balances at every corner, with no replica of the load. Two inverters
-give a full-swing COMP, high while CAP is above VMID. Every current is a
-count of the bias cell's units (finding D21). In the neuron NBIAS is the
-IBIAS net of the bias cell.
+The tails are counts of a unit of the comparator's own, W 10 L 2 in both
+polarities, ten times the bias cell's unit at the same current density. Ten
+of the bias cell's nfet units on NBIAS sink 400 nA from a pfet diode of one
+wide unit on SECOND_BIAS, which biases the second tail. One wide pfet unit
+on SECOND_BIAS feeds an nfet diode of one wide unit on FIRST_BIAS, which
+biases the first tail. Each tail thus mirrors a diode of its own unit, and
+each current is a count of equal units (finding D21). The only drains on
+NBIAS are those of the ten reference units on the diode node SECOND_BIAS,
+so no drain that swings sits on NBIAS and NBIAS needs no decoupling.
+
+The wide unit replaces 170 devices of the bias cell's unit, a first tail of
+120 and a second of 50 on a bias line of two units, which took about a third
+of every neuron run, because Magic extracts every finger as a device of its
+own. A few wide fingers mirrored from the narrow diode did not serve, since
+the kit's models are binned by W. As 4 fingers of W = 30 the first tail
+carried 26 to 61 % more than its 120 units, as 5 fingers of W = 10 the
+second tail 74 to 84 % less than its 50 units, and comparator_delay read
+134 ns at ff_hot (finding D26). With junction areas on every device the
+design of 120 and 50 units read 109.6 ns at ss_hot, 109.1 ns at ff_hot and
+120.2 ns at fs, 1.98 V, 125 °C, 11 ns of it the drain junctions of the 50/2
+pair (finding D28). The schematic is now held to 100 ns, which leaves 20 ns
+of the 120 ns row for the wiring of the layout, and the tails of 15 and 7
+wide units, 6.1 and 2.9 µA at tt, meet it at every corner and crossing
+point. Tails of 14 and 7 or of 15 and 6 units read 97.2 ns at fs, 1.98 V,
+125 °C, and tails of 13 and 6 units 104.8 ns there, in study runs of the
+comparator bench's deck with the netlist swapped.
+
+The comparator was redesigned in the crossings issue, because the former
+design of an nfet_01v8_lvt pair with pfet_01v8 loads and a pfet
+common-source second stage found no output edge in its step cases at ss,
+1.62 V, −40 °C (finding D17). There the pfet_01v8 thresholds are about
+1.07 V, the load diode took 1.27 V and left the pair 0.06 to 0.10 V from
+drain to source, and the second stage swung only from 0.04 to 0.49 V.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1812,10 +1835,10 @@ IBIAS net of the bias cell.
      - nfet_01v8
      - 50/2
      - input pair, gates CAP and VMID, sources on TAIL
-   * - tail0 to tail119
+   * - tail0 to tail14
      - nfet_01v8
-     - 1/2 each
-     - TAIL to VSS, gate NBIAS
+     - 10/2 each
+     - TAIL to VSS, gate FIRST_BIAS
    * - load_diode, load
      - pfet_01v8_lvt
      - 10/8
@@ -1824,17 +1847,25 @@ IBIAS net of the bias cell.
      - pfet_01v8_lvt
      - 1/8
      - diodes on MIRROR and FIRST
-   * - reference0, reference1
+   * - reference0 to reference9
      - nfet_01v8
-     - 1/2 each
+     - 1/2 each, the bias cell's unit
      - SECOND_BIAS to VSS, gate NBIAS
-   * - reference_diode0, reference_diode1
+   * - second_diode0
      - pfet_01v8
-     - 1/2 each
+     - 10/2
      - diode on SECOND_BIAS
-   * - second_tail0 to second_tail49
+   * - first_feed0
      - pfet_01v8
-     - 1/2 each
+     - 10/2
+     - VDD to FIRST_BIAS, gate SECOND_BIAS
+   * - first_diode0
+     - nfet_01v8
+     - 10/2
+     - diode on FIRST_BIAS
+   * - second_tail0 to second_tail6
+     - pfet_01v8
+     - 10/2 each
      - VDD to SECOND_TAIL, gate SECOND_BIAS
    * - second_first, second_mirror
      - pfet_01v8_lvt
@@ -1853,24 +1884,22 @@ IBIAS net of the bias cell.
      - 0.42/0.35, 0.42/0.5
      - INVERTED to COMP
 
-At ss, 1.62 V, −40 °C with CAP at VMID the tail units leave TAIL at 0.18 V,
-against about 40 mV that each unit needs in saturation, so the standard pair
-works there in weak inversion. The comparator puts 0.20 to 0.78 pF on CAP
-between VMID − 0.7 V and VMID + 0.7 V, as the former design did, and 0.65 pF
-at its trip point, where the former put 1.9 to 2.5 pF. Its input noise
-integrated up to the first stage's bandwidth of 3 to 4 MHz is 0.066 mV at tt
-and 0.059 mV at ss, −40 °C, inside the 0.15 mV of the jitter budget. These
-figures come from study decks of a review of the design, not from a bench of
-the project. The generator refuses a pfet_01v8_lvt from 0.545 to 0.55 µm wide
-and 0.85 µm or longer, where the kit's ff model has a negative Pclm and
-ngspice stops.
+Every device is one finger, and each carries the junction areas of the
+kit's xschem symbols. The counts of the reference, both diodes, the feed
+and both tails are parameters of neuron.comparator.
 
-The offset bench needed a change for this design. Under signoff's HSPICE
-compatibility ngspice finds every point of a dc sweep as a new operating
-point, and with the new comparator a sample of 5,000 points took minutes.
-A coarse sweep in 0.5 mV steps now brackets the crossing and a fine sweep of
-that bracket in 10 µV steps reads it. Six mismatch samples at tt read a σ of
-0.70 mV (``signoff sim signoff/neuron.toml comparator_offset --samples 6``).
+At ss, 1.62 V, −40 °C with CAP at VMID the tail units leave TAIL at 0.17 V,
+against 37 mV that each unit needs in saturation, so the standard pair
+works there in weak inversion. This is from a study operating point of the
+schematic with signoff's model header for that point. The comparator puts
+0.20 to 0.78 pF on CAP between VMID − 0.7 V and VMID + 0.7 V and 0.65 pF at
+its trip point. Its input noise integrated up to the first stage's
+bandwidth of 3 to 4 MHz is 0.066 mV at tt and 0.059 mV at ss, −40 °C, inside
+the 0.15 mV of the jitter budget. These figures come from study decks of a
+review of the design with tails of 120 and 50 units, not from a bench of
+the project, and have not been repeated with the wider tails. The generator
+refuses a pfet_01v8_lvt from 0.545 to 0.55 µm wide and 0.85 µm or longer,
+where the kit's ff model has a negative Pclm and ngspice stops.
 
 Benches
 ~~~~~~~
@@ -1915,7 +1944,24 @@ The comparator_offset bench sweeps CAP from 25 mV below to 25 mV above VMID
 in steps of 0.5 mV with .dc on one bias cell, sweeps again in steps of
 10 µV over 0.5 mV on either side of the first crossing, and prints
 offset_mv, CAP − VMID where COMP crosses half the supply. A comparator that
-does not cross within the sweep prints no figure.
+does not cross within the sweep prints no figure. Under signoff's HSPICE
+compatibility ngspice finds every point of a dc sweep as a new operating
+point, which is why the sweep is split in two.
+
+The tail currents come from a study deck that is no bench of signoff,
+``python3 -m neuron.benches comparator_tails build/benches/comparator_tails.sp``.
+It puts one comparator on its bias cell, IBIAS from an ideal 1 µA source and
+CAP at VMID, and prints at the operating point each tail's current read
+through the pair that it feeds (first_tail_ua, second_tail_ua), the current
+of one unit of each tail (first_unit_ua, second_unit_ua) and of one unit of
+each diode (nfet_diode_ua, pfet_diode_ua). It reads the transistors inside
+the kit's device subcircuits, so it needs the schematic netlist and a model
+header in front of it. The comparator tests run it with the kit's corner
+models at the four corners and compare each tail with its count times the
+current of one of its units, to 1 %, which a count one unit off (7 % of the
+first tail) or a factor of 2 breaks. The same tests hold each tail unit
+within 10 % of its diode's unit and the pfet diode within 15 % of ten bias
+units, 400 nA.
 
 .. list-table:: Rows
    :header-rows: 1
@@ -1934,14 +1980,20 @@ does not cross within the sweep prints no figure.
      - σ of 30 mismatch samples at most 1 mV at tt, the comparator's share
        of the offset budget
 
+The schematic with junctions is held to 100 ns at every corner and
+crossing point, a design target inside the 120 ns of the rows that leaves
+room for the wiring of the layout.
+
 Results
 ~~~~~~~
 
-Schematic figures from ``signoff sim signoff/crossings.toml comparator
---samples 0`` at the four corners on the redesigned comparator. The figures
-at the crossing points are in the crossing table of the neuron section.
+Schematic figures with junction areas, from ``signoff sim
+signoff/crossings.toml comparator --corner
+tt,ss_hot,ff_cold,ff_hot,fs_cold_1v62,ss_hot_passives,ff_cold_passives,ss_cold_1v62,ss_cold_1v98,tt_cold_1v62,ff_hot_1v62,sf_hot_1v62,sf_hot_1v98,fs_hot_1v62,fs_hot_1v98
+--samples 0 -j 3``, which runs comparator_delay at each point and
+comparator_delay_cold at each point at 1.62 V and −40 °C.
 
-.. list-table:: Comparator bench, schematic (ns and µA)
+.. list-table:: Comparator bench at the four corners, schematic (ns and µA)
    :header-rows: 1
 
    * - Figure
@@ -1950,43 +2002,167 @@ at the crossing points are in the crossing table of the neuron section.
      - ff_cold
      - ff_hot
    * - ramp_up_delay_ns
-     - 77.1
-     - 89.1
-     - 67.1
-     - 90.1
+     - 77.2
+     - 91.1
+     - 65.1
+     - 83.1
    * - step_up_delay_ns
-     - 71.6
-     - 84.1
-     - 63.1
-     - 95.1
+     - 69.2
+     - 83.2
+     - 59.1
+     - 85.1
    * - ramp_down_delay_ns
-     - 70.0
-     - 81.1
-     - 61.0
-     - 80.9
+     - 69.0
+     - 82.0
+     - 58.1
+     - 75.0
    * - step_down_delay_ns
      - 65.1
-     - 76.5
-     - 56.0
-     - 69.1
+     - 79.0
+     - 54.1
+     - 66.1
    * - delay_ns
-     - 77.1
-     - 89.1
-     - 67.1
-     - 95.1
+     - 77.2
+     - 91.1
+     - 65.1
+     - 85.1
    * - supply_rest_ua, CAP at VMID
-     - 7.16
-     - 7.16
-     - 7.27
-     - 7.61
+     - 10.30
+     - 10.31
+     - 10.53
+     - 11.33
 
-The ramp delays lie in the middle of the former design's 56 to 92 ns, from
-which the charge step of the feedback source was sized, and the step was
-left as it is. On CI's 30 samples the offset row reads a σ of 0.609 mV in
-the two-core run below. The former design read 0.865 mV on those samples, and 1.007 mV (30 samples) and 0.985 mV (300 samples) with
-``--seed 20261224``. The margin on a draw other than CI's has not been
-measured on the redesigned comparator in this issue, so
-open:neuron/comparator_margin stays on signoff/pending.
+.. list-table:: Comparator bench at the crossing points, schematic
+   :header-rows: 1
+
+   * - Point
+     - delay_ns
+     - Largest case
+     - supply_rest_ua
+   * - fs_cold_1v62
+     - 79.1
+     - ramp up
+     - 8.79
+   * - ss_hot_passives
+     - 91.1
+     - ramp up
+     - 10.31
+   * - ff_cold_passives
+     - 65.1
+     - ramp up
+     - 10.53
+   * - ss_cold_1v62
+     - 79.2
+     - ramp up
+     - 8.72
+   * - ss_cold_1v98
+     - 73.1
+     - ramp up
+     - 10.12
+   * - tt_cold_1v62
+     - 74.0
+     - ramp up
+     - 8.83
+   * - ff_hot_1v62
+     - 84.1
+     - ramp up
+     - 10.63
+   * - sf_hot_1v62
+     - 81.2
+     - ramp up
+     - 10.64
+   * - sf_hot_1v98
+     - 80.1
+     - ramp up
+     - 11.35
+   * - fs_hot_1v62
+     - 92.1
+     - ramp up
+     - 10.30
+   * - fs_hot_1v98
+     - 94.1
+     - step up
+     - 10.98
+
+comparator_delay_cold reads 79.2 ns (ss), 74.0 ns (tt) and 79.1 ns (fs) at
+1.62 V and −40 °C. The largest delay anywhere is 94.1 ns, in the step up at
+fs, 1.98 V, 125 °C, where the design of 120 and 50 units read 120.2 ns. The
+ramp delays run from 58.1 ns (ff_cold, ramp down) to 92.1 ns (fs_hot_1v62,
+ramp up), from which the charge step of the feedback source is sized
+(feedback, Charge step). The comparator draws 8.7 to 11.4 µA with CAP at
+VMID, 3.1 µA more than the design of 120 and 50 units at tt (7.16 µA). By
+count the tails gain 1.2 and 0.8 µA, and the two bias lines take 0.8 µA
+against 80 nA.
+
+.. list-table:: Tail currents, study deck comparator_tails on the schematic (µA)
+   :header-rows: 1
+
+   * - Current
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - first tail, through the input pair
+     - 6.08
+     - 6.16
+     - 6.12
+     - 6.75
+   * - one unit of the first tail
+     - 0.405
+     - 0.410
+     - 0.408
+     - 0.450
+   * - one unit of the nfet diode
+     - 0.420
+     - 0.421
+     - 0.427
+     - 0.447
+   * - second tail, through the second pair
+     - 2.86
+     - 2.87
+     - 2.89
+     - 3.04
+   * - one unit of the second tail
+     - 0.409
+     - 0.410
+     - 0.413
+     - 0.435
+   * - one unit of the pfet diode
+     - 0.419
+     - 0.419
+     - 0.425
+     - 0.442
+
+Each tail equals its count times its unit to 0.05 %. The tail units carry
+2 to 4 % less than their diodes at three corners, because TAIL and
+SECOND_TAIL sit closer to their rails than the diodes' drains, and 0.6 %
+more at ff_hot. The pfet diode carries 5 to 11 % more than ten bias units,
+because the reference units' drains sit higher than the IBIAS diode's
+(bias).
+
+The neuron's supply at Din = +1 with this comparator reads 11.77 µA (tt),
+11.87 µA (ss_hot), 10.96 µA (ff_cold) and 12.70 µA (ff_hot), and 10.54 to
+12.67 µA at the other corners of signoff/neuron.toml and the crossing
+points, against 15 µA, from ``signoff sim signoff/crossings.toml supply
+--corner`` with the same fifteen points and ``--samples 0 -j 3``. The
+neuron section's results, from the run before the wider unit, read 8.45 to
+9.88 µA at the four corners.
+
+On CI's 30 samples the offset row reads a σ of 0.589 mV (``signoff sim
+signoff/neuron.toml comparator_offset -j 3``), and on 300 samples of another
+draw 0.655 mV (``signoff sim signoff/neuron.toml comparator_offset --seed
+20261224 --samples 300 -j 3``), inside the 0.9 mV that leaves margin on the
+1 mV row. The design of 120 and 50 units read 0.609 mV on CI's samples, and
+the design before the crossings issue 1.007 mV (30 samples) and 0.985 mV
+(300 samples) with ``--seed 20261224``.
+
+The comparator of 49 devices costs less time than the former 172. The
+decks that signoff wrote at tt were run again with ngspice alone on a
+machine shared with other work, alternating the former and the new
+netlists. One run of the comparator bench took 60 to 96 s of CPU with the
+former netlist and 11 to 14 s with the new one (three pairs), and one run
+of the neuron's offset bench a median of 15.1 s against 12.1 s (five
+pairs).
 
 Special cases
 ~~~~~~~~~~~~~
@@ -1994,12 +2170,13 @@ Special cases
 A dc sweep of CAP from VSS to VDD at each corner, run as a study deck with
 the kit's corner models outside signoff, gave COMP at VSS from VSS to 5 mV
 below VMID and at VDD from 5 mV above VMID to 30 mV below VDD, so the
-comparator reads the whole swing of CAP that the synapses reach.
+comparator reads the whole swing of CAP that the synapses reach. The sweep
+was run on the design before the crossings issue and has not been repeated.
 
-The schematic devices carry no drain and source areas, so the junctions of
-the wide pair and the 170 tail units are missing from these figures. On the
-extracted cell they load TAIL, FIRST and SECOND, and the delay will grow.
-The dc sweep above was run on the former design and has not been repeated.
+The schematic carries the junction areas of every device but none of the
+wiring. On the extracted cell the wires add to TAIL, FIRST and SECOND, and
+the delay will grow, which the 20 ns between the design target and the row
+leave room for.
 
 bias
 ----
@@ -2209,8 +2386,8 @@ returning to the sign after the crossing does not restart the feedback.
      - SINK to CAP, gate FPDN, and SINK to VMID, gate FPDN\_
    * - CDOWN, CUP
      - cap_mim_m3_1
-     - 2.485/2.485
-     - top plate CAP, bottom plates DOWN and UP, 13.9 fF each
+     - 2.52/2.52
+     - top plate CAP, bottom plates DOWN and UP, 14.3 fF each
    * - CDOWNB, CUPB
      - cap_mim_m3_1
      - 2/2
@@ -2231,20 +2408,74 @@ The comparator's delay after the 0.06 V/µs feedback ramp crosses VMID adds
 to tout. At the falling edge the cell moves a fixed charge onto CAP in the
 direction of the feedback, down while SIGN is high and up while it is low,
 so that CAP crosses VMID that much earlier. The charge is Ifb times the
-comparator's ramp delay, one parameter, step_charge. The comparator bench
-gave ramp delays of 49 to 89 ns over the corners, and 56 to 92 ns once
-NBIAS was decoupled, so step_charge is 8.4 fC, Ifb times 70 ns.
+comparator's ramp delay, one parameter, step_charge. The comparator of wide
+units gives ramp delays of 58 to 92 ns over the corners and crossing points
+(comparator, Results), so step_charge is 9.0 fC, Ifb of 120 nA times 75 ns,
+the middle of that range. The former step of 8.4 fC, Ifb times 70 ns, was
+sized from ramp delays of 56 to 92 ns on schematics without junction areas.
+With the areas the comparator of 120 and 50 units read 80 to 110 ns, and
+the wider tails brought the delays back to the range of 58 to 92 ns.
 
 The smallest cap_mim_m3_1 plate, 2 µm on a side, moves 16.6 fC at full
 swing, twice the step, and a gate that swings to VMID only would make the
 charge follow VMID rather than the supply. An nfet gate on CAP would make the
 charge depend on its threshold, which moves with the corner. Each step
-therefore drives a plate of 2.485 µm one way and a plate of 2 µm the other,
-and the charge is the full swing times the difference of the two, 8.35 fC at
+therefore drives a plate of 2.52 µm one way and a plate of 2 µm the other,
+and the charge is the full swing times the difference of the two, 9.02 fC at
 the typical corner. The large plate's side follows from step_charge, and any
 charge from zero can be
 set. Both drivers return to rest at the rising edge, while the reset pulse
-holds CAP at VMID. The four plates add 46 fF to CAP.
+holds CAP at VMID. The four plates add 47 fF to CAP.
+
+With the step of 9.0 fC and the comparator of wide units the neuron reads
+as below, offset without mismatch from ``signoff sim signoff/crossings.toml
+offset --corner
+tt,ss_hot,ff_cold,ff_hot,fs_cold_1v62,ss_hot_passives,ff_cold_passives
+--samples 0 -j 3`` and full scale from ``signoff sim signoff/neuron.toml
+fullscale --samples 0 -j 3``. The first command runs offset_cold at each
+corner at 1.62 V and −40 °C as well, and it reads +0.0013 to +0.0021 there.
+
+.. list-table:: Neuron at Din = 0 and at full scale with the step of 9.0 fC, schematic
+   :header-rows: 1
+
+   * - Corner
+     - offset.dout
+     - dout_fs
+     - cap_swing (V)
+   * - tt
+     - −0.0015
+     - 1.00000
+     - 0.655
+   * - ss_hot
+     - −0.0076
+     - 1.00000
+     - 0.710
+   * - ff_cold
+     - −0.0015
+     - 1.00000
+     - 0.591
+   * - ff_hot
+     - −0.0065
+     - 0.99999
+     - 0.589
+   * - fs_cold_1v62
+     - +0.0017
+     - 1.00000
+     - 0.655
+   * - ss_hot_passives
+     - −0.0065
+     - 1.00000
+     - 0.585
+   * - ff_cold_passives
+     - −0.0013
+     - 1.00000
+     - 0.730
+
+With 30 mismatch samples at each of the four corners the offset row reads
+−0.0108 (ss_hot) to +0.0042 (tt) (``signoff sim signoff/neuron.toml offset
+-j 3``). At 125 °C Dout at Din = 0 lies 0.005 to 0.006 below the other
+corners. Finding D27 traced a shift of that kind at ss_hot to the junction
+leakage on CAP, and it was not studied again here.
 
 Currents and step charge
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2256,9 +2487,17 @@ averaged from 1 to 2 µs after the falling edge. For the step charge CAP is
 held at VMID by an ideal switch until 20 ns before the falling edge and then
 left on a 100 pF capacitor, and the charge is the change of CAP from 5 ns
 before to 50 ns after the edge, times 100 pF, less Ifb times the time the
-feedback ran. It includes the charge that the closing switch on CAP takes
+feedback ran, with Ifb read from the slope of CAP from 50 ns to 1.05 µs
+after the edge. It includes the charge that the closing switch on CAP takes
 from it. Both were study runs outside signoff, with the same model header of
 the kit's corners that signoff uses.
+
+The step charge was measured again on the plates of 2.52 µm. The same study
+deck on the former plates of 2.485 µm gave the former figures back within
+0.1 fC, and the step grew by 0.5 fC (ss_hot) to 0.9 fC (ff_cold), against
+0.67 fC by hand at the typical corner. The currents were not run again,
+because the feedback's units and the bias cell are unchanged, and the
+slopes of the step study agree with them within 0.2 nA.
 
 .. list-table:: Feedback currents (nA) and step charge (fC), schematic
    :header-rows: 1
@@ -2289,15 +2528,15 @@ the kit's corners that signoff uses.
      - 128.9
      - 134.4
    * - step charge, down
-     - 8.0
-     - 6.1
-     - 10.2
-     - 10.1
+     - 8.7
+     - 6.6
+     - 11.1
+     - 10.9
    * - step charge, up
-     - 8.2
-     - 6.3
-     - 10.5
-     - 10.4
+     - 8.9
+     - 6.8
+     - 11.4
+     - 11.3
 
 Ifb is 5 to 13 % above 120 nA. The IBIAS diode of the bias cell has 0.52 V
 across it at the typical corner, where the sink units and the bias cell's
