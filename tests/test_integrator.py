@@ -16,7 +16,8 @@ PLATE = "sky130_fd_pr__cap_mim_m3_1"
 # ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um, for one finger
 AREAS = {2.0: "ad=0.58 as=0.58 pd=4.58 ps=4.58", 3.0: "ad=0.87 as=0.87 pd=6.58 ps=6.58",
          3.5: "ad=1.015 as=1.015 pd=7.58 ps=7.58", 4.0: "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-         5.0: "ad=1.45 as=1.45 pd=10.58 ps=10.58"}
+         5.0: "ad=1.45 as=1.45 pd=10.58 ps=10.58", 6.0: "ad=1.74 as=1.74 pd=12.58 ps=12.58",
+         9.5: "ad=2.755 as=2.755 pd=19.58 ps=19.58"}
 
 def plates(text):
     return re.findall(rf"^XPLATE\d+ CAP VSS {PLATE} w=(\S+) l=(\S+)$", text, re.MULTILINE)
@@ -33,6 +34,7 @@ def test_netlist_has_the_switch_its_dummies_the_reference_and_two_plates():
     assert devices(text, "XRESETP") == [f"CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 {AREAS[2.0]}"] * 2
     assert f"XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 {AREAS[5.0]}" in text
     assert f"XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 {AREAS[2.0]}" in text
+    assert devices(text, "XBALANCE") == [f"CAP VDD CAP VDD sky130_fd_pr__pfet_01v8 w=9.5 l=0.5 {AREAS[9.5]}"]
     assert devices(text, "XREFERENCE") == [f"VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=5.0 {AREAS[5.0]}"] * 6
     assert plates(text) == [("22.2", "22.2")] * 2
     assert " m=" not in text
@@ -49,6 +51,50 @@ def test_each_dummy_is_one_of_the_two_devices_of_its_own_half():
     assert devices(text, "XRESETP") == [f"CAP RSTB VREF VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6 {AREAS[3.5]}"] * 2
     assert f"XDUMMYN CAP RSTB CAP VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 {AREAS[2.0]}" in text
     assert f"XDUMMYP CAP RST CAP VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.6 {AREAS[3.5]}" in text
+
+
+def diffusion_on_cap(text):
+    # every drain or source on CAP, summed by polarity from the netlist
+    area = {"n": 0.0, "p": 0.0}
+    for line in text.splitlines():
+        fields = line.split()
+        if not line.startswith("X") or "fet_01v8" not in line:
+            continue
+        values = dict(field.split("=") for field in fields if "=" in field)
+        polarity = "p" if "pfet" in line else "n"
+        area[polarity] += (fields[1] == "CAP") * float(values["ad"]) + (fields[3] == "CAP") * float(values["as"])
+    return area
+
+
+def test_p_diffusion_on_cap_is_at_least_the_n_diffusion():
+    # n: two drains and the dummy's two sides of 5 um, 4 x 1.45 um2; p: the
+    # same of 2 um and the balance pfet's two sides of 9.5 um, 4 x 0.58 + 2 x 2.755
+    area = diffusion_on_cap(Integrator().netlist())
+    assert area["n"] == pytest.approx(5.8)
+    assert area["p"] == pytest.approx(7.83)
+    assert Integrator().diffusion_on_cap() == pytest.approx(area)
+
+
+def test_p_diffusion_equal_to_the_n_diffusion_is_accepted():
+    # p: 4 x 2 + 2 x 6 um against n: 4 x 5 um
+    text = Integrator(balance={"w": 6.0}).netlist()
+    assert f"XBALANCE CAP VDD CAP VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 {AREAS[6.0]}" in text
+    area = diffusion_on_cap(text)
+    assert area["p"] == pytest.approx(area["n"])
+
+
+def test_p_diffusion_just_under_the_n_diffusion_is_rejected():
+    with pytest.raises(ParameterError, match="5.797 um2 of p. diffusion on CAP is less than the 5.8 um2"):
+        Integrator(balance={"w": 5.995})
+
+
+# 4 x 7 um of n+ against 7.83 um2 of p+, and 4 x 2 + 2 x 3.5 um of p+
+# against 4 x 5 um of n+
+@pytest.mark.parametrize("sizes", [{"reset_n": {"w": 14.0}}, {"balance": {"w": 3.5}}],
+                         ids=["wider_n_half", "narrower_balance"])
+def test_either_side_out_of_balance_is_rejected(sizes):
+    with pytest.raises(ParameterError, match="diffusion on CAP is less than"):
+        Integrator(**sizes)
 
 
 def test_a_standard_n_half_is_accepted():
@@ -79,18 +125,18 @@ def test_plate_outside_the_kit_range_is_rejected(length):
         Integrator(capacitor={"l": length})
 
 
-@pytest.mark.parametrize("half", ["reset_n", "reset_p"])
+@pytest.mark.parametrize("half", ["reset_n", "reset_p", "balance"])
 def test_gate_shorter_than_half_a_micron_is_rejected(half):
     with pytest.raises(ParameterError, match="under 0.5 um"):
         Integrator(**{half: {"l": 0.45}})
 
 
 def test_gate_of_half_a_micron_is_accepted():
-    Integrator(reset_n={"l": 0.5}, reset_p={"l": 0.5})
+    Integrator(reset_n={"l": 0.5}, reset_p={"l": 0.5}, balance={"l": 0.5})
 
 
 @pytest.mark.parametrize("half, model, polarity", [("reset_n", "pfet_01v8", "n"), ("reset_p", "nfet_01v8_lvt", "p"),
-                                                   ("reference", "pfet_01v8", "n")])
+                                                   ("reference", "pfet_01v8", "n"), ("balance", "nfet_01v8", "p")])
 def test_device_of_the_wrong_polarity_is_rejected(half, model, polarity):
     with pytest.raises(ParameterError, match=f"{half}.model: give an {polarity} device"):
         Integrator(**{half: {"model": model}})
@@ -116,7 +162,7 @@ def test_unknown_parameter_is_rejected():
         Integrator(gate={"w": 4.0})
 
 
-@pytest.mark.parametrize("missing", ["plates", "capacitor", "unit_p", "reference_units", "half_units"])
+@pytest.mark.parametrize("missing", ["plates", "capacitor", "unit_p", "balance", "reference_units", "half_units"])
 def test_template_without_a_parameter_fails(missing):
     parameters = dict(Integrator().sizes, half_units=HALF_UNITS)
     del parameters[missing]
