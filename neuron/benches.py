@@ -25,9 +25,9 @@ HOLD = {
     "stop": HOLD_OPEN + 20e-6 + 2 * HOLD_TIME,
 }
 
-# gate loads of the integrator's reset switch with its dummies, at most 29 fF
+# gate loads of the integrator's reset switch with its dummies, at most 44 fF
 # on RST at ff_cold, and of the four synapse controls on CLKD
-SWITCH_LOAD = 30e-15
+SWITCH_LOAD = 45e-15
 CLOCK_LOAD = 8e-15
 
 RESET = {"step": 1e-9, "edge": 1e-9, "switch_load": SWITCH_LOAD, "clock_load": CLOCK_LOAD}

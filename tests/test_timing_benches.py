@@ -8,8 +8,8 @@ from decks import figure, run, with_cells
 
 # The pulse is CLK times the complement of CLK delayed by an ideal line, so
 # its width at half supply is the line's delay. With the B-source straight
-# on the 30 fF load of RST the time step of that line run shrinks without
-# end, and 10 ohm in between, 0.3 ps with the load, avoids it.
+# on the 45 fF load of RST the time step of that line run shrinks without
+# end, and 10 ohm in between, 0.45 ps with the load, avoids it.
 RESET_STAND_IN = """
 .subckt reset_pulse CLK RST RSTB CLKD VDD VSS
 Tline CLK VSS CLKD VSS Z0=50 TD={delay}
