@@ -1580,8 +1580,27 @@ charge splits evenly between CAP and VREF only when VREF is about as stiff
 as CAP. Behind the 1 kΩ of the benches' VDD/2 source, VREF rose as the lvt
 half opened and sent more than half of its charge onto CAP, and the switch
 left up to 1.57 mV. Six nfet_01v8_lvt gates of 5/5 µm from VREF to VSS,
-about 1.1 pF, hold VREF, and the worst residue over the four corners and
-the crossing points is then 0.100 mV. Without the dummies it was 7.0 mV.
+about 1.1 pF, hold VREF, and the worst residue over the corners and the
+crossing points is then 0.104 mV. Without the dummies it was 7.0 mV.
+
+Every drain and source on CAP is a junction, and at 125 °C the junctions set
+the leakage of the open switch. The n+ drains of the n half and both sides
+of its dummy leak 55.6 pA each to the substrate, 0.22 nA out of CAP, and
+the p+ drains of the p half and both sides of its dummy return 18.8 pA each
+from the n-well, 75 pA. With these alone cap_leakage read 0.146 nA against
+its 0.12 nA (finding D27). The balance pfet, a pfet_01v8 of 9.5/0.5 µm with
+source and drain on CAP and gate and bulk on VDD, is always off and returns
+73.7 pA through each side, as leak_p balances the weight in weight_hold. Its
+channel sees no voltage and its gate is on VDD, so it adds neither channel
+leakage nor charge at the switching edges, nor load on RST and RSTB. A p+
+junction leaks about three quarters of an n+ junction of the same width
+(40.8 against 55.6 pA at 5 µm), so the cell carries 7.83 µm² of p+ diffusion
+on CAP against 5.8 µm² of n+. The junction currents come from a study deck
+of single off devices with the kit's models, each drain on its own source at
+VMID. At 125 °C they move by less than 0.5 % between the process corners,
+the supplies and CAP levels from VMID − 0.5 V to VMID + 0.5 V, so the
+balance holds at every corner and crossing point at 125 °C. At 27 °C they
+are at most 0.01 pA.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1628,6 +1647,10 @@ the crossing points is then 0.100 mV. Without the dummies it was 7.0 mV.
      - pfet_01v8
      - 2/0.5
      - source and drain CAP, gate RST
+   * - balance
+     - pfet_01v8
+     - 9.5/0.5
+     - source and drain CAP, gate and bulk VDD, always off
    * - reference0 to reference5
      - nfet_01v8_lvt
      - 5/5 each
@@ -1639,14 +1662,15 @@ the crossing points is then 0.100 mV. Without the dummies it was 7.0 mV.
 
 The nfet bulks are on VSS and the pfet bulks on VDD. The dummies follow the
 halves, and the generator rejects a half that does not split into two
-devices on the grid, a half or gate capacitor of the wrong polarity, a
-channel on CAP shorter than 0.5 µm and fewer than two plates.
+devices on the grid, a half, balance device or gate capacitor of the wrong
+polarity, a channel on CAP shorter than 0.5 µm, fewer than two plates and
+less p+ than n+ diffusion on CAP.
 
 The capacitance follows the kit's MIM corners. The model column is the
 capacitor alone from the kit's model. The operating point column is the
 whole cell with CAP at VMID and the switch open, from the AC current of a
 source on CAP at 100 kHz in a schematic study with the corner models that
-signoff uses. It adds 29 to 33 fF of drain junctions and gate overlaps.
+signoff uses. It adds 43 to 49 fF of junctions and gate overlaps.
 
 .. list-table:: Capacitance on CAP (pF)
    :header-rows: 1
@@ -1656,20 +1680,21 @@ signoff uses. It adds 29 to 33 fF of drain junctions and gate overlaps.
      - Operating point, whole cell
    * - tt
      - 1.998
-     - 2.027
+     - 2.044
    * - ss_hot
      - 1.763
-     - 1.793
+     - 1.812
    * - ff_cold
      - 2.247
-     - 2.276
+     - 2.290
    * - ff_hot
      - 2.247
-     - 2.280
+     - 2.295
 
-In the same study, with gmin at 1e-15 S and the switch open, CAP drew at
-most 1.4 pA at VMID and at VMID ± 0.6 V over the four corners, which moves
-CAP by about 7 µV over a high phase.
+In the same study, with gmin at 1e-15 S and the switch open, the cell drove
+0.28 pA into CAP at VMID at ss_hot and ff_hot and at most 3.7 pA at VMID
+± 0.6 V over the four corners, at ss_hot 0.6 V below VMID, where the lvt n
+half has 0.6 V across it. 3.7 pA moves CAP by about 20 µV over a high phase.
 
 Reset bench
 ~~~~~~~~~~~
@@ -1688,14 +1713,15 @@ the switch leaves as it opens is counted. residue_mv is the larger of the
 two. The bench also prints each copy's pulse width at half the supply.
 
 Row reset_residue holds residue_mv to at most 1 mV at every corner (finding
-D13).
+D13), and reset_residue_cold at ss, tt and fs at 1.62 V and −40 °C (finding
+D16).
 
 Results
 ~~~~~~~
 
 Schematic integrator with the extracted reset_pulse, from ``signoff sim
-signoff/neuron.toml integrator_reset --corner C`` for each corner C. The
-residues are magnitudes, and every one was negative.
+signoff/neuron.toml integrator_reset --samples 0 -j 3``, which runs both
+rows. The residues are magnitudes, and every one was negative.
 
 .. list-table:: integrator_reset
    :header-rows: 1
@@ -1711,23 +1737,211 @@ residues are magnitudes, and every one was negative.
      - 0.043
      - 0.043
    * - ss_hot
-     - 168.5
-     - 0.032
-     - 0.032
-     - 0.032
+     - 168.6
+     - 0.031
+     - 0.031
+     - 0.031
    * - ff_cold
      - 59.8
+     - 0.072
      - 0.073
-     - 0.074
-     - 0.074
+     - 0.073
    * - ff_hot
      - 91.8
-     - 0.100
-     - 0.100
-     - 0.100
+     - 0.099
+     - 0.099
+     - 0.099
+   * - fs_cold_1v62
+     - 106.6
+     - 0.0009
+     - 0.0019
+     - 0.0019
+   * - ss_hot_passives
+     - 168.6
+     - 0.028
+     - 0.028
+     - 0.028
+   * - ff_cold_passives
+     - 59.8
+     - 0.070
+     - 0.070
+     - 0.070
+   * - ss, 1.62 V, −40 °C
+     - 128.9
+     - 0.019
+     - 0.019
+     - 0.019
+   * - tt, 1.62 V, −40 °C
+     - 111.7
+     - 0.016
+     - 0.016
+     - 0.016
 
-The pulse column is the copy from above VMID. The copy from below read up to
-0.3 ns shorter.
+The pulse column is the copy from above VMID. The copy from below read
+within 0.3 ns of it. At the eleven crossing points, from ``signoff sim
+signoff/crossings.toml integrator_reset --corner C --samples 0 -j 3`` with C
+the list of the points, residue_mv read 0.0019 mV (fs_cold_1v62) to
+0.104 mV (sf_hot_1v98), every residue again negative.
+
+Leakage bench
+~~~~~~~~~~~~~
+
+The cap_leakage bench holds CAP with an ideal source and reads the current
+that every cell on CAP drives into it with all their switches open. The
+weights are written at the operating point and the weight switches open,
+the rising clock edge ends the reset, an edge on every input stops its
+synapse, and the feedback is off while CLK is high. CAP then sits at VMID,
+at VMID + 0.5 V and at VMID − 0.5 V, and the mean current over 1 µs of each
+level is printed, signed_vmid_na with its sign, positive into CAP, and
+leakage_na, leakage_high_na and leakage_low_na as magnitudes. The bench runs
+9.5 µs at a maximum step of 50 ns with gmin at 1e-15 S and Gear integration.
+Row cap_leakage holds leakage_na to at most 0.12 nA at ff_hot, the leakage
+line of the offset budget (finding D3).
+
+Schematic synapses, integrator, comparator and feedback, from ``signoff sim
+signoff/neuron.toml cap_leakage --corner ff_hot,ss_hot,tt,ff_cold --samples
+0 -j 3``. The former switch column is the same bench on the cell without
+the balance pfet.
+
+.. list-table:: cap_leakage (nA)
+   :header-rows: 1
+
+   * - Corner
+     - signed_vmid_na, former switch
+     - signed_vmid_na
+     - leakage_high_na
+     - leakage_low_na
+   * - tt
+     - −0.000015
+     - −0.0000015
+     - 0.0049
+     - 0.00023
+   * - ss_hot
+     - −0.146
+     - +0.0014
+     - 0.0030
+     - 0.0018
+   * - ff_cold
+     - +0.0000004
+     - +0.0000025
+     - 0.737
+     - 0.00053
+   * - ff_hot
+     - −0.146
+     - +0.0014
+     - 0.085
+     - 0.0019
+
+At the crossing points, from ``signoff sim signoff/crossings.toml
+cap_leakage --corner C --samples 0 -j 3`` with C the list of the eleven
+points, cap_leakage_crossing read as follows.
+
+.. list-table:: cap_leakage at the crossing points (nA)
+   :header-rows: 1
+
+   * - Point
+     - signed_vmid_na
+     - leakage_high_na
+     - leakage_low_na
+   * - ss_cold_1v62
+     - +0.0000019
+     - 0.0015
+     - 0.00010
+   * - ss_cold_1v98
+     - +0.0000025
+     - 0.0061
+     - 0.00056
+   * - tt_cold_1v62
+     - +0.0000018
+     - 0.0051
+     - 0.00009
+   * - fs_cold_1v62
+     - +0.0000016
+     - 0.067
+     - 0.00009
+   * - ff_hot_1v62
+     - +0.0014
+     - 0.0060
+     - 0.0020
+   * - ss_hot_passives
+     - +0.0014
+     - 0.0031
+     - 0.0018
+   * - ff_cold_passives
+     - +0.0000024
+     - 0.724
+     - 0.00053
+   * - sf_hot_1v62
+     - +0.0014
+     - 0.0032
+     - 0.0021
+   * - sf_hot_1v98
+     - +0.0014
+     - 0.0069
+     - 0.0019
+   * - fs_hot_1v62
+     - +0.0014
+     - 0.026
+     - 0.0018
+   * - fs_hot_1v98
+     - +0.0014
+     - 0.231
+     - 0.0019
+
+At VMID CAP takes 1.4 pA at every 125 °C point, the integrator's 0.3 pA
+and the rest from the other cells. Above VMID the current out of CAP
+reaches 0.74 nA at ff_cold, 0.72 nA at ff_cold_passives and 0.23 nA at
+fs_hot_1v98. It is the same with the former switch (0.737 nA at ff_cold),
+so it comes from another cell on CAP, and it has not been traced. No row
+holds the current away from VMID.
+
+A current I into CAP over the high phase moves CAP by I (T/2)/C, and Dout = 1
+is Ifb (T/2)/C on CAP, so the leakage is I/Ifb of full scale whatever C is.
+At ff_hot, with the 2.295 pF of the cell above and the 130 nA of the
+feedback sink (feedback, Currents and step charge), 1.4 pA moves CAP by
+6.1 µV over the 10 µs high phase against 0.57 V of full scale, 1.1e-5 of
+full scale. The offset budget's leakage line is 0.1 %, and the measured
+line is 0.001 % on the schematic. The former switch's 0.146 nA was 0.11 %.
+The extracted CAP net will add the junctions of the wiring.
+
+The neuron's offset bench without mismatch, ``signoff sim
+signoff/crossings.toml offset --corner tt,ss_hot,ff_cold,ff_hot --samples 0
+-j 2`` (row offset_crossing), read the following.
+
+.. list-table:: Dout at Din = 0, one sample without mismatch
+   :header-rows: 1
+
+   * - Switch
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - former, without the balance pfet
+     - −0.0026
+     - −0.0092
+     - −0.0018
+     - −0.0072
+   * - with the balance pfet
+     - +0.0046
+     - +0.0036
+     - +0.0041
+     - +0.0061
+
+Most of the change comes from the operating point from which the bench
+starts, not from the leakage over the period. CAP floats there, and the
+operating point leaves it where the currents into it cancel. With the former
+switch the n+ drains held it 0.74 V (ss_hot) and 0.89 V (ff_hot) below VMID,
+and with the balance pfet it sits 0.09 to 0.17 V above VMID at the four
+corners. The first reset clears CAP, but in the first microsecond after it
+CAP moves by up to 2 mV as the cells on it settle from that state, down with
+the former switch and up with the balance pfet. In a study of the same decks
+with CAP tied to VMID until 0.5 µs before the first rising edge, Dout read
+−0.0020, −0.0044, −0.0014 and −0.0044 with the former switch and −0.0014,
+−0.0025, −0.0015 and −0.0027 with the balance pfet at tt, ss_hot, ff_cold
+and ff_hot, and CAP drooped 0.55 mV (ss_hot) and 0.48 mV (ff_hot) over the
+high phase with the former switch and less than 0.02 mV with the balance
+pfet. The residue row covers a start away from VMID after a saturated
+period.
 
 Pulse length
 ~~~~~~~~~~~~
@@ -1746,11 +1960,32 @@ at tt, between 100 and 120 ns at ss_hot and between 50 and 60 ns at ff_cold,
 and ff_hot met it at 50 ns. ff_cold has the least margin, its 59.8 ns pulse
 less than 10 ns longer than it needs.
 
-RST carries 16 fF with the switch open and 41 fF with it closed at tt (44 fF
-at ff_cold), and RSTB 12 to 25 fF (27 fF at ff_cold), from the AC current of
-a source on each in the same kind of study. The reset and window benches
-load each with 45 fF, and there the pulse reads 58.2 ns at ff_cold. In the
-integrator's own bench, where the real switch is the load, it reads 59.8 ns.
+The gate loads of the switch with its dummies come from the AC current at
+100 kHz of a source on RST or RSTB, with the switch open and closed and CAP
+and VREF at VMID, in a study deck of the cell with the corner models that
+signoff uses, at the four corners, the project's three corners and the
+crossing points. RST carries 16 fF with the switch open and 41 fF with it
+closed at tt, and at most 44 fF (ff_cold), close to the 42 fF of the n
+half's 5 µm² of channel at about 8.4 fF/µm² of gate oxide. RSTB carries 12
+to 25 fF at tt and at most 27 fF (ff_cold). The balance pfet's gate is on
+VDD, so the switch carries the loads it had before. Driven together over the
+whole swing in 1 ns, RST takes 17 to 21 fF times the supply in charge and
+RSTB 12 to 14 fF, less than the closed switch's figure because the n half's
+channel forms over only part of the swing. The reset, window, two_edges and
+synapse_current benches load RST and RSTB with 45 fF each, and there the
+pulse reads 58.2 ns at ff_cold, from ``signoff sim signoff/neuron.toml reset
+--samples 0 -j 2``. In the integrator's own bench, where the real switch is
+the load, it reads 59.8 ns.
+
+The p half and its dummy at 5/0.5 µm, the starting point of finding D27,
+read 0.058 nA on cap_leakage at ff_hot, and with a balance pfet of
+3.5/0.5 µm 0.0014 nA, but they raised the loads to 49 fF on RST (ff_cold)
+and 39 fF on RSTB (ss_cold_1v98). With 50 fF on both, synapse_window still read at
+most 7.3 ns, but two_edges read 52.5 ns at ss_hot against the 50 ns of its
+row, where it reads 47.8 ns at 45 fF and 44.7 ns at 30 fF (``signoff sim
+signoff/neuron.toml two_edges --corner ss_hot --samples 0`` at each load). A
+heavier RST shortens the windows of the schematic synapse, so the balance is
+drawn as a separate device.
 
 comparator
 ----------
