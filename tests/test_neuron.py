@@ -109,6 +109,11 @@ def test_deck_ties_vref_to_vmid_and_opens_the_weights_before_the_first_edge(name
     assert times == pytest.approx([0, FIRST - 1e-6 - EDGE, FIRST - 1e-6], abs=1e-15)
 
 
+@pytest.mark.parametrize("name", ["offset", "fullscale", "supply", "residue", "chain", "droop"])
+def test_clocked_deck_integrates_with_gear(name):
+    assert "\n.option method=gear\n" in deck(name)
+
+
 def edges(points):
     times = [seconds(time) for time, _ in points]
     levels = [level for _, level in points]

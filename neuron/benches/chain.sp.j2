@@ -14,6 +14,8 @@ neuron chain bench, OUT of a first neuron drives IN1 of a second neuron on the i
 * distance of the second's Dout from that gain times the first's Dout in the
 * unsaturated periods. VREF is tied to VMID.
 
+{{ clocked.integration() }}
+
 {{ clocked.supplies(ibias, iw) }}
 Ibias_second vdd ibias_second {{ ibias | spice }}
 Iweight_second vdd iw_second {{ iw | spice }}

@@ -1,3 +1,10 @@
+{% macro integration() %}
+* Trapezoidal integration at a 50 ns step let the sign latch flip while CLK
+* was low as the comparator switched, where a step of 20 ns, a reltol of 1e-4
+* or Gear integration read the same deck correctly. Gear costs no more time
+* than the trapezoidal rule here.
+.option method=gear
+{%- endmacro %}
 {% macro supplies(ibias, iw) %}
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -15,6 +15,8 @@ neuron droop bench, every held weight over 1 ms of clocking with the weight line
 * 1 mV of droop, so it is lowered to a value that no junction reaches.
 .option gmin=1e-15
 
+{{ clocked.integration() }}
+
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

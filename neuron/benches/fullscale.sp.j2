@@ -11,6 +11,8 @@ neuron full-scale bench, Dout of one period at Din = +1 and one at Din = -1 and 
 * cap_swing is the larger distance of CAP from VMID as each falling clock edge
 * starts, before the charge step of the feedback moves CAP.
 
+{{ clocked.integration() }}
+
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

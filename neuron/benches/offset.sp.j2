@@ -8,6 +8,8 @@ neuron offset bench, Dout of one period with every input at Din = 0 and every we
 * low level and each delayed edge closes its window as it opens. VREF is tied
 * to VMID.
 
+{{ clocked.integration() }}
+
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

@@ -11,6 +11,8 @@ neuron residue and each-synapse bench, Din = 0 after a saturated period of each 
 * product is printed as synapse_dout twice, the least and the greatest over
 * those periods. VREF is tied to VMID.
 
+{{ clocked.integration() }}
+
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

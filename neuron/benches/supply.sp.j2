@@ -8,6 +8,8 @@ neuron supply bench, the mean current from VDD over one period at Din = +1 with 
 * are drawn from VDD, so the mean current of the VDD source includes them.
 * VMID comes from its own source as the chip reference.
 
+{{ clocked.integration() }}
+
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}
