@@ -1,13 +1,14 @@
 Design review findings
 ======================
 
-This page lists the findings D1 to D21 of the design review of the neuron
+This page lists the findings D1 to D29 of the design review of the neuron
 plan, with the case that failed, its severity, the fix the plan now carries
 and the test or run that covers it. D1 to D10 come from the first review,
-D11 to D14 from the review of the schematic-first order and D15 to D21 from
-the review after the analog cells. Steps refer to "Order of work" in the
-neuron architecture, and the status is the one after the crossings of the
-specification's ranges were run and mended in schematic (step 6). A row of a cell that has no layout yet is
+D11 to D14 from the review of the schematic-first order, D15 to D21 from
+the review after the analog cells and D22 to D29 from the review after the
+crossings. Steps refer to "Order of work" in the neuron architecture, and
+the status is the one after junction areas were given to every schematic
+device and the crossings were run again with them (step 7). A row of a cell that has no layout yet is
 judged on its schematic, as the item ROW/schematic of the sign-off run. "The
 sign-off run" below is the two-core run recorded in doc/neuron.rst (Sign-off
 run time).
@@ -352,6 +353,111 @@ run time).
        units of the bias cell. feedback_mirror_double, whose patch says so,
        read Dout at Din = +1 of 0.577 to 0.638 and at Din = −1 of −0.986 to
        −1.000 at the four corners before the crossings issue.
+   * - D22. Schematic devices without diffusion flipped the sign latch
+     - In the crossings study at ff, 1.98 V, −40 °C with the passives low,
+       the sign latch's stack nodes P1 and P3 reached −1.2 V and −3.2 V when
+       COMP rose in the low phase, SIGN flipped, and one synapse alone read
+       +0.0045 for about −0.30. The schematic droop read 0.034 mV where the
+       extracted weight_hold reads 1.22 mV.
+     - Medium
+     - Every transistor of a schematic view carries the junction areas of
+       the kit's xschem symbols, and the case is kept as a row at
+       ff_cold_passives.
+     - each_synapse_passives, and the junction tests of the library.
+     - Met on the schematic. aarcell.rules.junctions gives every rendered
+       transistor its areas (doc/library.rst, Templates). In the crossing
+       run with junctions one synapse alone read 0.292 to 0.302 at
+       ff_cold_passives. The flip came back at tt, 1.62 V, −40 °C with the
+       former comparator and at ff_cold_passives after the mends, and was
+       traced to trapezoidal integration (Neuron datasheet, neuron, Sign
+       latch and the integration method), so the clocked neuron benches
+       integrate with Gear. droop/schematic now reads 1.185 mV at ss_hot
+       against the extracted cell's 1.220 mV.
+   * - D23. A weight line of ten units missed the write at slow, hot and high passives
+     - At ss, 1.62 V, 125 °C with the MIM corner high, write_error read
+       1.289 % against 1 %, recorded out of reach, while twelve units with IW
+       to 480 nA read 0.636 % in a study.
+     - Medium
+     - The weight line has twelve units and IW runs to 480 nA.
+     - write_error_passives met, from the weight-path issue.
+     - Not built yet. With junction areas write_error_passives reads
+       1.308 % and stays unmet on signoff/pending.
+   * - D24. The extracted weight_hold drooped 2.40 mV at sf, 1.98 V, 125 °C
+     - hold_low read 2.40 mV at sf, 1.98 V and 1.67 mV at sf, 1.62 V against
+       2 mV. The crossings had no skew process.
+     - High
+     - The skew processes at 125 °C at both supplies join the crossings,
+       weight_hold is mended, and the hold rows are kept there.
+     - The hold rows at sf and fs, from the weight-path issue.
+     - In part. sf and fs at 125 °C at 1.62 and 1.98 V are corners of
+       signoff/neuron.toml and points of the crossing study, where hold (a
+       0.5 V weight) read 1.00 to 1.09 mV. The hold_low and hold_high rows
+       there and the mend of weight_hold come with the weight-path issue.
+   * - D25. The sign-off run could not grow to the extracted neuron
+     - A fresh clone ran ``.ci/run`` in 51 min 47 s on two cores before the
+       noise, jitter and sigmoid benches and any extracted neuron row, and
+       the final run priced at that rate needed about 140 minutes.
+     - High
+     - The levers are measured on this design, benches run in their short
+       forms and a budget table prices the final run.
+     - The run-cost issue's two-core run and its budget table.
+     - In part. The comparator's tails are now 22 wide units in place of 170
+       narrow ones (D26), and the two-core run of this step is recorded in
+       doc/neuron.rst (Sign-off run time). KLU, the short forms and the
+       budget come with the run-cost issue.
+   * - D26. Wide fingers mirrored from narrow units changed the comparator's currents
+     - As 4 fingers of W = 30 the first tail carried 26 to 61 % more than
+       its 120 units and as 5 fingers of W = 10 the second tail 74 to 84 %
+       less than its 50, and comparator_delay read 134.2 ns at ff_hot.
+     - High
+     - A mirror whose count would run to tens of devices uses a wider unit,
+       alike in its own reference diode and in every device mirrored from
+       it.
+     - comparator_delay and supply_current at every point.
+     - Met on the schematic. The comparator's tails are 15 nfet and 7 pfet
+       units of W 10 L 2 behind diodes of the same unit (Neuron datasheet,
+       comparator). The tail currents read 6.08 to 6.75 µA and 2.86 to
+       3.04 µA at the four corners, each within 0.05 % of its count times
+       the measured unit current, which tests/test_comparator.py checks.
+   * - D27. With junctions on CAP, cap_leakage failed at every 125 °C point
+     - The lvt n half of the reset gate and its dummy lost 0.22 nA through
+       their drains and the p half returned 75 pA, so cap_leakage read
+       0.146 nA against 0.12 at every point at 125 °C, and the offset at
+       ss_hot moved from +0.0014 to −0.0092.
+     - Medium
+     - The diffusions on CAP are balanced as those on W are in weight_hold.
+     - cap_leakage with junctions, and rows of its own at the points where
+       it failed.
+     - Met on the schematic. An always-off pfet of 9.5/0.5 with both sides
+       on CAP balances the n+ junctions, and the generator rejects less p+
+       than n+ diffusion on CAP (Neuron datasheet, integrator). cap_leakage
+       reads 0.0014 nA at ff_hot, and cap_leakage_passives,
+       cap_leakage_hot_low and cap_leakage_skew hold the other points at
+       125 °C.
+   * - D28. Junctions alone used up the comparator's delay margin
+     - With junction areas comparator_delay read 109.6 ns (ss_hot), 109.1 ns
+       (ff_hot) and 120.2 ns at fs, 1.98 V, 125 °C, and the ramp delays from
+       which the charge step was sized grew.
+     - Medium
+     - The comparator is sized against its delay with junctions and held to
+       100 ns on the schematic, comparator_delay runs at the skew points,
+       and the charge step is sized again.
+     - comparator_delay at every point.
+     - Met on the schematic. ``signoff sim signoff/crossings.toml
+       comparator`` at the four corners and every crossing point read at
+       most 94.1 ns, at fs, 1.98 V, 125 °C, and the skew points are corners
+       of signoff/neuron.toml, so the row holds there in CI. The charge step
+       is 9.0 fC, Ifb times 75 ns, the middle of the ramp delays of 58 to
+       92 ns.
+   * - D29. A bench budget of 90 CPU minutes still missed CI's 60 minutes
+     - The run used 88 CPU minutes in 51.8 minutes, and the build, tests and
+       fault copies took 17 minutes outside the benches, so a 90-minute bench
+       budget came to about 70 minutes.
+     - High
+     - The budget covers the whole ``.ci/run`` at the measured packing and
+       must come to at most 50 minutes on two cores.
+     - The budget table and two-core run of the run-cost issue.
+     - Not built yet. The run-cost issue.
 
 Correction to the droop run
 ---------------------------

@@ -99,7 +99,9 @@ VDD, and VREF is tied to VMID. CLK and every input switch in 1 ns. A new
 input sign is set in the middle of the low phase before its period, well
 before the setup time. An input at Din = 0 rises at the rising clock edge,
 so the latch holds the low level and the window closes as it opens. WSIGN is
-low except where a bench sets it.
+low except where a bench sets it. The benches integrate with Gear's method,
+because at their time step the trapezoidal rule let the sign latch flip
+(Sign latch and the integration method).
 
 .. list-table:: Neuron benches
    :header-rows: 1
@@ -386,9 +388,9 @@ one run a bench and point, without mismatch. It writes
 build/crossings/table.rst with each row's figure at every point, which
 ``python3 -m neuron.crossings`` makes from the values that signoff leaves.
 Rows that hold at fewer corners or over mismatch have a copy in the study
-configuration, named ROW_crossing, which gates nothing. fs_cold_1v62 and
-ss_hot_passives are corners of signoff/neuron.toml itself, because rows
-are kept there.
+configuration, named ROW_crossing, which gates nothing. fs_cold_1v62,
+ss_hot_passives, ff_cold_passives and the four skew points are corners of
+signoff/neuron.toml itself, because rows are kept there.
 
 .. list-table:: Crossing points
    :header-rows: 1
@@ -433,10 +435,32 @@ are kept there.
      - 1.98
      - −40
      - low
+   * - sf_hot_1v62
+     - sf
+     - 1.62
+     - 125
+     - typical
+   * - sf_hot_1v98
+     - sf
+     - 1.98
+     - 125
+     - typical
+   * - fs_hot_1v62
+     - fs
+     - 1.62
+     - 125
+     - typical
+   * - fs_hot_1v98
+     - fs
+     - 1.98
+     - 125
+     - typical
 
 fs_cold_1v62 is beyond the points that the crossings issue names. Design
 review findings D16 and D17 saw a rough neuron fail there, so it is run
-too.
+too. The skew processes sf and fs at 125 °C at both supplies
+joined the points in the schematic junctions issue, after the extracted
+weight_hold drooped 2.40 mV at sf, 1.98 V, 125 °C (finding D24).
 
 The table below is the run before the mends. The reset gate of standard
 halves left 280 to 295 mV at the three cold points at 1.62 V, and the
@@ -500,16 +524,133 @@ write_error stays out of reach at ss_hot_passives after three recorded
 attempts (synapse, Write at the crossing of ss and high passives), and
 write_error_passives carries them as its out_of_reach records.
 
-each_synapse failed at ff_cold_passives after the mends, with synapse 3
-alone at Din = −1 and WSIGN low reading +0.0045 instead of about −0.30. It
-held there before the mends. A study of that run's deck shows CAP
-integrating correctly and COMP rising 3 µs after the falling edge, as it
-should, but SIGN, the output of the sign latch, rising 45 ns after COMP in
-the low phase, when CLK is low and the latch should hold. The same deck run
-without the HSPICE compatibility that signoff selects reads −0.304. No
-static path in the latch explains the flip, and the cause is not found. The
-case has no row yet, because ff_cold_passives is not a corner of
-signoff/neuron.toml, and it stays open.
+each_synapse failed at ff_cold_passives after the mends of the crossings
+issue, with synapse 3 alone at Din = −1 and WSIGN low reading +0.0045 instead
+of about −0.30, because the sign latch flipped in the low phase. That case
+is finding D22 and is taken up in Sign latch and the integration method
+below.
+
+Crossing points with junction areas
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing table was run again once every schematic device carried its
+junction areas, with the skew points added. Before the mends it read as
+below (``make -j3 crossings`` at commit 105339b, with the integrator and the
+comparator of the crossings issue). The n+ drains of the reset gate's lvt
+half and its dummy took cap_leakage to 0.146 nA at all seven points at
+125 °C (finding D27). comparator_delay read 120.2 ns at fs_hot_1v98 and
+109.6 to 111.7 ns at ss_hot_passives and fs_hot_1v62 (finding D28). One
+synapse alone read 0.0000 at tt_cold_1v62, where the sign latch flipped
+(Sign latch and the integration method), and the same bench's run at ff,
+1.62 V, −40 °C, an ``at`` point of each_synapse_cold, read −0.0095.
+write_error read 1.308 % at ss_hot_passives. At ff_cold_passives, the point
+of finding D22, one synapse alone read 0.292 to 0.302.
+
+.. include:: crossings/junctions_before.rst
+
+After the balance pfet of the integrator, the comparator of wide units with
+its new charge step, and Gear integration in the clocked benches, every row
+holds at every point but write_error at ss_hot_passives, which stays out of
+reach (synapse, Write at the crossing of ss and high passives).
+cap_leakage reads at most 0.0014 nA, comparator_delay 65.1 to 94.1 ns, the
+supply at Din = +1 10.55 to 12.68 µA, Dout at Din = 0 −0.0024 to +0.0048,
+the residue −0.0076 to −0.0046 and one synapse alone 0.2895 to 0.3348
+(``make -j4 crossings`` at commit d0ca2f7). cap_swing has the least margin,
+21 mV at ss_cold_1v98, and two_edges reads 47.8 ns at ss_hot_passives
+against 50 ns.
+
+.. include:: crossings/junctions_after.rst
+
+The cases that failed are kept as rows at their points. The four skew points
+and ff_cold_passives are corners of signoff/neuron.toml, so every row
+without a list of corners, comparator_delay and supply_current among them,
+holds there in CI. cap_leakage, whose locked corner is ff_hot, has three
+rows of its own, each_synapse_cold holds ff at 1.62 V, −40 °C as well, and
+each_synapse_passives holds the case of finding D22.
+
+.. list-table:: Rows kept from the crossing points with junction areas
+   :header-rows: 1
+
+   * - Row
+     - Points
+     - Before the mends
+   * - comparator_delay
+     - every corner of signoff/neuron.toml, the skew points among them
+     - 120.2 ns at fs_hot_1v98
+   * - cap_leakage_passives
+     - ss_hot_passives
+     - 0.146 nA
+   * - cap_leakage_hot_low
+     - ff, 1.62 V, 125 °C
+     - 0.146 nA
+   * - cap_leakage_skew
+     - sf and fs at 125 °C, 1.62 and 1.98 V
+     - 0.146 nA
+   * - each_synapse_cold
+     - ss, tt, fs and ff at 1.62 V, −40 °C
+     - 0.0000 at tt, −0.0095 at ff
+   * - each_synapse_passives
+     - ff_cold_passives
+     - +0.0045 without junction areas, 0.292 with them
+
+Sign latch and the integration method
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the case of finding D22 the schematic devices had no drain or source
+areas, and the stack nodes P1 and P3 of the sign latch, which no junction
+clamped, reached −1.2 V and −3.2 V. With the junction areas of the kit's
+xschem symbols on every device, one synapse alone read 0.292 to 0.302 at
+ff_cold_passives in the crossing run of this section. The same kind of flip
+then came back twice in runs with junctions.
+
+.. list-table:: Sign latch flips with junction areas
+   :header-rows: 1
+
+   * - Run
+     - Period
+     - Read
+     - Expected
+   * - ``make crossings`` at commit 105339b, tt_cold_1v62, the former
+       comparator
+     - 18, synapse 4 alone at Din = −1, WSIGN low
+     - 0.0000
+     - about −0.33
+   * - ``signoff sim signoff/neuron.toml residue --samples 0`` after the
+       mends of the integrator and the comparator, ff_cold_passives
+     - 19, synapse 4 alone at Din = +1, WSIGN high
+     - +0.0127
+     - about −0.30
+
+In both, SIGN and the stop latch changed state together within one time
+step of the low phase, while CLK was low and the latch held. In the first,
+the comparator had not yet switched: FIRST was falling towards its trip
+point, and in a single step of 32 ns SIGN rose to 1.59 V, the stop latch
+set and the feedback stopped with CAP 4 mV short of VMID. After the flip
+SIGN alternated between 1.59 and 1.64 V from step to step, the ringing of
+the trapezoidal rule. Both latches are bistable, and the state with SIGN
+high and the stop latch set is consistent while COMP is low, so the Newton
+iteration of a long step can land on it. No device or path of the circuit
+moves SIGN there.
+
+The decks of both runs were run again as study runs of ngspice. The first,
+run without the HSPICE compatibility that signoff selects, flipped in the
+same step, and with a maximum step of 20 ns, with reltol = 1e-4 or with Gear
+integration it kept SIGN low, and COMP rose and set the stop latch as it
+should. The second, run with the .spiceinit that signoff writes, read
++0.0127 in 104 s with the trapezoidal rule, −0.3019 with Gear integration in
+102 s and −0.3004 with reltol = 1e-4 in 175 s. Without the compatibility it
+read −0.3023 with the trapezoidal rule.
+The six clocked benches of the neuron (offset, fullscale, supply, residue,
+chain and droop) therefore set ``.option method=gear``, as the cap_leakage
+bench already did, and tests/test_neuron.py checks that each deck does.
+With it ``signoff sim signoff/neuron.toml residue --samples 0`` meets
+residue, each_synapse, residue_cold, each_synapse_cold and
+each_synapse_passives at all their points.
+
+The flip depends on where the time steps fall, so a change of the comparator
+or of the integrator moved it from one point to another. A later flip of
+this kind in a bench that still uses the trapezoidal rule would read as a
+synapse or an output of the wrong sign.
 
 Special cases
 ~~~~~~~~~~~~~
