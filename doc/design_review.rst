@@ -34,7 +34,10 @@ run time).
        schematic at the four corners before layout, then as fault entries on
        the extracted neuron.
      - Met on the schematic. The sign-off run applies both faults to the
-       schematic neuron and each fails its row. With the patches applied,
+       schematic neuron and each fails its row at all eleven corners of the
+       configuration, feedback_mirror_double with dout_fs of 0.563 to 0.655
+       and integration_cap_short with cap_swing of 0.803 to 0.990 V. Before
+       the schematic junctions issue, with the patches applied,
        ``signoff sim signoff/neuron.toml fullscale`` read dout_fs of 0.577
        to 0.638 with feedback_mirror_double and cap_swing of 0.810 to 0.980 V
        with integration_cap_short, each past its limit at all four corners.
@@ -53,7 +56,7 @@ run time).
      - Met. Every neuron bench reads Dout this way. tests/test_neuron.py
        compares the reading with a ``meas when`` edge on stand-in cells and
        reads a saturated Din = +1 case within 0.01 of 1. In the sign-off run
-       dout_fullscale read 0.99997 to 1.00000, and in the chain run at tt an
+       dout_fullscale read 0.99999 to 1.00000, and in the chain run at tt an
        edge measured with ``meas when`` agreed with the reading to 5e-5.
    * - D3. Off switches on CAP leaked the offset away at hot corners
      - A 0.42/0.15 pfet switch with 0.99 V across it leaks 6.9 nA at ff_hot.
@@ -69,10 +72,10 @@ run time).
        currents of the synapse and the feedback go to VMID. Row cap_leakage
        holds the current into CAP at VMID with every switch on it open to
        0.12 nA at ff_hot on the schematics of the four synapses, the
-       integrator, the comparator and the feedback, and the bench prints the
-       same at VMID ± 0.5 V. In the sign-off run the offset row on the
-       schematic neuron read −0.0063 to +0.0061 over the 30 samples at
-       ff_hot. The leakage line of the extracted CAP net comes with the
+       integrator, the comparator and the feedback, with junction areas on
+       every device (D27), and the bench prints the same at VMID ± 0.5 V. In
+       the sign-off run cap_leakage read 0.0014 nA and the offset row on the
+       schematic neuron +0.0013 to +0.0057 over the 30 samples at ff_hot. The leakage line of the extracted CAP net comes with the
        layout.
    * - D4. Minimum-length logic leaked the supply away at ff_hot
      - With pfets at 0.15 µm a gate leaks about 75 nA on average at ff_hot,
@@ -88,7 +91,7 @@ run time).
        leakage_nand2, leakage_nor2, leakage_tgate and leakage_latch of
        signoff/primitives.toml hold each extracted gate under 0.2 nA at
        ff_hot in every input state. In the sign-off run the supply row on the
-       schematic neuron read 8.45 to 9.88 µA. The logic line of the extracted
+       schematic neuron read 10.96 to 12.71 µA at the four corners. The logic line of the extracted
        top comes with the layout.
    * - D5. An input change at the rising edge raced the input latch
      - At Din = 0 IN_k changes at the rising edge. The latch took the new level
@@ -224,8 +227,8 @@ run time).
        VMID ± 0.6 V, on the integrator's schematic, whose reset switch is
        6/0.5 µm with charge-compensating dummies. Row two_edges holds the
        charge window of the synapse to tin. In the sign-off run the residue
-       bench of the neuron read Dout at Din = 0 of +0.0046 to +0.0055 after a
-       period at Din = +1 and −0.0082 to −0.0094 after one at Din = −1, and
+       bench of the neuron read Dout at Din = 0 of +0.0030 to +0.0039 after a
+       period at Din = +1 and −0.0050 to −0.0062 after one at Din = −1, and
        the offset row is met at the four corners.
    * - D14. The CI table left out four benches and passed its guard
      - The table summed to 92 CPU minutes, 46 on two cores, and had no line
@@ -236,8 +239,8 @@ run time).
      - The two-core ``signoff run`` recorded in doc/neuron.rst at every issue
        that adds a bench.
      - Met for step 5. The offset bench runs one period, residue and
-       each_synapse share one deck a corner, and the sign-off run, with every
-       bench of the neuron, took 34.8 minutes on two cores against the 45
+       each_synapse share one deck a corner, and the sign-off run of that
+       step, with every bench of the neuron, took 34.8 minutes on two cores against the 45
        minute guard.
    * - D15. The jitter bench's noise step put CI past 60 minutes
      - Every trnoise sample is a breakpoint. A 25 ns noise step cost 4.7
@@ -269,13 +272,15 @@ run time).
        the crossings issue.
      - Met on the schematic. The n half is an nfet_01v8_lvt of 10/0.5 µm,
        each half two equal devices with a third as its dummy, and gate
-       capacitors hold VREF. In ``make crossings`` (Neuron datasheet,
-       Crossing points) reset_residue reads at most 0.100 mV at the four
-       corners and the seven crossing points, the neuron's residue −0.0076
-       to −0.0060 at the cold points, and the steering switches and the
-       weight switch's pull-down conduct at every point (Neuron datasheet,
-       integrator). reset_residue_cold, residue_cold and each_synapse_cold
-       hold ss, tt and fs at 1.62 V, −40 °C in the sign-off run.
+       capacitors hold VREF. With junction areas and the balance pfet of
+       D27, ``make crossings`` at commit d0ca2f7 (Neuron datasheet, Crossing
+       points with junction areas) reads reset_residue at most 0.104 mV at
+       the eleven crossing points and the neuron's residue −0.0076 to
+       −0.0067 at the cold points. The steering switches and the weight
+       switch's pull-down were checked at every point in the crossings
+       issue (Neuron datasheet, integrator). reset_residue_cold, residue_cold
+       and each_synapse_cold hold ss, tt and fs at 1.62 V, −40 °C in the
+       sign-off run.
    * - D17. The comparator does not switch at slow and cold
      - At ss, 1.62 V, −40 °C the comparator bench finds no output edge in its
        step cases although the dc trip point is 1.2 mV, so the fault is
@@ -288,13 +293,14 @@ run time).
      - The crossings issue, with those rows at their points in CI.
      - Met on the schematic. The comparator was redesigned with a standard
        nfet pair on counted tail units, lvt pfet loads and an lvt pfet
-       second pair on a bias line of its own (Neuron datasheet,
-       comparator). In ``make crossings`` comparator_delay reads 67 to 89 ns
-       at the crossing points, Dout at Din = 0 −0.0019 to +0.0019 and the
-       supply at Din = +1 7.2 to 8.9 µA. comparator_delay_cold and
-       offset_cold hold ss, tt and fs at 1.62 V, −40 °C in the sign-off
-       run, and supply_current runs at fs_cold_1v62, a corner of the
-       configuration.
+       second pair on a bias line of its own, and its tails are now counts
+       of a wide unit of its own (D26, Neuron datasheet, comparator). With
+       junction areas ``make crossings`` at commit d0ca2f7 reads
+       comparator_delay 65 to 94 ns at the crossing points, Dout at Din = 0
+       −0.0024 to +0.0048 and the supply at Din = +1 10.55 to 12.68 µA.
+       comparator_delay_cold and offset_cold hold ss, tt and fs at 1.62 V,
+       −40 °C in the sign-off run, and supply_current runs at fs_cold_1v62,
+       a corner of the configuration.
    * - D18. The floor plan's area could not be reached
      - The four 20/20 decoupling nfets have 1,600 µm² of gate against 986
        µm² of integration plates, so at most two fit under them, and a folded
@@ -333,8 +339,9 @@ run time).
        in saturation, and integration_cap_short names that row.
      - integration_cap_short with fails = spec:cap_swing/schematic at the
        four corners, later on the extracted neuron.
-     - Met on the schematic. In the sign-off run cap_swing read 0.599 to
-       0.719 V. On the patched copy the fault read 0.810 (ss_hot), 0.899
+     - Met on the schematic. In the sign-off run cap_swing read 0.583 to
+       0.727 V at the eleven corners. Before the schematic junctions issue,
+       on the patched copy the fault read 0.810 (ss_hot), 0.899
        (tt), 0.969 (ff_hot) and 0.980 V (ff_cold), and dout_fs 0.774 at
        ss_hot and 0.93 to 1.00 elsewhere, as the rough assembly did.
    * - D21. The kit's binned models break width ratios
@@ -348,9 +355,10 @@ run time).
        at step 6.
      - The mirror primitive, feedback_mirror_double through Din = +1, and
        the comparator of the crossings issue.
-     - Met. The feedback and bias cells, the synapse's mirrors and now the
-       comparator's two tails and its second stage's bias line use repeated
-       units of the bias cell. feedback_mirror_double, whose patch says so,
+     - Met. The feedback and bias cells and the synapse's mirrors use
+       repeated units of the bias cell, and the comparator's two tails are
+       counts of a wide unit of its own behind diodes of the same unit
+       (D26). feedback_mirror_double, whose patch says so,
        read Dout at Din = +1 of 0.577 to 0.638 and at Din = −1 of −0.986 to
        −1.000 at the four corners before the crossings issue.
    * - D22. Schematic devices without diffusion flipped the sign latch
@@ -602,5 +610,5 @@ Row residue holds Dout at Din = 0 after a saturated period of each polarity
 within ±0.02 (case 3). dout_fs is the smaller of Dout at Din = +1 and −Dout
 at Din = −1, and row each_synapse holds each synapse alone, with both signs
 of Din and WSIGN, to a Dout of the product's sign and a magnitude between
-0.25 and 0.42 (case 5). In the sign-off run chain read at most 0.0080,
-residue −0.0082 to −0.0094 and each_synapse 0.289 to 0.311.
+0.25 and 0.42 (case 5). In the sign-off run chain read at most 0.0047,
+residue −0.0050 to −0.0062 and each_synapse 0.290 to 0.311.

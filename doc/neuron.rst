@@ -208,9 +208,9 @@ capacitance fails (finding D20).
 Results
 ~~~~~~~
 
-Schematic neuron, from the two-core ``signoff run signoff/neuron.toml`` of
-the run-time table below. The offset gives the least and the greatest of
-the 30 samples of each corner.
+Schematic neuron, from the two-core ``.ci/run`` of the run-time section
+below (commit dd8ecdf). The offset gives the least and the greatest of the
+30 samples of each corner.
 
 .. list-table:: Schematic neuron
    :header-rows: 1
@@ -221,73 +221,77 @@ the 30 samples of each corner.
      - ff_cold
      - ff_hot
    * - offset, least
-     - −0.0066
-     - −0.0086
-     - −0.0044
-     - −0.0063
+     - −0.0025
+     - −0.0050
+     - +0.0017
+     - +0.0013
    * - offset, greatest
-     - +0.0052
+     - +0.0047
+     - +0.0041
+     - +0.0047
      - +0.0057
-     - +0.0054
-     - +0.0061
    * - dout_fullscale
-     - 0.99998
+     - 0.99999
      - 1.00000
      - 1.00000
-     - 0.99997
+     - 0.99999
    * - cap_swing (V)
-     - 0.667
-     - 0.719
-     - 0.600
-     - 0.599
+     - 0.652
+     - 0.706
+     - 0.589
+     - 0.586
    * - supply_current (µA)
-     - 9.45
-     - 9.88
-     - 8.81
-     - 8.45
+     - 11.77
+     - 11.88
+     - 10.96
+     - 12.71
    * - droop (mV)
      - not run
-     - 0.010
+     - 1.185
      - not run
-     - 0.034
+     - 0.922
    * - residue, after Din = −1
-     - −0.0085
-     - −0.0086
-     - −0.0094
-     - −0.0082
+     - −0.0062
+     - −0.0056
+     - −0.0057
+     - −0.0050
    * - Dout at Din = 0 after Din = +1
-     - +0.0046
-     - +0.0055
-     - +0.0053
-     - +0.0053
+     - +0.0032
+     - +0.0030
+     - +0.0038
+     - +0.0039
    * - each_synapse, least
-     - 0.303
-     - 0.309
+     - 0.301
+     - 0.310
      - 0.293
-     - 0.289
+     - 0.290
    * - each_synapse, greatest
-     - 0.307
+     - 0.309
      - 0.311
      - 0.303
-     - 0.301
+     - 0.299
    * - chain
-     - 0.0030
+     - 0.0019
+     - 0.0011
+     - 0.0047
      - 0.0025
-     - 0.0080
-     - 0.0031
 
 Every row is met at every corner. The Dout after Din = −1 lies farther from
 zero than the one after Din = +1 at every corner, so it is the residue row's
-figure. CAP swings further at Din = −1 than at
-Din = +1 at every corner, and cap_swing has the least margin at ss_hot, 31
-mV, where the sinks take CAP down to 0.09 V. The offset samples have a
-standard deviation of 0.0032 (ff_cold) to 0.0047 (ss_hot) of full scale.
+figure. CAP swings further at Din = −1 than at Din = +1 at every corner, and
+cap_swing has the least margin at ss_hot, 44 mV. The same run holds
+supply_current, dout_fullscale and cap_swing at the seven crossing points
+that are corners of signoff/neuron.toml, where the supply reads 10.55 to
+12.68 µA and cap_swing at most 0.727 V, at ff_cold_passives.
+The comparator of wide units draws about 3 µA more than the former one, so
+the supply sits 2.0 to 4.3 µA above the figures before the schematic
+junctions issue (8.45 to 9.88 µA).
 
-One synapse alone reads 0.289 to 0.311 of full scale. The synapse_current
+One synapse alone reads 0.290 to 0.311 of full scale. The synapse_current
 bench gives four times a synapse's current over the feedback current of
-the same direction as 1.184 to 1.260, so one synapse should read 0.296 to
+the same direction as 1.185 to 1.261, so one synapse should read 0.296 to
 0.315, less the small charge of the three inputs at Din = 0. The gain of one
-synapse in the chain bench, 0.291 to 0.311, agrees with both.
+synapse in the chain bench, 0.292 to 0.313, agrees with both.
 
 Since every schematic device carries its junction areas, the drain
 junctions on W set the droop of the schematic neuron as they do on the
@@ -341,10 +345,13 @@ Din = −1 still reads close to −1 and Din = +1 fails dout_fullscale.
 integration_cap_short draws both plates of the integration capacitor at half
 their length. The gates on CAP keep dout_fs above 0.90 at three corners, and
 the fault is caught by cap_swing (finding D20). The sign-off run applies
-each patch to a copy and runs its row on the schematic neuron, and both
-were caught at all four corners. The figures below are from ``signoff
-sim signoff/neuron.toml fullscale`` on a copy of the project with each patch
-applied.
+each patch to a copy and runs its row on the schematic neuron. In the
+two-core run below both were caught at all eleven corners of the
+configuration, feedback_mirror_double with dout_fs of 0.563 to 0.655 and
+integration_cap_short with cap_swing of 0.803 to 0.990 V. The figures below
+are from ``signoff sim signoff/neuron.toml fullscale`` on a copy of the
+project with each patch applied, run before the schematic junctions issue
+and not repeated since.
 
 .. list-table:: Faults on the schematic neuron
    :header-rows: 1
@@ -1405,6 +1412,17 @@ reset_pulse is its extracted netlist, while synapse_control inside the
 schematic synapse is its schematic, whose replica delay lacks the wiring and junction capacitance
 of the layout and is shorter. The window bench, with both cells extracted,
 read 6.4 ns at ss_hot in a run made for this comparison.
+
+The table above was run before the schematic devices carried junction areas
+and before the reset switch load of the benches went back to 45 fF. In the
+sign-off run of commit dd8ecdf (Sign-off run time) write_error reads
+0.532 % at ss_hot and 0.968 % at ff_hot, and two_edges 22.4 ns (tt),
+47.8 ns (ss_hot), 16.3 ns (ff_cold) and 28.5 ns (ff_hot), with 47.8 ns at
+ss_hot_passives as well. At ss_hot two_edges read 44.7 ns with the 30 fF
+load and junction areas, against 33.2 ns without them, in study runs of the
+integrator work. Why the junctions move the window by about 11 ns has not
+been traced, and two_edges now keeps only 2.2 ns of its 50 ns at the slow
+hot points.
 
 The synapse_current bench, run as ``signoff sim signoff/neuron.toml
 synapse_current -j 2`` with the schematic feedback and bias cells, read the
@@ -3034,49 +3052,57 @@ The cell is not laid out yet, so late_edge is met on the schematic only.
 Sign-off run time
 -----------------
 
-The 120 offset samples of the neuron, the window, residue, droop and chain
-benches, and since the crossings issue the comparator benches, take most of
-the time. The whole sign-off is now past the 45 minute guard. The runs below
-were made on two cores of an 8-core build machine on 2026-12-24, each pinned
-with ``taskset -c 0,1``, in a fresh clone of commit 893a632, while .ci/run
-ran pinned to two other cores and other work used the rest. Only wall times
+CI must end within 60 minutes on a machine that may have two cores. The
+runs below are whole ``.ci/run`` runs in a fresh clone of main with an empty
+HOME, pinned with ``taskset`` to two cores of an 8-core build machine on
+2026-12-25, while other work used some of the other cores. Only wall times
 were taken.
 
-.. list-table:: Two-core run times
+.. list-table:: Two-core runs of ``.ci/run``
    :header-rows: 1
 
-   * - Command
-     - Wall time
-     - What it ran
-   * - ``make -j2 all``
-     - 27.1 s
-     - netlists, layouts and decks of every cell and bench
-   * - ``signoff run signoff/neuron.toml``
-     - 3527.4 s
-     - DRC, LVS and extraction of weight_hold, reset_pulse and
-       synapse_control, every bench of the table below (spec 2925 s), and the
-       six fault copies, ending in SIGNOFF OPEN with every failure on
-       signoff/pending
-   * - ``signoff run signoff/primitives.toml``
-     - 14.0 s
-     - the four mirrors and the five logic gates
+   * - Commit
+     - Whole run
+     - Tests
+     - Neuron spec
+     - Neuron faults
+     - Primitives spec
+   * - d0ca2f7, default solver
+     - 3674 s
+     - 305 s
+     - 2525 s
+     - 795 s
+     - 13 s
+   * - dd8ecdf, KLU
+     - 2479 s
+     - 280 s
+     - 1692 s
+     - 463 s
+     - 12 s
 
-The neuron run took 58.8 minutes against the guard of 45. Against
-the run before the crossings issue (2086 s, spec 1531 s), the redesigned
-comparator, whose 170 unit devices sit in every neuron deck and seven times
-in the comparator bench, made each offset run about 60 % and each
-comparator run about 12 times slower, and the two corners fs_cold_1v62 and ss_hot_passives and the
-rows kept from the crossings added their runs. The benches have not been
-shortened yet, so the guard is missed, and the next issue that adds a bench
-starts by shortening them (fewer cases in one comparator deck, larger steps
-where a figure allows).
+Tests is pytest's own count of its 600 tests, which run after the build and
+the ring check. Both runs ended with SIGNOFF OPEN for the neuron, every
+failure on signoff/pending, and SIGNOFF PASS for the primitives.
+
+The schematic junctions issue added five corners to signoff/neuron.toml,
+ff_cold_passives and the four skew points, where every row without a list of
+corners now runs, and the residue bench runs at two more points. The
+comparator of wide units has 49 devices where it had 172. In the first run
+below a comparator bench run took 15.0 s and an offset run 9.7 s on average,
+against 57.6 s and 11.2 s in the sign-off run of the crossings issue. The first run came to 61.2 minutes, past CI's hour. With KLU,
+``options = "klu"`` under [spice] in both configurations, the second came to
+41.3 minutes. A residue run at tt took 170 s with KLU and 225 s without on
+one core each, 1.32 times faster, and ``signoff sim signoff/neuron.toml``
+with every bench at tt gave every row's figure within 3.1e-6 of the first
+run at tt, the largest change that of chain (0.0018857 against 0.0018826),
+and offset within 4.1e-7 over its 30 samples.
 
 Each bench's share below is the sum over its runs of the time from the
-writing of the run's deck to the last line of its log, in the same neuron
-run. signoff runs two at a time, so the sum, 5720.3 s, is about twice the
-2925 s of the spec check.
+writing of the run's deck to the last line of its log, in the KLU run.
+signoff runs two at a time, so the sum, 3320.9 s, is about twice the
+1692 s of the spec check.
 
-.. list-table:: Bench shares of the neuron run
+.. list-table:: Bench shares of the neuron run with KLU
    :header-rows: 1
 
    * - Bench
@@ -3085,105 +3111,92 @@ run. signoff runs two at a time, so the sum, 5720.3 s, is about twice the
      - Share
    * - offset
      - 123
-     - 1380.3
-     - 24.1 %
+     - 655.6
+     - 19.7 %
    * - residue
-     - 7
-     - 1000.0
-     - 17.5 %
+     - 9
+     - 649.7
+     - 19.6 %
    * - window
      - 4
-     - 713.9
-     - 12.5 %
+     - 456.5
+     - 13.7 %
    * - droop
      - 2
-     - 589.3
-     - 10.3 %
-   * - comparator_offset
-     - 30
-     - 568.6
-     - 9.9 %
-   * - comparator
-     - 9
-     - 518.7
-     - 9.1 %
+     - 338.4
+     - 10.2 %
    * - chain
      - 4
-     - 384.0
-     - 6.7 %
+     - 278.0
+     - 8.4 %
    * - race
-     - 6
-     - 147.5
-     - 2.6 %
+     - 11
+     - 189.6
+     - 5.7 %
    * - late_edge
-     - 6
-     - 119.4
-     - 2.1 %
+     - 11
+     - 162.1
+     - 4.9 %
+   * - comparator
+     - 14
+     - 151.4
+     - 4.6 %
+   * - comparator_offset
+     - 30
+     - 103.8
+     - 3.1 %
    * - fullscale
-     - 6
-     - 89.9
-     - 1.6 %
+     - 11
+     - 76.8
+     - 2.3 %
    * - supply
-     - 6
-     - 62.1
-     - 1.1 %
+     - 11
+     - 65.4
+     - 2.0 %
    * - two_edges
-     - 6
-     - 53.5
-     - 0.9 %
+     - 11
+     - 60.7
+     - 1.8 %
    * - synapse_current
-     - 6
-     - 36.7
-     - 0.6 %
+     - 11
+     - 42.1
+     - 1.3 %
    * - reset
-     - 6
-     - 21.9
-     - 0.4 %
+     - 11
+     - 36.1
+     - 1.1 %
+   * - cap_leakage
+     - 7
+     - 31.4
+     - 0.9 %
+   * - integrator_reset
+     - 14
+     - 10.1
+     - 0.3 %
    * - write
      - 3
-     - 12.4
-     - 0.2 %
-   * - cap_leakage
-     - 1
-     - 9.8
-     - 0.2 %
-   * - integrator_reset
-     - 9
-     - 8.4
-     - 0.1 %
+     - 8.5
+     - 0.3 %
    * - hold_high
      - 2
-     - 1.3
-     - 0.0 %
+     - 1.9
+     - 0.1 %
    * - hold
      - 2
-     - 1.3
+     - 1.4
      - 0.0 %
    * - hold_low
      - 2
-     - 1.3
-     - 0.0 %
-   * - table.md
-     - 0
-     - 0.0
-     - 0.0 %
-   * - values.csv
-     - 0
-     - 0.0
+     - 1.4
      - 0.0 %
 
-The cost of one neuron period below was measured before the crossings issue
-and was not measured again.
-
-One period of the schematic neuron at tt costs about 3.5 s when Dout
-saturates, the fullscale run (two periods, 8.9 s) less the supply run (one
-period, 5.4 s). The residue run at tt, whose 20 periods mostly end with a
-comparator crossing in the low phase, took 126.4 s, 6.3 s a period. The 30
-offset runs at tt, one period each from the operating point, took 6.6 s on
-average. Each time includes the operating point and the loading of the
-models, and it is wall time with the other core busy with a second run.
+The benches have not been shortened, and the noise, jitter and sigmoid
+benches and every row on the extracted top are still to come. The run-cost
+issue takes the bench steps, the short forms and the budget of the final
+run from here.
 
 The figures of this page that name the sign-off run come from the neuron
-run in this table, and the leakage figures of doc/library.rst from the
-primitives run. The analog cells issue's run on commit 1042b12 took 1317.1 s
-for the neuron (spec 646 s, faults 671 s) and 13.1 s for the primitives.
+run of commit dd8ecdf in this table, and the leakage figures of
+doc/library.rst from the primitives run of the same commit, which read them
+as the run before the schematic junctions issue did, since the gates are
+extracted.
