@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import jinja2
@@ -80,8 +81,9 @@ def rendered():
 
 
 def test_every_transistor_the_library_renders_carries_its_junctions():
-    seen = 0
+    # the neuron top holds only instances of its cells
     for name, text in rendered().items():
+        seen = 0
         for line in text.splitlines():
             fields = line.split()
             if not line.startswith("X") or not any("fet_01v8" in field for field in fields):
@@ -93,4 +95,5 @@ def test_every_transistor_the_library_renders_carries_its_junctions():
             assert float(values["pd"]) == pytest.approx(2 * (w + 0.29)), (name, line)
             assert float(values["ps"]) == pytest.approx(2 * (w + 0.29)), (name, line)
             seen += 1
-    assert seen > 200
+        assert seen == len(re.findall(r"sky130_fd_pr__[np]fet_01v8", text)), name
+        assert seen > 0 or name == "neuron", name
