@@ -81,8 +81,11 @@ $(CROSSING_RUNS): build/crossings/%.txt: all
 crossings: $(CROSSING_RUNS)
 	$(PYTHON) -m neuron.crossings signoff/crossings.toml build/crossings > build/crossings/table.rst
 
+# the tests run on two workers, the cores of the smallest CI machine
+TEST_WORKERS ?= 2
+
 test: rings
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests
 
 clean:
 	rm -rf build

@@ -47,12 +47,12 @@ def window_cases():
     return cases
 
 
-WINDOW = {"step": 2e-9, "edge": 1e-9, "tail": 1e-6, "switch_load": SWITCH_LOAD, "cases": window_cases()}
+WINDOW = {"step": 10e-9, "edge": 1e-9, "tail": 1e-6, "switch_load": SWITCH_LOAD, "cases": window_cases()}
 
 # IN and CLK switch in 100 ps, so an edge 1 ns away is clear of the clock edge
 RACE_OFFSET = 1e-9
 RACE = {
-    "step": 5e-9,
+    "step": 20e-9,
     "edge": 100e-12,
     "offset": RACE_OFFSET,
     "read_after": 4e-6,
@@ -162,7 +162,7 @@ LATE_FINE_BEFORE = 120e-9
 LATE_FINE_AFTER = 150e-9
 
 LATE_EDGE = {
-    "step": 10e-9,
+    "step": 20e-9,
     "fine_step": LATE_FINE_STEP,
     "fine_before": LATE_FINE_BEFORE,
     "fine_after": LATE_FINE_AFTER,
@@ -266,7 +266,15 @@ def sign_points(periods, first, edge):
     return input_points([(1 if high else -1, 1.0) for high in periods], first, edge)
 
 
-def neuron_bench(periods, wsigns=None, first=2e-6, open_lead=1e-6, step=50e-9, **extra):
+# At 100 ns the sign latch flipped in the periods whose output edge comes
+# mid-phase (Sign latch and the integration method), so the benches that
+# read such periods step at 50 ns, and those whose edges follow the clock at
+# 200 ns.
+NEURON_STEP = 50e-9
+CLOCKED_STEP = 200e-9
+
+
+def neuron_bench(periods, step, wsigns=None, first=2e-6, open_lead=1e-6, **extra):
     edge = 1e-9
     wsigns = wsigns or [[0] * 4 for _ in periods]
     inputs = [input_points([period[k] for period in periods], first, edge) for k in range(4)]
@@ -282,9 +290,9 @@ ZERO = (-1, 0.0)
 PLUS = (1, 1.0)
 MINUS = (-1, 1.0)
 
-OFFSET = neuron_bench([[ZERO] * 4])
-FULLSCALE = neuron_bench([[PLUS] * 4, [MINUS] * 4])
-SUPPLY = neuron_bench([[PLUS] * 4])
+OFFSET = neuron_bench([[ZERO] * 4], CLOCKED_STEP)
+FULLSCALE = neuron_bench([[PLUS] * 4, [MINUS] * 4], CLOCKED_STEP)
+SUPPLY = neuron_bench([[PLUS] * 4], CLOCKED_STEP)
 
 
 def each_synapse_periods():
@@ -302,7 +310,7 @@ def each_synapse_periods():
 def residue_bench():
     saturated = [[PLUS] * 4, [ZERO] * 4, [MINUS] * 4, [ZERO] * 4]
     periods, wsigns, expected = each_synapse_periods()
-    bench = neuron_bench(saturated + periods, [[0] * 4] * len(saturated) + wsigns)
+    bench = neuron_bench(saturated + periods, NEURON_STEP, [[0] * 4] * len(saturated) + wsigns)
     bench["after"] = [2, 4]
     bench["synapse_periods"] = [(len(saturated) + index + 1, sign) for index, sign in enumerate(expected)]
     return bench
@@ -318,8 +326,8 @@ CHAIN_DRIVE = 0.41
 
 def chain_bench():
     drives = [PLUS, (1, CHAIN_DRIVE), MINUS, (-1, CHAIN_DRIVE)]
-    bench = neuron_bench([[drive] * 4 for drive in drives])
-    second = neuron_bench([[ZERO] * 4 for _ in drives])
+    bench = neuron_bench([[drive] * 4 for drive in drives], NEURON_STEP)
+    second = neuron_bench([[ZERO] * 4 for _ in drives], NEURON_STEP)
     edge = bench["edge"]
     # IN1 of the second neuron is OUT of the first
     zero = input_points([ZERO] * len(drives), bench["first"], edge, phase=0.5)
@@ -336,10 +344,11 @@ CHAIN = chain_bench()
 # drops out. The line moves from VDD to VSS late in the low phase after the
 # first hold has been read.
 DROOP_PERIODS = 50
+DROOP_STEP = 500e-9
 
 
 def droop_bench():
-    bench = neuron_bench([[PLUS] * 4] * (2 * DROOP_PERIODS + 2), step=200e-9)
+    bench = neuron_bench([[PLUS] * 4] * (2 * DROOP_PERIODS + 2), DROOP_STEP)
     first = bench["first"]
     line_on = first - bench["open_lead"] / 2
     bench["line_on"] = (spice_number(line_on), spice_number(line_on + bench["edge"]))

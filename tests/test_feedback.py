@@ -217,9 +217,9 @@ def test_late_edge_ramp_crosses_vmid_one_comparator_delay_before_the_edge(case):
 
 def test_late_edge_deck_states_its_step_and_extent():
     text = deck("late_edge")
-    assert "* maximum step 10ns, 1ns from 120ns before to 150ns after the falling edge," in text
+    assert "* maximum step 20ns, 1ns from 120ns before to 150ns after the falling edge," in text
     assert "* one period of {tclk} from the operating point, the high phase first" in text
-    assert ".tran 10n {tclk} 0 10n" in text
+    assert ".tran 20n {tclk} 0 20n" in text
     assert text.count("Xfeedback") == 4
     assert "Xbias ibias pbias vdd vss bias" in text
     assert "Rmid vmid_source vmid 1k" in text

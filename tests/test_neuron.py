@@ -87,8 +87,8 @@ def test_netlist_has_four_synapses_on_cap():
 def test_deck_states_its_step_and_periods(name, periods):
     text = deck(name)
     noun = "period" if periods == 1 else "periods"
-    assert f"* maximum step 50ns, {periods} {noun} of {{tclk}} from the rising edge at 2us\n" in text
-    assert f"\n.tran 50n {{2u + {periods}*tclk + 50n}} 0 50n\n" in text
+    assert f"* maximum step 200ns, {periods} {noun} of {{tclk}} from the rising edge at 2us\n" in text
+    assert f"\n.tran 200n {{2u + {periods}*tclk + 200n}} 0 200n\n" in text
 
 
 @pytest.mark.parametrize("name", ["offset", "fullscale", "supply"])
@@ -267,9 +267,30 @@ def test_missing_out_prints_no_figure(tmp_path, name, douts, result):
     assert not printed(output, result)
 
 
-def test_missing_cap_prints_no_swing(tmp_path):
+@pytest.mark.parametrize("name", ["offset", "fullscale", "supply", "droop"])
+def test_cap_starts_at_vmid(name):
+    assert "\n.ic v(xneuron.cap)={vdd/2}\n" in deck(name)
+
+
+# with CAP set at VMID these two flipped the sign latch at ff_cold
+@pytest.mark.parametrize("name", ["residue", "chain"])
+def test_cap_starts_from_the_operating_point(name):
+    assert ".ic " not in deck(name)
+
+
+# a CAP that only leaks to VDD would rest there at the operating point
+def test_floating_cap_starts_at_vmid(tmp_path):
+    cell = stand_in([0.3], cap=False).replace(".ends\n", "Ccap CAP VSS 1p\nRleak VDD CAP 1T\n.ends\n", 1)
+    text = deck("offset").replace("print dout\n", "meas tran start find v(xneuron.cap) at=0\nprint dout\n")
+    output = run(tmp_path, with_cells(text, cell))
+    assert figure(output, "start") == pytest.approx(VDD / 2, abs=1e-3)
+    without = run(tmp_path, with_cells(text.replace(".ic v(xneuron.cap)={vdd/2}\n", ""), cell))
+    assert figure(without, "start") == pytest.approx(VDD, abs=1e-3)
+
+
+def test_missing_cap_prints_no_figure(tmp_path):
     output = bench(tmp_path, "fullscale", [0.95, -0.95], cap=False)
-    assert figure(output, "dout_fs") == pytest.approx(0.95, abs=2e-5)
+    assert not printed(output, "dout_fs")
     assert not printed(output, "cap_swing")
 
 
@@ -379,8 +400,8 @@ def test_chain_with_a_missing_reading_prints_no_error(tmp_path, case):
 
 def test_droop_deck_states_its_step_and_holds():
     text = deck("droop")
-    assert "* maximum step 200ns, 101.75 periods of {tclk} from the rising edge at 2us\n" in text
-    assert "\n.tran 200n {2u + 101.75*tclk + 200n} 0 200n\n" in text
+    assert "* maximum step 500ns, 101.75 periods of {tclk} from the rising edge at 2us\n" in text
+    assert "\n.tran 500n {2u + 101.75*tclk + 500n} 0 500n\n" in text
     assert DROOP["holds"] == [(1, 51), (52, 102)]
     assert seconds(DROOP["line_low"][0]) == pytest.approx(FIRST + 50.9 * PERIOD, abs=1e-12)
     assert seconds(DROOP["line_low"][1]) - seconds(DROOP["line_low"][0]) == pytest.approx(EDGE, abs=1e-15)
