@@ -131,10 +131,10 @@ COMPARATOR_TAILS = dict({key: COMPARATOR_SIZES[key] for key in ("input", "second
                                                                "first_diode_units", "second_diode_units")},
                         bias_current=1e-6)
 
-# a coarse sweep of 50 mV in steps of 0.5 mV brackets the crossing, and a
-# fine sweep of that bracket on either side in steps of 10 uV reads the
-# offset to 0.01 mV
-COMPARATOR_OFFSET = {"span": 25e-3, "coarse": 0.5e-3, "resolution": 10e-6, "bias_current": 1e-6}
+# a coarse sweep of 50 mV in steps of 2 mV brackets the crossing, a sweep of
+# that bracket on either side in steps of 0.1 mV narrows it, and a last one
+# in steps of 10 uV reads the offset to 0.01 mV
+COMPARATOR_OFFSET = {"span": 25e-3, "steps": [2e-3, 0.1e-3, 10e-6], "bias_current": 1e-6}
 
 # The comparator edge is placed by holding CAP a little way from VMID and
 # releasing it so that the ramp crosses VMID one comparator delay before the

@@ -265,9 +265,11 @@ def test_supply_copies_read_their_own_current(tmp_path):
 
 def test_offset_deck_sweeps_finely_enough():
     text = deck("comparator_offset")
-    assert COMPARATOR_OFFSET["resolution"] <= 0.05e-3 / 2
-    assert ".dc Vcap -25m 25m 500u" in text
-    assert "dc Vcap $&low $&high 10u" in text
+    assert COMPARATOR_OFFSET["steps"][-1] <= 0.05e-3 / 2
+    assert ".dc Vcap -25m 25m 2m" in text
+    assert "dc Vcap $&low $&high 100u\n" in text
+    assert "dc Vcap $&low $&high 10u\n" in text
+    assert "let low = crossing2 - 100u\n" in text
     assert "Xcomparator cap vmid ibias comp vdd vss comparator" in text
     assert "print offset_mv" in text
 

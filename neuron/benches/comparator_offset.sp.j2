@@ -1,9 +1,9 @@
-comparator offset bench, a coarse and a fine dc sweep of CAP around VMID on one bias cell
-* dc sweep of {{ (2 * span) | spice }}V in steps of {{ coarse | spice }}V, then {{ (2 * coarse) | spice }}V around the crossing in steps of {{ resolution | spice }}V, no time steps and no period of {tclk}
+comparator offset bench, dc sweeps of CAP around VMID on one bias cell, each finer around the crossing of the one before
+* dc sweep of {{ (2 * span) | spice }}V in steps of {{ steps[0] | spice }}V{% for step in steps[1:] %}, then {{ (2 * steps[loop.index0]) | spice }}V around the crossing in steps of {{ step | spice }}V{% endfor %}, no time steps and no period of {tclk}
 
 * Under signoff's HSPICE compatibility ngspice finds each point of a dc
-* sweep as a new operating point, so the sweep is split in two and runs
-* about twenty times fewer points than one fine sweep.
+* sweep as a new operating point, so the sweep is split in three and runs
+* about sixty times fewer points than one fine sweep.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -14,16 +14,18 @@ Xbias ibias pbias vdd vss bias
 Vcap cap reference 0
 Xcomparator cap vmid ibias comp vdd vss comparator
 
-.dc Vcap {{ (-span) | spice }} {{ span | spice }} {{ coarse | spice }}
+.dc Vcap {{ (-span) | spice }} {{ span | spice }} {{ steps[0] | spice }}
 
 .control
 set num_threads=1
 run
+{% for step in steps[1:] %}
 let half = v(vdd)[0] / 2
-meas dc coarse_crossing when v(comp)=$&half cross=1
-let low = coarse_crossing - {{ coarse | spice }}
-let high = coarse_crossing + {{ coarse | spice }}
-dc Vcap $&low $&high {{ resolution | spice }}
+meas dc crossing{{ loop.index }} when v(comp)=$&half cross=1
+let low = crossing{{ loop.index }} - {{ steps[loop.index0] | spice }}
+let high = crossing{{ loop.index }} + {{ steps[loop.index0] | spice }}
+dc Vcap $&low $&high {{ step | spice }}
+{% endfor %}
 let half = v(vdd)[0] / 2
 meas dc reference_level find v(vmid) when v(comp)=$&half cross=1
 meas dc cap_level find v(cap) when v(comp)=$&half cross=1
