@@ -75,7 +75,7 @@ run time).
        integrator, the comparator and the feedback, with junction areas on
        every device (D27), and the bench prints the same at VMID ± 0.5 V. In
        the sign-off run cap_leakage read 0.0014 nA and the offset row on the
-       schematic neuron +0.0013 to +0.0057 over the 30 samples at ff_hot. The leakage line of the extracted CAP net comes with the
+       schematic neuron −0.0051 to +0.0032 over the 30 samples at ff_hot. The leakage line of the extracted CAP net comes with the
        layout.
    * - D4. Minimum-length logic leaked the supply away at ff_hot
      - With pfets at 0.15 µm a gate leaks about 75 nA on average at ff_hot,
@@ -91,7 +91,7 @@ run time).
        leakage_nand2, leakage_nor2, leakage_tgate and leakage_latch of
        signoff/primitives.toml hold each extracted gate under 0.2 nA at
        ff_hot in every input state. In the sign-off run the supply row on the
-       schematic neuron read 10.96 to 12.71 µA at the four corners. The logic line of the extracted
+       schematic neuron read 10.95 to 12.72 µA at the four corners. The logic line of the extracted
        top comes with the layout.
    * - D5. An input change at the rising edge raced the input latch
      - At Din = 0 IN_k changes at the rising edge. The latch took the new level
@@ -339,8 +339,8 @@ run time).
        in saturation, and integration_cap_short names that row.
      - integration_cap_short with fails = spec:cap_swing/schematic at the
        four corners, later on the extracted neuron.
-     - Met on the schematic. In the sign-off run cap_swing read 0.583 to
-       0.727 V at the eleven corners. Before the schematic junctions issue,
+     - Met on the schematic. In the sign-off run cap_swing read 0.582 to
+       0.726 V at the eleven corners. Before the schematic junctions issue,
        on the patched copy the fault read 0.810 (ss_hot), 0.899
        (tt), 0.969 (ff_hot) and 0.980 V (ff_cold), and dout_fs 0.774 at
        ss_hot and 0.93 to 1.00 elsewhere, as the rough assembly did.
@@ -380,7 +380,11 @@ run time).
        traced to trapezoidal integration (Neuron datasheet, neuron, Sign
        latch and the integration method), so the clocked neuron benches
        integrate with Gear. droop/schematic now reads 1.185 mV at ss_hot
-       against the extracted cell's 1.220 mV.
+       against the extracted cell's 1.220 mV. With Gear the flip came back
+       in residue and chain at a 100 ns step, and at 50 ns with CAP started
+       at VMID, so both keep 50 ns and the operating point as their start.
+       Gear at 50 ns avoids the flip in every run so far and does not cure
+       it.
    * - D23. A weight line of ten units missed the write at slow, hot and high passives
      - At ss, 1.62 V, 125 °C with the MIM corner high, write_error read
        1.289 % against 1 %, recorded out of reach, while twelve units with IW
@@ -409,10 +413,14 @@ run time).
      - The levers are measured on this design, benches run in their short
        forms and a budget table prices the final run.
      - The run-cost issue's two-core run and its budget table.
-     - In part. The comparator's tails are now 22 wide units in place of 170
-       narrow ones (D26), and the two-core run of this step is recorded in
-       doc/neuron.rst (Sign-off run time). KLU, the short forms and the
-       budget come with the run-cost issue.
+     - Met for today's run, in part for the final one. With the comparator's
+       22 wide units (D26), KLU, the short forms of offset, fullscale,
+       supply, droop, window, race, late_edge and comparator_offset and the
+       tests on two workers, the two-core run of commit 2774079 took
+       23 min 20 s (Neuron datasheet, Sign-off run time). The budget table
+       prices the final run at 47.0 minutes at the extraction factor of 1.36
+       measured on today's laid-out cells and at 59.5 minutes at the plan's
+       1.8. residue and chain keep their 50 ns step (D22).
    * - D26. Wide fingers mirrored from narrow units changed the comparator's currents
      - As 4 fingers of W = 30 the first tail carried 26 to 61 % more than
        its 120 units and as 5 fingers of W = 10 the second tail 74 to 84 %
@@ -465,7 +473,12 @@ run time).
      - The budget covers the whole ``.ci/run`` at the measured packing and
        must come to at most 50 minutes on two cores.
      - The budget table and two-core run of the run-cost issue.
-     - Not built yet. The run-cost issue.
+     - In part. The budget table of the Neuron datasheet (Sign-off run
+       time) covers the whole run at the measured packing of 1.97 busy
+       cores in the spec check. It comes to 47.0 minutes at the extraction
+       factor of 1.36 and to 59.5 at 1.8, and names the next lever, a sign
+       latch that holds at a 100 ns step, measured at 1.4 times on residue
+       and chain, which brings 1.8 to 52.9 minutes.
 
 Correction to the droop run
 ---------------------------

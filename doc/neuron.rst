@@ -93,7 +93,10 @@ Benches
 
 Every neuron bench starts from an operating point with every WSEL high and
 IW at 400 nA, so each weight is written at full scale, and opens the weight
-switches 1 µs before the first rising clock edge at 2 µs. The ideal VDD/2
+switches 1 µs before the first rising clock edge at 2 µs. In offset,
+fullscale, supply and droop CAP starts at VMID, where a period leaves it, by
+an initial condition that holds it there for the operating point only
+(Operating point and start). The ideal VDD/2
 source reaches VMID through 1 kΩ, IBIAS and IW are ideal sources drawn from
 VDD, and VREF is tied to VMID. CLK and every input switch in 1 ns. A new
 input sign is set in the middle of the low phase before its period, well
@@ -114,18 +117,18 @@ because at their time step the trapezoidal rule let the sign latch flip
    * - offset
      - every input at Din = 0
      - 1
-     - 50 ns
+     - 200 ns
      - dout
    * - fullscale
      - every input at Din = +1, then at Din = −1
      - 2
-     - 50 ns
+     - 200 ns
      - dout_fs, cap_swing
    * - supply
      - every input at Din = +1, the mean current of the VDD source over the
        period
      - 1
-     - 50 ns
+     - 200 ns
      - idd_ua
    * - residue
      - every input at Din = +1, 0, −1 and 0, then each synapse alone at
@@ -144,7 +147,7 @@ because at their time step the trapezoidal rule let the sign latch flip
      - every input at Din = +1, 50 periods with the weight line tied to VDD
        and 50 with it at VSS, every weight read in the middle of a low phase
      - 101.75
-     - 200 ns
+     - 500 ns
      - droop_mv
 
 dout_fs is the smaller of Dout at Din = +1 and −Dout at Din = −1, so an
@@ -209,7 +212,7 @@ Results
 ~~~~~~~
 
 Schematic neuron, from the two-core ``.ci/run`` of the run-time section
-below (commit dd8ecdf). The offset gives the least and the greatest of the
+below (commit 2774079). The offset gives the least and the greatest of the
 30 samples of each corner.
 
 .. list-table:: Schematic neuron
@@ -221,15 +224,15 @@ below (commit dd8ecdf). The offset gives the least and the greatest of the
      - ff_cold
      - ff_hot
    * - offset, least
-     - −0.0025
-     - −0.0050
-     - +0.0017
-     - +0.0013
+     - −0.0044
+     - −0.0062
+     - −0.0039
+     - −0.0051
    * - offset, greatest
-     - +0.0047
+     - +0.0033
      - +0.0041
-     - +0.0047
-     - +0.0057
+     - +0.0026
+     - +0.0032
    * - dout_fullscale
      - 0.99999
      - 1.00000
@@ -237,14 +240,14 @@ below (commit dd8ecdf). The offset gives the least and the greatest of the
      - 0.99999
    * - cap_swing (V)
      - 0.652
-     - 0.706
+     - 0.707
      - 0.589
      - 0.586
    * - supply_current (µA)
      - 11.77
      - 11.88
-     - 10.96
-     - 12.71
+     - 10.95
+     - 12.72
    * - droop (mV)
      - not run
      - 1.185
@@ -279,10 +282,10 @@ below (commit dd8ecdf). The offset gives the least and the greatest of the
 Every row is met at every corner. The Dout after Din = −1 lies farther from
 zero than the one after Din = +1 at every corner, so it is the residue row's
 figure. CAP swings further at Din = −1 than at Din = +1 at every corner, and
-cap_swing has the least margin at ss_hot, 44 mV. The same run holds
+cap_swing has the least margin at ss_hot, 43 mV. The same run holds
 supply_current, dout_fullscale and cap_swing at the seven crossing points
-that are corners of signoff/neuron.toml, where the supply reads 10.55 to
-12.68 µA and cap_swing at most 0.727 V, at ff_cold_passives.
+that are corners of signoff/neuron.toml, where the supply reads 10.54 to
+12.69 µA and cap_swing at most 0.726 V, at ff_cold_passives.
 The comparator of wide units draws about 3 µA more than the former one, so
 the supply sits 2.0 to 4.3 µA above the figures before the schematic
 junctions issue (8.45 to 9.88 µA).
@@ -659,6 +662,73 @@ or of the integrator moved it from one point to another. A later flip of
 this kind in a bench that still uses the trapezoidal rule would read as a
 synapse or an output of the wrong sign.
 
+The run-cost issue found two more flips, both with Gear integration. With
+residue and chain at a maximum step of 100 ns, in a sign-off run of the
+working tree with ``signoff run signoff/neuron.toml -j 4``, one synapse
+alone read +0.0083 in period 6 at ff_cold where about −0.30 was expected,
+−0.0037 at ff_cold_passives and 0.99 at fs, 1.62 V, −40 °C, and chain read
+0.142 at ff_cold. At 50 ns, with CAP started at VMID as in the other clocked
+benches, study runs of the same residue decks read 0.0000 in period 14 at
+ff_cold (expected about −0.30) and −0.0032 in period 16 at fs, 1.62 V,
+−40 °C (expected about +0.31). Both benches therefore keep the 50 ns step
+and start from the operating point as before, and
+``signoff sim signoff/neuron.toml residue chain --samples 0`` then met every
+row of both at all their points, with the figures of the run before. Gear
+integration at 50 ns is not a cure of the flip, only a setting at which no
+run of these benches has shown it.
+
+Operating point and start
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While CLK is low every switch on CAP is open, so CAP has no DC path and
+the operating point leaves it wherever the leakage of the switches
+balances. In the offset bench at ff_hot, mismatch sample 2, CAP sat at
+1.159 V, 0.17 V above VMID, with COMP high, SIGN low and OUT high before the
+first edge, and ngspice found that point only after its dynamic gmin
+stepping failed and true gmin stepping took over. The first rising edge
+resets CAP, but Dout at Din = 0 still followed the side from which CAP came
+into the reset.
+
+.. list-table:: Dout of the offset bench against the start of CAP, study runs at a maximum step of 50 ns
+   :header-rows: 1
+
+   * - Start of CAP
+     - tt, no mismatch
+     - ff_hot, sample 2
+   * - operating point
+     - +0.0036 (CAP at VMID + 0.09 V)
+     - +0.0041 (CAP at VMID + 0.26 V)
+   * - VMID − 0.1 V
+     - −0.0062
+     - −0.0051
+   * - VMID
+     - −0.0016
+     - −0.0026
+   * - VMID + 0.1 V
+     - +0.0036
+     - +0.0021
+
+The sign of Dout follows the few microvolts that the reset leaves on the
+side of the start, and its size is the comparator's delay in that direction,
+so every start meets the offset row. offset, fullscale, supply and droop now
+set ``.ic`` on CAP at VMID, where a period leaves it, which holds CAP there
+for the operating point only. With CAP at the comparator's trip point that
+operating point is harder to find. At tt, where the operating point of the
+start from leakage converged at once, it now takes dynamic gmin stepping,
+and at ff_hot sample 2 dynamic gmin stepping completes without the fallback
+to true gmin stepping.
+
+The run-cost issue names a note of signoff that the offset bench converged
+only by ngspice's transient fallback. No run log of the two-core runs of
+commits dd8ecdf and 2774079 holds ngspice's transient operating point, and
+signoff printed no such note in either. The fallback that the logs do hold
+is true gmin stepping, after dynamic gmin stepping failed. In the run of
+commit dd8ecdf it was taken by 16 offset runs at ff_hot and by fullscale,
+supply, residue and chain at ff_hot. In the run of commit 2774079 only
+residue and chain at ff_hot take it, the two benches that keep the start
+from leakage, and dynamic gmin stepping still finds the operating point of
+79 of the 123 offset runs.
+
 Special cases
 ~~~~~~~~~~~~~
 
@@ -982,7 +1052,7 @@ reset_pulse on the same clock, with WSIGN low, so a rising IN case sinks and
 a falling one sources.
 
 The window bench runs one clock period from the low phase and 1 µs past the
-falling edge at a maximum step of 2 ns, with 1 ns edges, and holds ten
+falling edge at a maximum step of 10 ns, with 1 ns edges, and holds ten
 synapse controls. Each IN switches once at tin of 0, 1, 5 or 9.9 µs after
 the rising edge, or at 2 µs and back at 4 µs, in both directions. The
 enable time is the integral of PUP and PDN over the run, divided by the
@@ -992,7 +1062,7 @@ to the falling clock edge, open_ns, and no longer. Each case is judged
 against that window, with open_ns measured on RST in the same run.
 window_error_ns is the largest difference.
 
-.. list-table:: Window bench, enable time in ns, extracted cells
+.. list-table:: Window bench, enable time in ns, extracted cells, commit 2774079
    :header-rows: 1
 
    * - Case
@@ -1006,69 +1076,69 @@ window_error_ns is the largest difference.
      - 0.0
      - 0.0
    * - IN rises at tin = 1 µs
-     - 994.2
-     - 993.5
-     - 997.3
-     - 997.7
+     - 999.5
+     - 992.1
+     - 999.3
+     - 1000.2
    * - IN rises at tin = 5 µs
-     - 4994.2
-     - 4993.7
-     - 4997.5
-     - 4997.7
+     - 4997.4
+     - 4992.1
+     - 4999.3
+     - 5000.2
    * - IN rises at tin = 9.9 µs
-     - 9893.1
-     - 9822.8
-     - 9896.1
-     - 9897.6
+     - 9900.3
+     - 9827.6
+     - 9899.3
+     - 9900.1
    * - IN rises at 2 µs and falls at 4 µs
-     - 1994.2
-     - 1993.6
-     - 1996.0
-     - 1997.7
+     - 1997.4
+     - 1992.1
+     - 1999.3
+     - 2000.2
    * - IN falls at tin = 0
      - 0.0
      - 0.0
      - 0.0
      - 0.0
    * - IN falls at tin = 1 µs
-     - 998.6
-     - 994.2
      - 999.8
-     - 992.0
+     - 992.5
+     - 999.6
+     - 992.3
    * - IN falls at tin = 5 µs
-     - 4998.6
-     - 4994.3
-     - 5000.0
-     - 4992.0
+     - 5007.2
+     - 4992.5
+     - 4999.6
+     - 4992.3
    * - IN falls at tin = 9.9 µs
-     - 9893.8
-     - 9823.6
-     - 9900.5
-     - 9892.0
+     - 9900.8
+     - 9828.1
+     - 9899.6
+     - 9892.3
    * - IN falls at 2 µs and rises at 4 µs
-     - 1998.6
-     - 1994.3
-     - 2000.4
-     - 1992.0
+     - 2007.2
+     - 1992.5
+     - 1999.6
+     - 1992.3
    * - open_ns
-     - 9893.7
-     - 9822.9
-     - 9935.6
-     - 9903.7
+     - 9897.5
+     - 9818.5
+     - 9934.8
+     - 9906.3
    * - window_error_ns
-     - 5.8
-     - 6.5
-     - 4.0
-     - 8.0
+     - 7.2
+     - 9.6
+     - 0.7
+     - 7.7
 
 Row synapse_window holds window_error_ns to at most 50 ns at every corner,
 the offset budget's share for the window. At 9.9 µs the window ends at the
 falling clock edge at ss_hot and tt, as the architecture intends, and
-against tin alone that case reads 77 ns short at ss_hot.
+against tin alone that case reads 72 ns short at ss_hot.
 
 The race bench switches IN 1 ns before, at and 1 ns after the rising clock
 edge, in both directions, with 100 ps edges on IN and CLK, and runs the low
-phase and half the high phase at a maximum step of 5 ns. It reads HELD 4 µs
+phase and half the high phase at a maximum step of 20 ns. It reads HELD 4 µs
 after the edge and counts wrong_signs, the latches that do not hold the level
 IN had before it switched. Row synapse_race holds the count at zero. It was
 zero at all four corners.
@@ -2335,12 +2405,13 @@ near 1 mV one of the steps would end at the threshold and COMP would not
 switch. The supply copies print the mean current of the comparator alone.
 
 The comparator_offset bench sweeps CAP from 25 mV below to 25 mV above VMID
-in steps of 0.5 mV with .dc on one bias cell, sweeps again in steps of
-10 µV over 0.5 mV on either side of the first crossing, and prints
-offset_mv, CAP − VMID where COMP crosses half the supply. A comparator that
-does not cross within the sweep prints no figure. Under signoff's HSPICE
-compatibility ngspice finds every point of a dc sweep as a new operating
-point, which is why the sweep is split in two.
+in steps of 2 mV with .dc on one bias cell, sweeps again in steps of
+0.1 mV over 2 mV on either side of the first crossing and in steps of 10 µV
+over 0.1 mV on either side of the second, and prints offset_mv, CAP − VMID
+where COMP crosses half the supply. A comparator that does not cross within
+the sweep prints no figure. Under signoff's HSPICE compatibility ngspice
+finds every point of a dc sweep as a new operating point, which is why the
+sweep is split in three.
 
 The tail currents come from a study deck that is no bench of signoff,
 ``python3 -m neuron.benches comparator_tails build/benches/comparator_tails.sp``.
@@ -2950,7 +3021,7 @@ VMID and shows its decision 60 ns later through a digital delay, so its edge
 lands 5 ns before or 5 ns after the falling edge, rising in two cases and
 falling in two, and it still answers the feedback that drives CAP back. The
 bench runs one period from an operating point with CLK high, at a maximum
-step of 10 ns and 1 ns from 120 ns before to 150 ns after the falling edge,
+step of 20 ns and 1 ns from 120 ns before to 150 ns after the falling edge,
 with 100 ps edges on CLK and COMP.
 
 A miss is a case in which OUT at 10 ns before the rising edge is still at
@@ -3052,11 +3123,12 @@ The cell is not laid out yet, so late_edge is met on the schematic only.
 Sign-off run time
 -----------------
 
-CI must end within 60 minutes on a machine that may have two cores. The
-runs below are whole ``.ci/run`` runs in a fresh clone of main with an empty
-HOME, pinned with ``taskset`` to two cores of an 8-core build machine on
-2026-12-25, while other work used some of the other cores. Only wall times
-were taken.
+CI must end within 60 minutes on a machine that may have two cores, and the
+run-cost issue asks for at most 30. The runs below are whole ``.ci/run``
+runs in a fresh clone of main with an empty HOME, pinned with ``taskset`` to
+two cores of an 8-core build machine on 2026-12-25, while other work used
+some of the other cores. Wall times come from the log, and the last two runs
+were also timed by ``/usr/bin/time``.
 
 .. list-table:: Two-core runs of ``.ci/run``
    :header-rows: 1
@@ -3079,124 +3151,372 @@ were taken.
      - 1692 s
      - 463 s
      - 12 s
+   * - efbec41, short forms
+     - 1399 s
+     - 177 s
+     - 1048 s
+     - 140 s
+     - 10 s
+   * - 2774079, three offset sweeps
+     - 1400 s
+     - 103 s
+     - 1045 s
+     - 219 s
+     - 10 s
 
-Tests is pytest's own count of its 600 tests, which run after the build and
-the ring check. Both runs ended with SIGNOFF OPEN for the neuron, every
-failure on signoff/pending, and SIGNOFF PASS for the primitives.
+Tests is the time pytest gives for its 600 tests in the first two runs and
+607 in the last two, which run on two workers with pytest-xdist. All four ended with
+SIGNOFF OPEN for the neuron, every failure on signoff/pending, and SIGNOFF
+PASS for the primitives. The run of commit 2774079 took 23 min 20 s with
+2630 CPU seconds, 1.88 cores busy on average. It spent 124 s on the
+packages, the build, the ring check and the tests, 1263 s in the neuron's
+sign-off and 11 s in the primitives'. Its fault copies took 219 s against
+140 s in the run before with the same benches, stop_latch_ignored's four
+window runs 140 s against 72 s, which is the spread of the machine.
 
 The schematic junctions issue added five corners to signoff/neuron.toml,
 ff_cold_passives and the four skew points, where every row without a list of
 corners now runs, and the residue bench runs at two more points. The
-comparator of wide units has 49 devices where it had 172. In the first run
-below a comparator bench run took 15.0 s and an offset run 9.7 s on average,
-against 57.6 s and 11.2 s in the sign-off run of the crossings issue. The first run came to 61.2 minutes, past CI's hour. With KLU,
-``options = "klu"`` under [spice] in both configurations, the second came to
+comparator of wide units has 49 devices where it had 172. In the run of
+commit d0ca2f7 a comparator bench run took 15.0 s and an offset run 9.7 s on
+average, against 57.6 s and 11.2 s in the sign-off run of the crossings
+issue. That run came to 61.2 minutes, past CI's hour. With KLU,
+``options = "klu"`` under [spice] in both configurations, the next came to
 41.3 minutes. A residue run at tt took 170 s with KLU and 225 s without on
 one core each, 1.32 times faster, and ``signoff sim signoff/neuron.toml``
-with every bench at tt gave every row's figure within 3.1e-6 of the first
-run at tt, the largest change that of chain (0.0018857 against 0.0018826),
-and offset within 4.1e-7 over its 30 samples.
+with every bench at tt gave every row's figure within 3.1e-6 of the run
+without KLU at tt, the largest change that of chain (0.0018857 against
+0.0018826), and offset within 4.1e-7 over its 30 samples. The short forms
+below and the three offset sweeps of the comparator brought the run to
+23.3 minutes.
 
-Each bench's share below is the sum over its runs of the time from the
-writing of the run's deck to the last line of its log, in the KLU run.
-signoff runs two at a time, so the sum, 3320.9 s, is about twice the
-1692 s of the spec check.
+Each bench's time below is the sum over its runs of the time from the
+writing of the run's deck to the last line of its log. signoff runs two at
+a time, so in the run of commit 2774079 the sum, 2056.1 s, is 1.97 times the
+1045 s of the spec check. The share is that of the run of commit 2774079.
 
-.. list-table:: Bench shares of the neuron run with KLU
+.. list-table:: Bench times of the neuron's sign-off, runs of commits dd8ecdf and 2774079
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Time (s)
+     - dd8ecdf (s)
+     - 2774079 (s)
      - Share
-   * - offset
-     - 123
-     - 655.6
-     - 19.7 %
    * - residue
      - 9
      - 649.7
-     - 19.6 %
-   * - window
-     - 4
-     - 456.5
-     - 13.7 %
+     - 543.0
+     - 26.4 %
+   * - offset
+     - 123
+     - 655.6
+     - 456.2
+     - 22.2 %
    * - droop
      - 2
      - 338.4
-     - 10.2 %
+     - 204.0
+     - 9.9 %
    * - chain
      - 4
      - 278.0
-     - 8.4 %
-   * - race
-     - 11
-     - 189.6
-     - 5.7 %
-   * - late_edge
-     - 11
-     - 162.1
-     - 4.9 %
+     - 167.5
+     - 8.1 %
    * - comparator
      - 14
      - 151.4
-     - 4.6 %
-   * - comparator_offset
-     - 30
-     - 103.8
-     - 3.1 %
+     - 120.8
+     - 5.9 %
+   * - late_edge
+     - 11
+     - 162.1
+     - 89.6
+     - 4.4 %
+   * - window
+     - 4
+     - 456.5
+     - 87.5
+     - 4.3 %
    * - fullscale
      - 11
      - 76.8
-     - 2.3 %
-   * - supply
+     - 64.8
+     - 3.2 %
+   * - comparator_offset
+     - 30
+     - 103.8
+     - 61.0
+     - 3.0 %
+   * - race
      - 11
-     - 65.4
-     - 2.0 %
+     - 189.6
+     - 51.8
+     - 2.5 %
    * - two_edges
      - 11
      - 60.7
-     - 1.8 %
+     - 49.4
+     - 2.4 %
    * - synapse_current
      - 11
      - 42.1
-     - 1.3 %
+     - 41.2
+     - 2.0 %
+   * - supply
+     - 11
+     - 65.4
+     - 37.1
+     - 1.8 %
    * - reset
      - 11
      - 36.1
-     - 1.1 %
+     - 35.2
+     - 1.7 %
    * - cap_leakage
      - 7
      - 31.4
-     - 0.9 %
+     - 27.0
+     - 1.3 %
    * - integrator_reset
      - 14
      - 10.1
-     - 0.3 %
+     - 9.1
+     - 0.4 %
    * - write
      - 3
      - 8.5
-     - 0.3 %
+     - 7.2
+     - 0.4 %
+   * - hold_low
+     - 2
+     - 1.4
+     - 1.2
+     - 0.1 %
    * - hold_high
      - 2
      - 1.9
+     - 1.2
      - 0.1 %
    * - hold
      - 2
      - 1.4
-     - 0.0 %
-   * - hold_low
-     - 2
-     - 1.4
-     - 0.0 %
+     - 1.2
+     - 0.1 %
 
-The benches have not been shortened, and the noise, jitter and sigmoid
-benches and every row on the extracted top are still to come. The run-cost
-issue takes the bench steps, the short forms and the budget of the final
-run from here.
+Short forms
+~~~~~~~~~~~
+
+The run-cost issue set each bench's maximum step against its longer form.
+Each pair below is two study runs of one sign-off deck of ``signoff sim
+signoff/neuron.toml BENCH --corner tt --samples 0 -j 1``, run again by hand
+with signoff's .spiceinit, ``rusage`` added and only the ``.tran`` line
+changed, on one core each while other work used the machine. offset was
+compared on its deck of ff_hot, mismatch sample 2. droop reads a few
+microvolts at tt, so its figure is that of the sign-off runs at ss_hot.
+
+.. list-table:: Maximum steps against the longer forms
+   :header-rows: 1
+
+   * - Bench
+     - Step before
+     - Step now
+     - Figure before
+     - Figure now
+     - CPU before (s)
+     - CPU now (s)
+   * - offset
+     - 50 ns
+     - 200 ns
+     - dout 0.0040728
+     - 0.0040729
+     - 4.2
+     - 3.5
+   * - fullscale
+     - 50 ns
+     - 200 ns
+     - cap_swing 0.65224 V, dout_fs 0.9999994
+     - 0.65189 V, 0.9999994
+     - 7.4
+     - 6.3
+   * - supply
+     - 50 ns
+     - 200 ns
+     - idd_ua 11.7685
+     - 11.7685
+     - 5.7
+     - 3.8
+   * - droop
+     - 200 ns
+     - 500 ns
+     - droop_mv 1.1852 at ss_hot
+     - 1.1852 at ss_hot
+     - 121.8
+     - 99.1
+   * - window
+     - 2 ns
+     - 10 ns
+     - window_error_ns 6.99
+     - 7.21
+     - 126.8
+     - 24.6
+   * - race
+     - 5 ns
+     - 20 ns
+     - wrong_signs 0
+     - 0
+     - 11.9
+     - 5.1
+   * - late_edge
+     - 10 ns
+     - 20 ns
+     - misses 0
+     - 0
+     - 10.2
+     - 9.0
+
+Single windows of the window bench move by a few nanoseconds from step to
+step without a trend, window2_ns reading 993.0, 990.3, 999.5, 997.0 and
+997.4 ns at 2, 5, 10, 20 and 50 ns, so 10 ns is the step that keeps
+window_error_ns within 0.3 ns of the 2 ns run. Its tests take the reading of
+a stand-in's ideal edge within a quarter of the bench's step. droop at 1 µs
+took 143.8 s at ss_hot against 130.4 s at 500 ns, more points of the clock
+edges outweighing fewer between them, and late_edge at 50 ns took 9.1 s
+against 7.7 s at 20 ns, so neither goes further.
+
+Three benches keep their steps. residue and chain at 100 ns ran 1.4 times
+faster at tt (42.9 s against 60.9 s, and 34.3 s against 47.6 s), with
+synapse_dout 0.2991 to 0.3042 against 0.3014 to 0.3086 and chain's error
+0.0038 against 0.0019, but at ff_cold the sign latch flipped (Sign latch and
+the integration method). comparator at 2 ns took 5.6 s against 8.4 s,
+with delay_ns 77.89 ns against 77.15 ns, but a stand-in comparator of
+121 ns then read 121.58 ns in its test, past the 0.5 ns that the test of a
+delay just past the limit allows.
+
+comparator_offset is a dc sweep, and under signoff's HSPICE compatibility
+each of its points is a new operating point. It now sweeps 50 mV in steps
+of 2 mV, then ±2 mV around that crossing in steps of 0.1 mV, then ±0.1 mV
+around the second crossing in steps of 10 µV, 88 points where the two
+sweeps of 0.5 mV and 10 µV ran 202. Over its 30 samples at tt,
+``signoff sim signoff/neuron.toml comparator_offset --corner tt --samples 30``
+read a sigma of 0.5889 mV, as the two sweeps did, in 48.4 s of runs, where
+the two sweeps took 96.2 s in a sign-off run of the working tree on four
+cores.
+
+Budget of the final run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The final run signs off every cell laid out, the neuron's top among them,
+with the noise, jitter and sigmoid benches added. The table prices it from
+the run of commit 2774079. A bench on a cell that is laid out today (hold,
+hold_low and hold_high, reset, window, race) keeps its time. Every other
+bench runs on schematics today and is priced at the cost of extraction, for
+which two factors are given. The plan measured 1.8 for window at its former
+2 ns step without junction areas on the schematic. At the steps of this
+issue, extracted against schematic at tt, paired runs gave 1.28 for hold,
+1.25 for reset, 1.36 for window and 1.25 for race (farm-bench, median of
+three, KLU on), so 1.36 is the largest factor measured on a laid-out cell
+today.
+
+The new benches are priced from study decks of the schematic neuron at tt.
+jitter is 21 periods at a noise step and maximum step of 125 ns, with the
+trnoise source on VMID and the trrandom current on IW, 91.5 s a run (82.6 s
+at 170 ns). sigmoid is 21 periods at each of three VREF levels at four
+corners, priced at residue's cost of a period at 50 ns in this run, 3.02 s.
+The noise bench's static case is a transient of 1,000 samples at the noise
+step (18.2 s) and a .noise analysis (2.2 s) for the comparator, and as much
+again for W, at four corners. The physical checks of the three laid-out
+cells took about 15 s for 122 transistors, and those of every cell with the
+top, about 1,300 transistors with the schematic neuron's 661, are priced at
+150 s. The fault copies are priced at their share of the 219 s of this run,
+the two on fullscale at the factor. The packing is the measured 1.97 busy
+cores of the spec check.
+
+.. list-table:: Budget of the final ``.ci/run`` on two cores
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Now (s)
+     - Priced at 1.36 (s)
+     - Priced at 1.8 (s)
+   * - packages, build, ring check and tests, wall
+     - 607 tests
+     - 124
+     - 124
+     - 124
+   * - physical checks of every cell and the top, wall
+     - 3 cells
+     - 15
+     - 150
+     - 150
+   * - benches on laid-out cells, CPU
+     - 30
+     - 178
+     - 178
+     - 178
+   * - benches on schematics, CPU
+     - 263
+     - 1878
+     - 2554
+     - 3380
+   * - jitter at four corners, CPU
+     - 4
+     - not built
+     - 498
+     - 659
+   * - sigmoid at three VREF levels and four corners, CPU
+     - 12
+     - not built
+     - 1034
+     - 1368
+   * - noise static case at four corners, CPU
+     - 4
+     - not built
+     - 223
+     - 295
+   * - benches at 1.97 busy cores, wall
+     -
+     - 1045
+     - 2277
+     - 2985
+   * - fault copies, wall
+     - 6
+     - 219
+     - 255
+     - 298
+   * - primitives, wall
+     -
+     - 11
+     - 11
+     - 11
+   * - whole run, wall
+     -
+     - 1400
+     - 2817 (47.0 min)
+     - 3568 (59.5 min)
+
+At the factor measured on today's laid-out cells the final run comes to
+47.0 minutes, inside the 50 of the plan. At the plan's 1.8 it comes to 59.5
+minutes, and the next lever is the sign latch. residue, chain and sigmoid
+read periods whose output edge comes mid-phase and keep a 50 ns step only
+because the latch flipped at 100 ns (Sign latch and the integration method).
+At 100 ns residue ran 1.42 times and chain 1.39 times faster at tt. With a
+latch that holds there, those three benches save 433 CPU seconds today, and
+the final run comes to 52.9 minutes at 1.8 and 42.0 at 1.36. At 1.8 one
+more lever would still be needed, and none is measured yet.
+
+The budget leaves some things out. The jitter bench has mid-phase output
+edges too, so it may need a 50 ns step as well, and then costs more than the
+91.5 s priced. ngspice 45 refuses .noise with KLU, so the noise bench will
+have to set the sparse solver for its .noise analysis. The W half of the
+static case is priced as a static write with 1,000 samples of its trrandom
+current, as the comparator's half is, and not as 1,000 clock periods, which
+would cost about 4,400 s. The fault copies on the extracted top are the six
+of today, and faults added with the layout are not priced.
 
 The figures of this page that name the sign-off run come from the neuron
-run of commit dd8ecdf in this table, and the leakage figures of
-doc/library.rst from the primitives run of the same commit, which read them
-as the run before the schematic junctions issue did, since the gates are
-extracted.
+run of commit 2774079 in the first table of this section. The leakage
+figures of doc/library.rst come from the primitives run of commit dd8ecdf,
+which read them as the run before the schematic junctions issue did, since
+the gates are extracted, and the primitives' benches have not changed since.
