@@ -3378,8 +3378,10 @@ microvolts at tt, so its figure is that of the sign-off runs at ss_hot.
 Single windows of the window bench move by a few nanoseconds from step to
 step without a trend, window2_ns reading 993.0, 990.3, 999.5, 997.0 and
 997.4 ns at 2, 5, 10, 20 and 50 ns, so 10 ns is the step that keeps
-window_error_ns within 0.3 ns of the 2 ns run. Its tests take the reading of
-a stand-in's ideal edge within a quarter of the bench's step. droop at 1 µs
+window_error_ns within 0.3 ns of the 2 ns run. At 10 ns a test whose
+stand-in reset_pulse ends its pulse without a time point reads open_ns
+9848.13 ns against 9850 ± 1 ns, so tests/test_timing_benches.py keeps its
+three cases as expected failures, a listed miss. droop at 1 µs
 took 143.8 s at ss_hot against 130.4 s at 500 ns, more points of the clock
 edges outweighing fewer between them, and late_edge at 50 ns took 9.1 s
 against 7.7 s at 20 ns, so neither goes further.

@@ -74,15 +74,15 @@ def test_window_error_is_the_largest_in_either_order(tmp_path, first, second):
 
 
 # With a 150 ns reset the falling edge leaves 9.85 us after the reset, which
-# caps the 9.9 us cases. The end of the stand-in's pulse sets no time point,
-# so it reads within a quarter of the bench's step.
+# caps the 9.9 us cases. A listed miss: the end of the stand-in's pulse sets
+# no time point, and at the bench's 10 ns step open_ns reads 9848.13 ns.
+@pytest.mark.xfail(strict=True, reason="miss: at a 10 ns step the stand-in's reset end reads 1.9 ns early")
 @pytest.mark.parametrize("capped, error", [(9.85e-6, 0.0), (9.9e-6, 50.0), (9.8e-6, 50.0)])
 def test_late_input_is_judged_against_the_window_left_after_the_reset(tmp_path, capped, error):
     windows = [capped if tin == 9.9e-6 else tin for tin in exact_windows()]
     output = run(tmp_path, window_deck(windows, delay="150n"))
-    resolution = WINDOW["step"] / 4 * 1e9
-    assert figure(output, "open_ns") == pytest.approx(9850, abs=resolution)
-    assert figure(output, "window_error_ns") == pytest.approx(error, abs=resolution)
+    assert figure(output, "open_ns") == pytest.approx(9850, abs=1)
+    assert figure(output, "window_error_ns") == pytest.approx(error, abs=1)
 
 
 def test_window_without_an_output_fails(tmp_path):
