@@ -193,9 +193,9 @@ def test_command_fails_loudly_on_a_bad_file(tmp_path, writer, reason):
     bad = writer(tmp_path)
     for order in ((clean, bad), (bad, clean)):
         done = run(*order)
-        assert done.returncode == 1
+        assert done.returncode == 1, done.stdout + done.stderr
         lines = done.stdout.splitlines()
-        assert len(lines) == 2
+        assert len(lines) == 2, done.stdout + done.stderr
         assert f"{bad} FAIL: {reason}" in "\n".join(lines)
         assert "clean_nfet_row pass rings=1" in "\n".join(lines)
 
