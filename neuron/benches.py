@@ -267,9 +267,9 @@ def sign_points(periods, first, edge):
 
 
 # At 100 ns the sign latch flipped in the periods whose output edge comes
-# mid-phase (Sign latch and the integration method), so the benches that
-# read such periods step at 50 ns, and those whose edges follow the clock at
-# 200 ns.
+# mid-phase (Sign latch and the integration method), so residue and chain,
+# which read such periods, step at 50 ns, and offset, fullscale and supply,
+# whose edges follow the clock, at 200 ns.
 NEURON_STEP = 50e-9
 CLOCKED_STEP = 200e-9
 

@@ -5,15 +5,13 @@
 * than the trapezoidal rule here.
 .option method=gear
 {%- endmacro %}
-{% macro start(instances) %}
+{% macro start(name) %}
 * CAP floats while the clock is low, so the operating point would leave it
 * wherever the leakage of its switches balances, and the comparator, the sign
-* latch and OUT with it. Each neuron starts with CAP at VMID, where a period
+* latch and OUT with it. The neuron starts with CAP at VMID, where a period
 * leaves it.
-{% for name in instances %}
 .ic v({{ name | lower }}.cap)={vdd/2}
-{% endfor %}
-{%- endmacro %}
+{% endmacro %}
 {% macro supplies(ibias, iw) %}
 Vdd vdd 0 {vdd}
 Vss vss 0 0

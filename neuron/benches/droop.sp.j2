@@ -17,7 +17,7 @@ neuron droop bench, every held weight over 1 ms of clocking with the weight line
 
 {{ clocked.integration() }}
 
-{{ clocked.start(["Xneuron"]) }}
+{{ clocked.start("Xneuron") }}
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

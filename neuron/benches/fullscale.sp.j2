@@ -13,7 +13,7 @@ neuron full-scale bench, Dout of one period at Din = +1 and one at Din = -1 and 
 
 {{ clocked.integration() }}
 
-{{ clocked.start(["Xneuron"]) }}
+{{ clocked.start("Xneuron") }}
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

@@ -10,7 +10,7 @@ neuron offset bench, Dout of one period with every input at Din = 0 and every we
 
 {{ clocked.integration() }}
 
-{{ clocked.start(["Xneuron"]) }}
+{{ clocked.start("Xneuron") }}
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}

@@ -10,7 +10,7 @@ neuron supply bench, the mean current from VDD over one period at Din = +1 with 
 
 {{ clocked.integration() }}
 
-{{ clocked.start(["Xneuron"]) }}
+{{ clocked.start("Xneuron") }}
 {{ clocked.supplies(ibias, iw) }}
 {{ clocked.clock("Vclk", "clk", first, edge) }}
 {{ clocked.stimulus(bench) }}
