@@ -14,7 +14,7 @@ DEFAULTS = {
     "inverter_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
     "line_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
     "line_p": {"model": "pfet_01v8", "w": 0.42, "l": 0.35},
-    "cap_n": {"model": "nfet_01v8", "w": 0.55, "l": 0.5},
+    "cap_n": {"model": "nfet_01v8", "w": 0.55, "l": 1.0},
     "mid_n": {"model": "nfet_01v8", "w": 0.42, "l": 0.15},
     "leak_p": {"model": "pfet_01v8", "w": 0.42, "l": 2.0},
     "capacitor": {"model": "cap_mim_m3_1", "w": 22.2, "l": 22.2},
@@ -72,7 +72,7 @@ class WeightHold:
         prow = [("dummy_p_left", dummy_p, "VDD", "VDD", "VDD"),
                 ("inverter_p", s["inverter_p"], "VDD", "SELB", "SEL"),
                 ("line_p", s["line_p"], "MID", "LINE", "SELB"),
-                ("leak_p", s["leak_p"], "VDD", "W", "VDD"),
+                ("leak_p", s["leak_p"], "VMID", "W", "VMID"),
                 ("dummy_p_right", dummy_p, "VDD", "VDD", "VDD")]
 
         placed = []
@@ -82,11 +82,12 @@ class WeightHold:
 
         # tracks on met2, gates above and drains and sources below
         gate_top = max(device.terminal("gate").y2 for device, *_ in placed)
-        above = {"SEL": snap(gate_top + 0.5), "SELB_HIGH": snap(gate_top + 0.5 + TRACK_PITCH)}
+        above = {net: snap(gate_top + 0.5 + index * TRACK_PITCH)
+                 for index, net in enumerate(["SEL", "SELB_HIGH", "VMID_HIGH"])}
         below = {net: snap(-0.6 - index * TRACK_PITCH)
                  for index, net in enumerate(["MID", "LINE", "SELB", "VMID", "W"])}
         inner_y1 = snap(below["W"] - 0.75)
-        inner_y2 = snap(above["SELB_HIGH"] + 0.75)
+        inner_y2 = snap(above["VMID_HIGH"] + 0.75)
 
         nring = GuardRing("ptap", Box(-1.0, inner_y1, nring_inner_x2, inner_y2), "VSS", RING).draw(lay)
         pring = GuardRing("ntap",
@@ -112,7 +113,7 @@ class WeightHold:
             if gate == supply:
                 lay.wire("m1", x, terminal.y1, x, ring.inner.y2, STUB)
                 continue
-            track = "SEL" if gate == "SEL" else "SELB_HIGH"
+            track = gate if gate == "SEL" else f"{gate}_HIGH"
             y = above[track]
             lay.wire("m1", x, terminal.y1, x, y, STUB)
             lay.via1(x, y)
@@ -127,11 +128,19 @@ class WeightHold:
         reach["SELB"].append(jumper)
         reach["SELB_HIGH"].append(jumper)
 
+        # VMID jumper between leak_p and the right dummy
+        leak, neighbour = placed[-2][0], placed[-1][0]
+        jumper = snap((leak.terminal("right").cx + neighbour.terminal("left").cx) / 2)
+        lay.wire("m1", jumper, below["VMID"], jumper, above["VMID_HIGH"], STUB)
+        lay.via1(jumper, below["VMID"])
+        lay.via1(jumper, above["VMID_HIGH"])
+        reach["VMID_HIGH"].append(jumper)
+
         port_x = snap(pring.outer.x2 + 1.5)
         tracks = dict(below, **above)
         for net in ("SEL", "LINE", "VMID"):
             lay.wire("m2", nring.inner.x1 + 0.3, tracks[net], port_x, tracks[net], TRACK_WIDTH)
-        for net in ("MID", "SELB", "SELB_HIGH", "W"):
+        for net in ("MID", "SELB", "SELB_HIGH", "VMID_HIGH", "W"):
             xs = reach[net]
             lay.wire("m2", min(xs) - 0.16, tracks[net], max(xs) + 0.16, tracks[net], TRACK_WIDTH)
 

@@ -176,7 +176,7 @@ def test_weight_hold_builds_with_port_labels(tmp_path):
 def test_predicted_terminals_and_plates_match_the_generators(tmp_path):
     layout = Layout("probe")
     devices = [
-        layout.mosfet("n1", "nfet_01v8", 0.55, 0.5, 0, 0),
+        layout.mosfet("n1", "nfet_01v8", 0.55, 1.0, 0, 0),
         layout.mosfet("p1", "pfet_01v8", 0.42, 2.0, 6, 0),
         layout.mosfet("n2", "nfet_01v8_lvt", 1.0, 0.15, 12, 0),
     ]

@@ -39,7 +39,8 @@ def test_weight_hold_netlist():
     text = WeightHold().netlist()
     assert ".subckt weight_hold LINE W SEL VMID VDD VSS" in text
     assert "XNMID MID SELB VMID VSS sky130_fd_pr__nfet_01v8" in text
-    assert "XNCAP MID SEL W VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5" in text
+    assert "XNCAP MID SEL W VSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.0" in text
+    assert "XPLEAK W VMID VMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0" in text
     assert "XCW W VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2" in text
     assert " m=" not in text
 
