@@ -3,8 +3,12 @@ from pathlib import Path
 from aarcell import render
 from aarcell.templates import spice_number, write_deck
 from neuron.comparator import DEFAULTS as COMPARATOR_SIZES
+from neuron.weight_line import DEFAULTS as WEIGHT_LINE
 
 TEMPLATES = Path(__file__).parent / "benches"
+
+# IW that writes the full-scale synapse current of 40 nA
+FULL_WEIGHT = WEIGHT_LINE["units"] * 40e-9
 
 HOLD_WRITE = 1e-6
 HOLD_OPEN = 10e-6
@@ -65,7 +69,7 @@ CAP_LEAKAGE = {
     "edge": 1e-9,
     "ramp": 100e-9,
     "ibias": 1e-6,
-    "iw": 400e-9,
+    "iw": FULL_WEIGHT,
     "synapses": 4,
     "swing": 0.5,
     "open": 1e-6,
@@ -188,8 +192,8 @@ WRITE = {
     "edge": 10e-9,
     "open_lead": 20e-9,
     "settle": 1e-6,
-    "cases": [{"start": 0.0, "final": 400e-9, "from_vss": True},
-              {"start": 400e-9, "final": 40e-9, "from_vss": False}],
+    "cases": [{"start": 0.0, "final": FULL_WEIGHT, "from_vss": True},
+              {"start": FULL_WEIGHT, "final": FULL_WEIGHT / 10, "from_vss": False}],
 }
 
 
@@ -215,7 +219,7 @@ TWO_EDGES = {
     "open_lead": 1e-6,
     "count_lead": 500e-9,
     "settle": 1e-6,
-    "iw": 400e-9,
+    "iw": FULL_WEIGHT,
     "switch_load": SWITCH_LOAD,
     "cases": two_edge_cases(),
 }
@@ -226,7 +230,7 @@ SYNAPSE_CURRENT = {
     "open_lead": 1e-6,
     "count_lead": 500e-9,
     "settle": 1e-6,
-    "iw": 400e-9,
+    "iw": FULL_WEIGHT,
     "ibias": 1e-6,
     "switch_load": SWITCH_LOAD,
 }
@@ -281,7 +285,7 @@ def neuron_bench(periods, step, wsigns=None, first=2e-6, open_lead=1e-6, **extra
     signs = [sign_points([period[k] for period in wsigns], first, edge) for k in range(4)]
     select = [("0", "{vdd}"), (spice_number(first - open_lead - edge), "{vdd}"),
               (spice_number(first - open_lead), "0")]
-    return dict({"step": step, "edge": edge, "ibias": 1e-6, "iw": 400e-9, "first": first, "open_lead": open_lead,
+    return dict({"step": step, "edge": edge, "ibias": 1e-6, "iw": FULL_WEIGHT, "first": first, "open_lead": open_lead,
                  "periods": periods, "wsigns": wsigns, "inputs": inputs, "signs": signs, "select": select,
                  "stop": clock_time(first, len(periods), step)}, **extra)
 

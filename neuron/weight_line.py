@@ -9,10 +9,10 @@ TEMPLATES = Path(__file__).parent / "templates"
 
 PORTS = ["IW", "VSS"]
 
-# ten devices of MN1's size, so IW of 400 nA writes the weight of 40 nA
+# twelve devices of MN1's size, so IW of 480 nA writes the weight of 40 nA
 DEFAULTS = {
     "diode": dict(SYNAPSE["sink"]),
-    "units": 10,
+    "units": 12,
 }
 
 

@@ -98,7 +98,7 @@ def test_deck_ties_vref_to_vmid_and_opens_the_weights_before_the_first_edge(name
     found = dict(zip(PORTS, connected))
     assert cell == "neuron" and len(connected) == len(PORTS)
     assert found["VREF"] == found["VMID"] == "vmid"
-    assert found["IW"] == "iw" and "\nIweight vdd iw 400n\n" in text
+    assert found["IW"] == "iw" and "\nIweight vdd iw 480n\n" in text
     assert {found[f"WSEL{k}"] for k in range(1, 5)} == {"sel"}
     assert "\nVclk clk 0 PULSE(0 {vdd} {2u - 500p} 1n 1n {tclk/2 - 1n} {tclk})\n" in text
 
@@ -242,8 +242,8 @@ def test_inverted_output_reads_negative(tmp_path):
 
 
 def test_supply_just_past_the_limit(tmp_path):
-    # 1.4 uA of bias and weight current, 3.7 uA steady and 20 uA more over the high phase
-    output = bench(tmp_path, "supply", [1], drawn=3.7e-6, pulse=20e-6)
+    # 1.48 uA of bias and weight current, 3.62 uA steady and 20 uA more over the high phase
+    output = bench(tmp_path, "supply", [1], drawn=3.62e-6, pulse=20e-6)
     assert figure(output, "idd_ua") == pytest.approx(15.1, abs=0.002)
     assert figure(output, "dout1") == pytest.approx(1, abs=0.01)
 
@@ -360,7 +360,7 @@ def test_chain_deck_drives_the_second_neuron_from_the_first():
     assert "* maximum step 50ns, 4 periods of {tclk} of the first neuron from the rising edge at 2us,\n" in text
     assert "\n.tran 50n {2u + 4.5*tclk + 50n} 0 50n\n" in text
     assert "\nVclk_second clk_second 0 PULSE({vdd} 0 {2u - 500p} 1n 1n {tclk/2 - 1n} {tclk})\n" in text
-    assert "\nIweight_second vdd iw_second 400n\n" in text
+    assert "\nIweight_second vdd iw_second 480n\n" in text
     first = dict(zip(PORTS, instance(text, "Xfirst")[0]))
     second = dict(zip(PORTS, instance(text, "Xsecond")[0]))
     assert second["IN1"] == first["OUT"] == "out"

@@ -36,7 +36,7 @@ CELLS = {
                 "Xsynapse in wsign sel line clk clkd cap vmid vdd vss synapse", "xsynapse.w"),
     "weight_line": (lambda: WeightLine().netlist(), "Xweight_line line vss weight_line", "line"),
     "neuron": (lambda: Neuron().netlist(),
-               "Ineuron_line vdd neuron_line 400n\nIneuron_bias vdd neuron_bias 1u\n"
+               "Ineuron_line vdd neuron_line 480n\nIneuron_bias vdd neuron_bias 1u\n"
                "Xneuron in in in in wsign wsign wsign wsign sel sel sel sel neuron_line neuron_bias clk neuron_out "
                "vmid vmid vdd vss neuron", "xneuron.sign"),
 }
@@ -52,7 +52,7 @@ Vwsign wsign 0 0
 Vsel sel 0 1.8
 Vcomparator comp_input 0 0.95
 Ibias vdd ibias 1u
-Iline vdd line 400n
+Iline vdd line 480n
 """
 
 

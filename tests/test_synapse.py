@@ -28,14 +28,14 @@ Rrstb RSTB VSS 1meg
 .ends
 """
 
-# 1 Mohm turns IW of 400 nA into 0.4 V on the line
+# 1 Mohm turns IW of 480 nA into 0.48 V on the line
 LINE_STAND_IN = """
 .subckt weight_line IW VSS
 Rline IW VSS 1meg
 .ends
 """
 
-# sources 0.1 uS times the line voltage into CAP, 40 nA at IW = 400 nA
+# sources 0.1 uS times the line voltage into CAP, 48 nA at IW = 480 nA
 WRITE_SYNAPSE = """
 .subckt synapse IN WSIGN SEL LINE CLK CLKD CAP VMID VDD VSS
 Gsource VDD CAP LINE VSS 1e-7
@@ -102,12 +102,12 @@ def test_synapse_refuses_an_unknown_parameter():
         Synapse(feedback={"l": 1.0})
 
 
-def test_weight_line_is_ten_instances_of_mn1():
+def test_weight_line_is_twelve_instances_of_mn1():
     text = WeightLine().netlist()
     devices = [line for line in text.splitlines() if line.startswith("XDIODE")]
     sink = DEFAULTS["sink"]
-    assert len(devices) == 10
-    assert len({line.split()[0] for line in devices}) == 10
+    assert len(devices) == 12
+    assert len({line.split()[0] for line in devices}) == 12
     for line in devices:
         assert line.split()[1:] == ["IW", "IW", "VSS", "VSS", f"sky130_fd_pr__{sink['model']}",
                                     f"w={sink['w']}", f"l={sink['l']}",
@@ -142,30 +142,30 @@ def test_write_deck_states_its_step_and_cases():
     text = deck("write")
     assert "maximum step 50ns, one period of {tclk} from the low phase" in text
     assert ".tran 50n {tclk} 0 50n" in text
-    assert "Iwritten1 vdd written1 PWL(0 0 10n 400n)" in text
+    assert "Iwritten1 vdd written1 PWL(0 0 10n 480n)" in text
     assert "Sclear1 written1 vss clear vss clear_switch" in text
-    assert "Iwritten2 vdd written2 PWL(0 400n 10n 40n)" in text
+    assert "Iwritten2 vdd written2 PWL(0 480n 10n 48n)" in text
     assert "Sclear2" not in text
     synapses = [line for line in text.splitlines() if line.startswith("X") and line.endswith(" synapse")]
     assert len(synapses) == 4 and all(" sel " in line for line in synapses)
 
 
 def test_write_error_is_zero_for_equal_currents(tmp_path):
-    output = run(tmp_path, write_deck(["400n", "40n"]))
-    assert figure(output, "written1_na") == pytest.approx(40, rel=1e-4)
-    assert figure(output, "written2_na") == pytest.approx(4, rel=1e-4)
+    output = run(tmp_path, write_deck(["480n", "48n"]))
+    assert figure(output, "written1_na") == pytest.approx(48, rel=1e-4)
+    assert figure(output, "written2_na") == pytest.approx(4.8, rel=1e-4)
     assert figure(output, "write_error_pct") == pytest.approx(0, abs=1e-4)
 
 
-# 396 nA against 400 nA reads 1.0101 %, just past the limit of 1 %
-@pytest.mark.parametrize("held", [["396n", "39.8n"], ["398n", "39.6n"]])
+# 480 nA against 475.2 nA reads 1.0101 %, just past the limit of 1 %
+@pytest.mark.parametrize("held", [["475.2n", "47.76n"], ["477.6n", "47.52n"]])
 def test_write_error_is_the_larger_case_in_either_order(tmp_path, held):
     output = run(tmp_path, write_deck(held))
     assert figure(output, "write_error_pct") == pytest.approx(100 / 99, rel=1e-4)
 
 
 def test_write_without_a_reference_current_fails(tmp_path):
-    text = write_deck(["400n", "40n"]).replace("Vheld2 held_cap2 0", "Rheld2 held_cap2 0 1k\n*")
+    text = write_deck(["480n", "48n"]).replace("Vheld2 held_cap2 0", "Rheld2 held_cap2 0 1k\n*")
     assert not printed(run(tmp_path, text), "write_error_pct")
 
 
@@ -314,7 +314,7 @@ def library(*netlists):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_sink_current_is_mn1_alone_at_the_bench_weight(tmp_path, corner):
-    # the real synapse, weight line and weight hold sink at IW = 400 nA; the
+    # the real synapse, weight line and weight hold sink at IW = 480 nA; the
     # source synapse and the feedback are stand-ins
     text = deck("synapse_current")
     text = replace_line(text, "Xsource ", "Isource 0 source_cap 40n")
