@@ -28,8 +28,8 @@ LIBRARY := $(filter-out aarcell/ring_check.py,$(wildcard aarcell/*.py aarcell/te
 # the crossings of the specification's ranges, corners of signoff/crossings.toml
 CROSSING_POINTS := ss_cold_1v62 ss_cold_1v98 tt_cold_1v62 fs_cold_1v62 ff_hot_1v62 ss_hot_passives ff_cold_passives \
 	sf_hot_1v62 sf_hot_1v98 fs_hot_1v62 fs_hot_1v98
-CROSSING_BENCHES := hold reset race window integrator_reset comparator late_edge synapse_current write two_edges cap_leakage \
-	offset fullscale supply residue
+CROSSING_BENCHES := hold hold_low hold_high reset race window integrator_reset comparator late_edge synapse_current write \
+	two_edges cap_leakage offset fullscale supply residue chain droop
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_POINTS:%=build/crossings/$(bench)/%.txt))
 
 .PHONY: all signoff test rings clean crossings
