@@ -272,9 +272,11 @@ def sign_points(periods, first, edge):
 
 # At 100 ns the sign latch flipped in the periods whose output edge comes
 # mid-phase (Sign latch and the integration method), so residue and chain,
-# which read such periods, step at 50 ns, and offset, fullscale and supply,
-# whose edges follow the clock, at 200 ns.
+# which read such periods, step at 50 ns or less, and offset, fullscale and
+# supply, whose edges follow the clock, at 200 ns. At 50 ns it flipped in the
+# second neuron of chain at ss, 1.62 V, -40 C, and chain steps at 20 ns.
 NEURON_STEP = 50e-9
+CHAIN_STEP = 20e-9
 CLOCKED_STEP = 200e-9
 
 
@@ -330,8 +332,8 @@ CHAIN_DRIVE = 0.41
 
 def chain_bench():
     drives = [PLUS, (1, CHAIN_DRIVE), MINUS, (-1, CHAIN_DRIVE)]
-    bench = neuron_bench([[drive] * 4 for drive in drives], NEURON_STEP)
-    second = neuron_bench([[ZERO] * 4 for _ in drives], NEURON_STEP)
+    bench = neuron_bench([[drive] * 4 for drive in drives], CHAIN_STEP)
+    second = neuron_bench([[ZERO] * 4 for _ in drives], CHAIN_STEP)
     edge = bench["edge"]
     # IN1 of the second neuron is OUT of the first
     zero = input_points([ZERO] * len(drives), bench["first"], edge, phase=0.5)
