@@ -274,9 +274,9 @@ def sign_points(periods, first, edge):
 # mid-phase (Sign latch and the integration method), so residue and chain,
 # which read such periods, step at 50 ns or less, and offset, fullscale and
 # supply, whose edges follow the clock, at 200 ns. At 50 ns it flipped in the
-# second neuron of chain at ss, 1.62 V, -40 C, and chain steps at 20 ns.
+# second neuron of chain at ss, 1.62 V, -40 C, and chain steps at 30 ns.
 NEURON_STEP = 50e-9
-CHAIN_STEP = 20e-9
+CHAIN_STEP = 30e-9
 CLOCKED_STEP = 200e-9
 
 

@@ -357,8 +357,8 @@ def test_residue_missing_its_last_period_prints_no_synapse_dout(tmp_path):
 
 def test_chain_deck_drives_the_second_neuron_from_the_first():
     text = deck("chain")
-    assert "* maximum step 20ns, 4 periods of {tclk} of the first neuron from the rising edge at 2us,\n" in text
-    assert "\n.tran 20n {2u + 4.5*tclk + 20n} 0 20n\n" in text
+    assert "* maximum step 30ns, 4 periods of {tclk} of the first neuron from the rising edge at 2us,\n" in text
+    assert "\n.tran 30n {2u + 4.5*tclk + 30n} 0 30n\n" in text
     assert "\nVclk_second clk_second 0 PULSE({vdd} 0 {2u - 500p} 1n 1n {tclk/2 - 1n} {tclk})\n" in text
     assert "\nIweight_second vdd iw_second 480n\n" in text
     first = dict(zip(PORTS, instance(text, "Xfirst")[0]))
