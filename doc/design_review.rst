@@ -8,7 +8,8 @@ D11 to D14 from the review of the schematic-first order, D15 to D21 from
 the review after the analog cells and D22 to D29 from the review after the
 crossings. Steps refer to "Order of work" in the neuron architecture, and
 the status is the one after junction areas were given to every schematic
-device and the crossings were run again with them (step 7). A row of a cell that has no layout yet is
+device and the crossings were run again with them (step 7), and for D22 to
+D24 after the weight-path issue (step 9). A row of a cell that has no layout yet is
 judged on its schematic, as the item ROW/schematic of the sign-off run. "The
 sign-off run" below is the two-core run recorded in doc/neuron.rst (Sign-off
 run time).
@@ -35,8 +36,8 @@ run time).
        the extracted neuron.
      - Met on the schematic. The sign-off run applies both faults to the
        schematic neuron and each fails its row at all eleven corners of the
-       configuration, feedback_mirror_double with dout_fs of 0.563 to 0.655
-       and integration_cap_short with cap_swing of 0.803 to 0.990 V. Before
+       configuration, feedback_mirror_double with dout_fs of 0.557 to 0.641
+       and integration_cap_short with cap_swing of 0.803 to 0.989 V. Before
        the schematic junctions issue, with the patches applied,
        ``signoff sim signoff/neuron.toml fullscale`` read dout_fs of 0.577
        to 0.638 with feedback_mirror_double and cap_swing of 0.810 to 0.980 V
@@ -75,7 +76,7 @@ run time).
        integrator, the comparator and the feedback, with junction areas on
        every device (D27), and the bench prints the same at VMID ± 0.5 V. In
        the sign-off run cap_leakage read 0.0014 nA and the offset row on the
-       schematic neuron −0.0051 to +0.0032 over the 30 samples at ff_hot. The leakage line of the extracted CAP net comes with the
+       schematic neuron −0.0056 to +0.0036 over the 30 samples at ff_hot. The leakage line of the extracted CAP net comes with the
        layout.
    * - D4. Minimum-length logic leaked the supply away at ff_hot
      - With pfets at 0.15 µm a gate leaks about 75 nA on average at ff_hot,
@@ -91,7 +92,7 @@ run time).
        leakage_nand2, leakage_nor2, leakage_tgate and leakage_latch of
        signoff/primitives.toml hold each extracted gate under 0.2 nA at
        ff_hot in every input state. In the sign-off run the supply row on the
-       schematic neuron read 10.95 to 12.72 µA at the four corners. The logic line of the extracted
+       schematic neuron read 11.04 to 12.80 µA at the four corners. The logic line of the extracted
        top comes with the layout.
    * - D5. An input change at the rising edge raced the input latch
      - At Din = 0 IN_k changes at the rising edge. The latch took the new level
@@ -147,8 +148,9 @@ run time).
        with the written current within 1 % after one low phase.
      - Met on the schematic. Row write_error holds the synapse current
        after one 10 µs low phase within 1 % of its settled value, for IW
-       from 0 to 400 nA from a weight capacitor at VSS and from 400 to 40 nA,
-       one synapse selected, at ss_hot and ff_hot.
+       from 0 to 480 nA from a weight capacitor at VSS and from 480 to 48 nA,
+       one synapse selected, at ss_hot and ff_hot. Since D23 the diode is
+       twelve times MN1.
    * - D9. The CI run did not fit in 60 minutes on two cores
      - Benches at ``.tran 1n`` spent 128 CPU minutes on the offset row alone,
        and one 1 ms droop run took about 34 minutes. Even at a 50 ns step the
@@ -339,8 +341,8 @@ run time).
        in saturation, and integration_cap_short names that row.
      - integration_cap_short with fails = spec:cap_swing/schematic at the
        four corners, later on the extracted neuron.
-     - Met on the schematic. In the sign-off run cap_swing read 0.582 to
-       0.726 V at the eleven corners. Before the schematic junctions issue,
+     - Met on the schematic. In the sign-off run cap_swing read 0.579 to
+       0.716 V at the eleven corners. Before the schematic junctions issue,
        on the patched copy the fault read 0.810 (ss_hot), 0.899
        (tt), 0.969 (ff_hot) and 0.980 V (ff_cold), and dout_fs 0.774 at
        ss_hot and 0.93 to 1.00 elsewhere, as the rough assembly did.
@@ -379,12 +381,14 @@ run time).
        former comparator and at ff_cold_passives after the mends, and was
        traced to trapezoidal integration (Neuron datasheet, neuron, Sign
        latch and the integration method), so the clocked neuron benches
-       integrate with Gear. droop/schematic now reads 1.185 mV at ss_hot
-       against the extracted cell's 1.220 mV. With Gear the flip came back
+       integrate with Gear. droop/schematic now reads 1.195 mV at ss_hot
+       against the extracted cell's 1.231 mV. With Gear the flip came back
        in residue and chain at a 100 ns step, and at 50 ns with CAP started
-       at VMID, so both keep 50 ns and the operating point as their start.
-       Gear at 50 ns avoids the flip in every run so far and does not cure
-       it.
+       at VMID, so both kept 50 ns and the operating point as their start.
+       In the crossing run of the weight-path issue chain flipped at 50 ns
+       at ss, 1.62 V, −40 °C and read 0.185, so chain steps at 30 ns and
+       row chain_cold holds that point. A smaller step avoids the flip in
+       every run so far and does not cure it.
    * - D23. A weight line of ten units missed the write at slow, hot and high passives
      - At ss, 1.62 V, 125 °C with the MIM corner high, write_error read
        1.289 % against 1 %, recorded out of reach, while twelve units with IW
@@ -392,8 +396,12 @@ run time).
      - Medium
      - The weight line has twelve units and IW runs to 480 nA.
      - write_error_passives met, from the weight-path issue.
-     - Not built yet. With junction areas write_error_passives reads
-       1.308 % and stays unmet on signoff/pending.
+     - Met on the schematic. The weight line has twelve units of MN1's size
+       and every bench that writes a weight runs IW to 480 nA. In the
+       sign-off run write_error_passives reads 0.688 % at
+       ss_hot_passives and write_error 0.255 and 0.472 % at ss_hot and ff_hot
+       (Neuron datasheet, synapse, Write at the crossing of ss and high
+       passives). The row carries no out_of_reach records.
    * - D24. The extracted weight_hold drooped 2.40 mV at sf, 1.98 V, 125 °C
      - hold_low read 2.40 mV at sf, 1.98 V and 1.67 mV at sf, 1.62 V against
        2 mV. The crossings had no skew process.
@@ -401,10 +409,17 @@ run time).
      - The skew processes at 125 °C at both supplies join the crossings,
        weight_hold is mended, and the hold rows are kept there.
      - The hold rows at sf and fs, from the weight-path issue.
-     - In part. sf and fs at 125 °C at 1.62 and 1.98 V are corners of
-       signoff/neuron.toml and points of the crossing study, where hold (a
-       0.5 V weight) read 1.00 to 1.09 mV. The hold_low and hold_high rows
-       there and the mend of weight_hold come with the weight-path issue.
+     - Met. At a 0.1 V weight the channel of the capacitor-side nfet passed
+       1.7 to 1.8 pA into W at sf against 0.2 to 0.3 pA at ss and fs, and the
+       balancing pfet 0.6 to 0.8 pA more at 1.98 V by gate-induced drain
+       leakage. weight_hold now has cap_n at 0.55/1.0 and leak_p's gate and
+       source on VMID, clean in DRC, LVS and the ring check. hold_droop,
+       hold_droop_low and hold_droop_high hold at ss_hot, ff_hot and the four
+       skew corners of signoff/neuron.toml, and in the sign-off run read at
+       most 1.23 mV, hold_droop_low 1.12 mV at sf_hot_1v98 (Neuron
+       datasheet, weight_hold, Hold at the skew corners). pulldown_removed
+       still fails hold_droop. The crossing study runs hold, hold_low and
+       hold_high at every point.
    * - D25. The sign-off run could not grow to the extracted neuron
      - A fresh clone ran ``.ci/run`` in 51 min 47 s on two cores before the
        noise, jitter and sigmoid benches and any extracted neuron row, and
@@ -413,14 +428,18 @@ run time).
      - The levers are measured on this design, benches run in their short
        forms and a budget table prices the final run.
      - The run-cost issue's two-core run and its budget table.
-     - Met for today's run, in part for the final one. With the comparator's
-       22 wide units (D26), KLU, the short forms of offset, fullscale,
-       supply, droop, window, race, late_edge and comparator_offset and the
-       tests on two workers, the two-core run of commit 2774079 took
-       23 min 20 s (Neuron datasheet, Sign-off run time). The budget table
-       prices the final run at 47.0 minutes at the extraction factor of 1.36
-       measured on today's laid-out cells and at 59.5 minutes at the plan's
-       1.8. residue and chain keep their 50 ns step (D22).
+     - In part. With the comparator's 22 wide units (D26), KLU, the short
+       forms of offset, fullscale, supply, droop, window, race, late_edge and
+       comparator_offset and the tests on two workers, the two-core run of
+       commit 2774079 took 23 min 20 s (Neuron datasheet, Sign-off run time).
+       The budget table prices the final run at 47.0 minutes at the extraction
+       factor of 1.36 measured on today's laid-out cells and at 59.5 minutes
+       at the plan's 1.8. residue keeps its 50 ns step and chain steps at 30
+       ns (D22). On the slower machine of the weight-path issue, commits
+       2612f1b and 1d9b27c, run side by side, took 35 min 24 s and 37 min 16
+       s, both past the 30 minutes, and the budget with that issue's benches
+       comes to 47.9 and 60.7 minutes in the units of the 2774079 run (Neuron
+       datasheet, Sign-off run time, Runs of the weight-path issue).
    * - D26. Wide fingers mirrored from narrow units changed the comparator's currents
      - As 4 fingers of W = 30 the first tail carried 26 to 61 % more than
        its 120 units and as 5 fingers of W = 10 the second tail 74 to 84 %
@@ -515,12 +534,14 @@ second.
        6.5 mV at ff_hot over 1 ms against 2 mV. Most of it is the perimeter
        term.
      - High
-     - The capacitor side stays an nfet alone, now 0.55/0.5. One always-off
+     - The capacitor side stays an nfet alone, then 0.55/0.5. One always-off
        pfet of 0.42/2.0 with its drain on W and gate, source and bulk on VDD
        charges W through its p+ junction by about what the n+ junction takes.
        Its 2 µm length keeps its channel out of the balance. The plan's reason
        for the nfet alone no longer holds as written, because a p+ junction
        on W is now wanted; the rule that no switch pfet touches W stands.
+       Since finding D24 the nfet is 0.55/1.0 and the pfet's gate and source
+       are on VMID.
      - Rows hold_droop, hold_droop_low and hold_droop_high, weights of 0.5,
        0.1 and 0.8 V at ss_hot and ff_hot, and the fault pulldown_removed.
    * - The simulator's gmin read as leakage
@@ -623,5 +644,5 @@ Row residue holds Dout at Din = 0 after a saturated period of each polarity
 within ±0.02 (case 3). dout_fs is the smaller of Dout at Din = +1 and −Dout
 at Din = −1, and row each_synapse holds each synapse alone, with both signs
 of Din and WSIGN, to a Dout of the product's sign and a magnitude between
-0.25 and 0.42 (case 5). In the sign-off run chain read at most 0.0047,
-residue −0.0050 to −0.0062 and each_synapse 0.290 to 0.311.
+0.25 and 0.42 (case 5). In the sign-off run chain read at most 0.0052,
+residue −0.0050 to −0.0062 and each_synapse 0.285 to 0.310.

@@ -50,7 +50,7 @@ ROW/schematic until the top cell is laid out.
      - high closes the weight switch of synapse k
    * - IW
      - analog input
-     - weight current during a write, 0 to 400 nA, sunk into the weight line
+     - weight current during a write, 0 to 480 nA, sunk into the weight line
    * - IBIAS
      - analog input
      - 1 µA reference current, sunk into the bias diode
@@ -92,7 +92,7 @@ Benches
 ~~~~~~~
 
 Every neuron bench starts from an operating point with every WSEL high and
-IW at 400 nA, so each weight is written at full scale, and opens the weight
+IW at 480 nA, so each weight is written at full scale, and opens the weight
 switches 1 µs before the first rising clock edge at 2 µs. In offset,
 fullscale, supply and droop CAP starts at VMID, where a period leaves it, by
 an initial condition that holds it there for the operating point only
@@ -141,7 +141,7 @@ because at their time step the trapezoidal rule let the sign latch flip
        OUT on IN1 of a second neuron on the inverted clock, whose other
        inputs are at Din = 0
      - 4 of each neuron
-     - 50 ns
+     - 30 ns
      - error
    * - droop
      - every input at Din = +1, 50 periods with the weight line tied to VDD
@@ -212,8 +212,9 @@ Results
 ~~~~~~~
 
 Schematic neuron, from the two-core ``.ci/run`` of the run-time section
-below (commit 2774079). The offset gives the least and the greatest of the
-30 samples of each corner.
+below (commit 1d9b27c), with the weight line of twelve units and the
+mended weight_hold. The offset gives the least and the greatest of the 30
+samples of each corner.
 
 .. list-table:: Schematic neuron
    :header-rows: 1
@@ -224,35 +225,35 @@ below (commit 2774079). The offset gives the least and the greatest of the
      - ff_cold
      - ff_hot
    * - offset, least
-     - −0.0044
-     - −0.0062
-     - −0.0039
-     - −0.0051
+     - −0.0048
+     - −0.0059
+     - −0.0040
+     - −0.0056
    * - offset, greatest
-     - +0.0033
-     - +0.0041
-     - +0.0026
-     - +0.0032
+     - +0.0035
+     - +0.0042
+     - +0.0029
+     - +0.0036
    * - dout_fullscale
      - 0.99999
      - 1.00000
      - 1.00000
      - 0.99999
    * - cap_swing (V)
-     - 0.652
-     - 0.707
-     - 0.589
-     - 0.586
+     - 0.646
+     - 0.703
+     - 0.582
+     - 0.580
    * - supply_current (µA)
-     - 11.77
-     - 11.88
-     - 10.95
-     - 12.72
+     - 11.84
+     - 11.95
+     - 11.04
+     - 12.80
    * - droop (mV)
      - not run
-     - 1.185
+     - 1.195
      - not run
-     - 0.922
+     - 0.956
    * - residue, after Din = −1
      - −0.0062
      - −0.0056
@@ -261,40 +262,41 @@ below (commit 2774079). The offset gives the least and the greatest of the
    * - Dout at Din = 0 after Din = +1
      - +0.0032
      - +0.0030
-     - +0.0038
+     - +0.0035
      - +0.0039
    * - each_synapse, least
-     - 0.301
-     - 0.310
-     - 0.293
-     - 0.290
+     - 0.298
+     - 0.306
+     - 0.288
+     - 0.285
    * - each_synapse, greatest
-     - 0.309
-     - 0.311
-     - 0.303
-     - 0.299
+     - 0.305
+     - 0.310
+     - 0.298
+     - 0.298
    * - chain
-     - 0.0019
-     - 0.0011
-     - 0.0047
-     - 0.0025
+     - 0.0022
+     - 0.0052
+     - 0.0012
+     - 0.0012
 
 Every row is met at every corner. The Dout after Din = −1 lies farther from
 zero than the one after Din = +1 at every corner, so it is the residue row's
 figure. CAP swings further at Din = −1 than at Din = +1 at every corner, and
-cap_swing has the least margin at ss_hot, 43 mV. The same run holds
+cap_swing has the least margin at ss_hot, 47 mV. The same run holds
 supply_current, dout_fullscale and cap_swing at the seven crossing points
-that are corners of signoff/neuron.toml, where the supply reads 10.54 to
-12.69 µA and cap_swing at most 0.726 V, at ff_cold_passives.
-The comparator of wide units draws about 3 µA more than the former one, so
-the supply sits 2.0 to 4.3 µA above the figures before the schematic
-junctions issue (8.45 to 9.88 µA).
+that are corners of signoff/neuron.toml, where the supply reads 10.62 to
+12.76 µA and cap_swing at most 0.716 V, at ff_cold_passives. The twelve
+weight-line units take 80 nA more at full scale than the ten before, and the
+supply reads 0.07 to 0.09 µA above the run of commit 2774079 at the four
+corners.
 
-One synapse alone reads 0.290 to 0.311 of full scale. The synapse_current
+One synapse alone reads 0.285 to 0.310 of full scale. The synapse_current
 bench gives four times a synapse's current over the feedback current of
-the same direction as 1.185 to 1.261, so one synapse should read 0.296 to
-0.315, less the small charge of the three inputs at Din = 0. The gain of one
-synapse in the chain bench, 0.292 to 0.313, agrees with both.
+the same direction as 1.173 to 1.253 at the four corners, so one synapse
+should read 0.293 to 0.313, less the small charge of the three inputs at
+Din = 0. The gain of one synapse in the chain bench, 0.287 to 0.310, agrees
+with both.
 
 Since every schematic device carries its junction areas, the drain
 junctions on W set the droop of the schematic neuron as they do on the
@@ -302,7 +304,8 @@ extracted weight_hold. Before, the schematic read 0.010 mV (ss_hot) and
 0.034 mV (ff_hot). The study runs below compare it with the weight_hold
 rows, each bench at ss_hot and ff_hot with ``signoff sim
 signoff/neuron.toml BENCH --corner ss_hot,ff_hot``, the hold benches once
-on the extracted cell and once with ``--schematic``.
+on the extracted cell and once with ``--schematic``, all with the mended
+weight_hold (weight_hold, Hold at the skew corners).
 
 .. list-table:: Droop with junctions (mV over 1 ms)
    :header-rows: 1
@@ -312,27 +315,27 @@ on the extracted cell and once with ``--schematic``.
      - ss_hot
      - ff_hot
    * - droop, schematic neuron
-     - 0.645 (ss_hot), 0.581 (ff_hot)
-     - 1.185
-     - 0.922
+     - 0.645 (ss_hot), 0.580 (ff_hot)
+     - 1.195
+     - 0.956
    * - hold, extracted weight_hold
      - 0.5
-     - 1.220
-     - 0.929
+     - 1.231
+     - 0.977
    * - hold_high, extracted weight_hold
      - 0.8
-     - 1.222
-     - 0.954
+     - 1.231
+     - 0.978
    * - hold, schematic weight_hold
      - 0.5
-     - 1.290
-     - 0.971
+     - 1.301
+     - 1.021
 
 Both now fall by the same junction current, and the two remaining
 differences are small. The extracted cell carries 48 fF of wiring from W to
 VSS beside its 1 pF plate, so the same current moves W about 5 % less, which
 is most of the gap between the schematic and extracted hold benches. The
-neuron holds its weights at the full-scale level that IW of 400 nA writes,
+neuron holds its weights at the full-scale level that IW of 480 nA writes,
 between the 0.5 and 0.8 V of the hold benches, while the clock runs. The
 extracted weight_hold has the same areas on W as the schematic, 0.1595 µm²
 for the 0.55 µm capacitor-side nfet and 0.1218 µm² for the balancing pfet.
@@ -350,8 +353,8 @@ their length. The gates on CAP keep dout_fs above 0.90 at three corners, and
 the fault is caught by cap_swing (finding D20). The sign-off run applies
 each patch to a copy and runs its row on the schematic neuron. In the
 two-core run below both were caught at all eleven corners of the
-configuration, feedback_mirror_double with dout_fs of 0.563 to 0.655 and
-integration_cap_short with cap_swing of 0.803 to 0.990 V. The figures below
+configuration, feedback_mirror_double with dout_fs of 0.557 to 0.641 and
+integration_cap_short with cap_swing of 0.803 to 0.989 V. The figures below
 are from ``signoff sim signoff/neuron.toml fullscale`` on a copy of the
 project with each patch applied, run before the schematic junctions issue
 and not repeated since.
@@ -392,8 +395,9 @@ The locked corners pair slow devices with heat and fast devices with cold,
 so they never reach the ends of the specification's ranges where process,
 temperature, supply and passives pull the other way. The study
 configuration signoff/crossings.toml adds those ends as corners, and
-``make -j4 crossings`` runs the shortest bench of each cell and the
-neuron's offset, fullscale, supply and residue benches at each of them,
+``make -j4 crossings`` runs the shortest bench of each cell, the three
+hold benches of weight_hold and the neuron's offset, fullscale, supply,
+residue, chain and droop benches at each of them,
 one run a bench and point, without mismatch. It writes
 build/crossings/table.rst with each row's figure at every point, which
 ``python3 -m neuron.crossings`` makes from the values that signoff leaves.
@@ -530,9 +534,10 @@ failed.
      - ss_hot_passives
      - 1.289 %, out of reach (synapse)
 
-write_error stays out of reach at ss_hot_passives after three recorded
-attempts (synapse, Write at the crossing of ss and high passives), and
-write_error_passives carries them as its out_of_reach records.
+write_error stayed out of reach at ss_hot_passives after three recorded
+attempts with a weight line of ten units, and write_error_passives carried
+them as its out_of_reach records until the line got twelve units (synapse,
+Write at the crossing of ss and high passives).
 
 each_synapse failed at ff_cold_passives after the mends of the crossings
 issue, with synapse 3 alone at Din = −1 and WSIGN low reading +0.0045 instead
@@ -602,6 +607,91 @@ each_synapse_passives holds the case of finding D22.
    * - each_synapse_passives
      - ff_cold_passives
      - +0.0045 without junction areas, 0.292 with them
+
+Crossing points with the weight path mended
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing table was run again once the weight line had twelve units and
+weight_hold its mend (synapse, Write at the crossing of ss and high
+passives, and weight_hold, Hold at the skew corners), with hold_low,
+hold_high, chain and droop added to the study. ``make -j4 crossings`` ran at
+commit d9f08c1. The hold benches were then run again at every point once
+they were read as printed (commit 148a3d7), and chain once it stepped at
+30 ns (commit 307be55), and ``python3 -m neuron.crossings`` made the table from
+all the runs.
+
+At its former step of 50 ns chain read 0.185 at ss_cold_1v62, against 0.03.
+The second neuron's sign latch flipped at 83.84 µs, in the low phase of its
+fourth period, as CAP crossed VMID and before COMP rose, so that period read
+Dout of 0.0000 where −0.184 was due. The deck of that run read the period
+correctly when run again with a maximum step of 30 ns, of 20 ns, with
+reltol = 1e-4 or with trtol = 1 or 3, and at commit 2612f1b, before the
+weight line and weight_hold changed, the same bench read 0.0018 there (Sign
+latch and the integration method).
+
+.. list-table:: chain at ss_cold_1v62, the deck of the crossing run
+   :header-rows: 1
+
+   * - Setting
+     - Dout of the second neuron, period 4
+     - chain
+     - Time (s)
+   * - 50 ns, Gear
+     - 0.0000
+     - 0.1845
+     - 89.8
+   * - 30 ns
+     - −0.1851
+     - 0.0017
+     - 99.1
+   * - 20 ns
+     - −0.1846
+     - 0.0034
+     - 137.6
+   * - 50 ns, trtol = 3
+     - −0.1833
+     - 0.0012
+     - 119.3
+   * - 50 ns, trtol = 1
+     - −0.1826
+     - 0.0012
+     - 177.4
+   * - 50 ns, reltol = 1e-4
+     - −0.1838
+     - 0.0013
+     - 199.4
+
+The times are single ngspice runs on one core each while other runs shared
+the machine. The 50 ns, 30 ns and trtol runs ran side by side, the 20 ns and
+reltol runs side by side at another time. chain now steps at 30 ns,
+the cheapest of these, and holds at every point, and the row chain_cold
+keeps ss at 1.62 V and −40 °C.
+
+The hold benches read at most 2 µV over 1 ms at the cold points, where
+signoff takes a figure that small for one printed in the wrong unit, so the
+three hold benches are read as printed (``as_printed`` in
+signoff/neuron.toml). Every other row holds at every point. write_error
+reads at most 0.688 % (ss_hot_passives), hold_droop_low at most 1.123 mV
+(sf_hot_1v98), droop at most 1.066 mV (sf_hot_1v62), two_edges at most
+47.8 ns (ss_hot_passives) and cap_swing at most 0.719 V (ss_cold_1v98).
+
+.. include:: crossings/weight_path.rst
+
+.. list-table:: Rows kept from the crossing points of the weight path
+   :header-rows: 1
+
+   * - Row
+     - Points
+     - Before the mends
+   * - hold_droop, hold_droop_low and hold_droop_high
+     - ss_hot, ff_hot and sf and fs at 125 °C, 1.62 and 1.98 V
+     - hold_low 2.136 mV at sf_hot_1v98
+   * - write_error_passives
+     - ss_hot_passives
+     - 1.289 % with ten weight-line units
+   * - chain_cold
+     - ss, 1.62 V, −40 °C
+     - 0.185 at a 50 ns step
 
 Sign latch and the integration method
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -675,7 +765,10 @@ and start from the operating point as before, and
 ``signoff sim signoff/neuron.toml residue chain --samples 0`` then met every
 row of both at all their points, with the figures of the run before. Gear
 integration at 50 ns is not a cure of the flip, only a setting at which no
-run of these benches has shown it.
+run of these benches had shown it then. The weight-path issue found the next
+one, in chain at ss, 1.62 V, −40 °C (Crossing points with the weight path
+mended), and chain steps at 30 ns since. residue keeps 50 ns, at which it
+holds at every point of the study.
 
 Operating point and start
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -782,7 +875,7 @@ inverter.
      - transmission gate from LINE to MID
    * - cap_n
      - nfet_01v8
-     - 0.55/0.5
+     - 0.55/1.0
      - capacitor side, MID to W, gate SEL
    * - mid_n
      - nfet_01v8
@@ -791,7 +884,7 @@ inverter.
    * - leak_p
      - pfet_01v8
      - 0.42/2.0
-     - drain W, gate, source and bulk VDD, always off
+     - drain W, gate and source VMID, bulk VDD, always off
    * - inverter_n, inverter_p
      - nfet_01v8, pfet_01v8
      - 0.42/0.15, 0.42/0.35
@@ -804,10 +897,13 @@ inverter.
 The n+ drain of cap_n on W leaks to the substrate, and on the extracted cell
 that junction alone drops the weight by several millivolts over a
 millisecond at 125 °C. leak_p puts a p+ junction to the VDD n-well on W,
-which charges W by about the same current. Its 2 µm channel keeps its
-subthreshold current out of the balance. cap_n is sized so that the two
-junctions balance over the weight range from 0.1 to 0.8 V at ss_hot and
-ff_hot. doc/design_review.rst gives the case that led to it.
+which charges W by about the same current. Its gate and source sit on VMID,
+so it is off at no gate drive, its 2 µm channel sees at most VMID less the
+weight, and its gate stays within 0.9 V of W. The two junctions balance to
+about 1 pA over the weight range from 0.1 to 0.8 V at the hot corners.
+cap_n is 1 µm long because at a low weight it carries a channel current from
+MID into W (Hold at the skew corners). doc/design_review.rst gives the cases
+that led to both.
 
 Layout
 ~~~~~~
@@ -815,11 +911,14 @@ Layout
 The nfets stand in one row inside a ptap ring on VSS and the pfets in one
 row inside an ntap ring on VDD, both with a dummy at each end tied to the
 ring's supply. Gates are wired up and drains and sources down to horizontal
-met2 tracks that cross both rings. The weight capacitor sits below in its own
+met2 tracks that cross both rings. leak_p's gate reaches VMID through a track
+above the rows and a met1 jumper from the VMID track below, between leak_p
+and the dummy beside it. The weight capacitor sits below in its own
 ptap ring, its bottom plate tied to the ring through met3 and via stacks, its
 top plate brought out on met4 and down to the switch on met2. LINE, SEL and
 VMID are labelled at the right-hand end of their tracks, W on the met2 riser
-to the capacitor, and VDD and VSS on the rings. The cell takes 1012.5 µm².
+to the capacitor, and VDD and VSS on the rings. The cell takes 1046.5 µm²,
+29.375 by 35.625 µm.
 
 Hold benches
 ~~~~~~~~~~~~
@@ -843,15 +942,18 @@ an ideal VDD/2 source behind 1 kΩ.
    * - hold
      - 0.5 V
      - hold_droop
-     - at most 2 mV at ss_hot and ff_hot
+     - at most 2 mV
    * - hold_low
      - 0.1 V
      - hold_droop_low
-     - at most 2 mV at ss_hot and ff_hot
+     - at most 2 mV
    * - hold_high
      - 0.8 V
      - hold_droop_high
-     - at most 2 mV at ss_hot and ff_hot
+     - at most 2 mV
+
+Each row holds at ss_hot and ff_hot and at the four skew corners of
+signoff/neuron.toml, sf and fs at 125 °C and 1.62 and 1.98 V.
 
 Results
 ~~~~~~~
@@ -865,19 +967,167 @@ signoff/neuron.toml``, the run recorded below.
    * - Row
      - ss_hot
      - ff_hot
+     - sf_hot_1v62
+     - sf_hot_1v98
+     - fs_hot_1v62
+     - fs_hot_1v98
    * - hold_droop
-     - 1.22
-     - 0.93
+     - 1.231
+     - 0.977
+     - 1.093
+     - 1.093
+     - 1.093
+     - 1.093
    * - hold_droop_low
-     - 0.19
-     - 1.28
+     - 0.188
+     - 0.504
+     - 1.068
+     - 1.123
+     - 0.015
+     - 0.024
    * - hold_droop_high
-     - 1.22
-     - 0.95
+     - 1.231
+     - 0.978
+     - 1.094
+     - 1.094
+     - 1.094
+     - 1.093
 
 With the mid-node pull-down removed (the fault pulldown_removed) the mid node
-floats, and the same run reads 2.93 mV at ss_hot and 4.34 mV at ff_hot on
-hold_droop, so the row catches the fault.
+floats, and in the same run hold_droop reads 1.46 to 8.49 mV over its six
+corners, past 2 mV at four of them and most at sf_hot_1v62, so the row
+catches the fault.
+
+Hold at the skew corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the mend, with cap_n 0.55/0.5 and leak_p's gate and source on VDD,
+the extracted cell's hold_low read 2.136 mV at sf_hot_1v98 and 1.483 mV at
+sf_hot_1v62 (``signoff sim signoff/neuron.toml hold hold_low hold_high
+--corner C --samples 0`` at commit 2612f1b), while hold and hold_high read
+1.00 to 1.09 mV at the four skew corners. Finding D24 had read 2.40 mV in an
+earlier run of the same case. The weight rose in every case of hold_low and
+fell in every case of hold and hold_high.
+
+Operating points of the extracted netlist of those runs, with W held at
+0.1 V by a source, SEL low and a 0 V source in series with each device's
+terminal on W, give the currents into W below. A second set with the drain
+areas on W set to zero leaves what does not flow through those junctions.
+
+.. list-table:: Currents into W at a weight of 0.1 V, extracted cell before the mend (pA)
+   :header-rows: 1
+
+   * - Corner
+     - leak_p
+     - cap_n
+     - Sum
+     - leak_p without its junction
+     - cap_n without its junction
+   * - ss_hot
+     - +7.36
+     - −7.22
+     - +0.14
+     - +0.09
+     - +0.32
+   * - ff_hot
+     - +7.89
+     - −6.32
+     - +1.57
+     - +0.62
+     - +1.22
+   * - sf_hot_1v62
+     - +7.34
+     - −5.81
+     - +1.53
+     - +0.07
+     - +1.73
+   * - sf_hot_1v98
+     - +8.01
+     - −5.76
+     - +2.25
+     - +0.74
+     - +1.78
+   * - fs_hot_1v62
+     - +7.40
+     - −7.32
+     - +0.07
+     - +0.12
+     - +0.21
+   * - fs_hot_1v98
+     - +8.07
+     - −7.32
+     - +0.75
+     - +0.80
+     - +0.22
+
+At a weight of 0.5 V the junctions alone are left, +7.29 to +7.38 pA from
+leak_p and −8.43 pA from cap_n at every corner, and the sum is −1.05 to
+−1.14 pA, the fall that hold and hold_high read. At 0.1 V two currents into
+W grow. cap_n has 0.89 V from MID at VMID to W and its gate only 0.1 V
+below W, and its channel passes 1.7 to 1.8 pA at sf against 0.2 to 0.3 pA at
+ss and fs. leak_p passes 0.6 to 0.8 pA more at 1.98 V than at 1.62 V. Moving
+only its source to VMID left that current as it was, so it does not flow in
+the channel, and it points to gate-induced drain leakage, with the gate
+1.88 V above the drain. Both raise the weight, which is why hold_low rises at sf and 1.98 V.
+
+Each change below was tried on the same extracted netlists, edited, with
+the hold_low deck of each run.
+
+.. list-table:: hold_low with changes to the extracted cell before the mend (mV)
+   :header-rows: 1
+
+   * - Change
+     - ss_hot
+     - ff_hot
+     - sf_hot_1v62
+     - sf_hot_1v98
+     - fs_hot_1v62
+     - fs_hot_1v98
+   * - none
+     - 0.193
+     - 1.278
+     - 1.483
+     - 2.136
+     - 0.101
+     - 0.730
+   * - cap_n 0.55/1.0
+     - 0.266
+     - 1.004
+     - 1.117
+     - 1.802
+     - 0.116
+     - 0.761
+   * - cap_n 0.55/4.0
+     - 0.268
+     - 0.990
+     - 0.694
+     - 1.499
+     - 0.187
+     - 0.935
+   * - leak_p's gate and source on VMID
+     - 0.117
+     - 0.775
+     - 1.432
+     - 1.464
+     - 0.005
+     - 0.011
+   * - both of cap_n 0.55/1.0 and leak_p on VMID
+     - 0.187
+     - 0.493
+     - 1.065
+     - 1.120
+     - 0.014
+     - 0.020
+
+A stack of two 0.55/0.5 nfets in place of cap_n, each with cap_n's drain
+areas, was also tried at the operating point. At sf_hot_1v98 and 0.1 V it
+drew 12.3 pA out of W, against 5.8 pA for cap_n, and the sum on W was
+−4.3 pA.
+cap_n at 0.55/4.0 puts four times the gate of a 1 µm device on W, whose
+charge moves W as SEL falls, and was not taken. The cell takes cap_n at
+0.55/1.0 with leak_p's gate and source on VMID. With hold and hold_high
+these edited netlists read 0.98 to 1.23 mV, the figures of the laid-out
+cell in the table above to within 0.01 mV.
 
 Special cases
 ~~~~~~~~~~~~~
@@ -1190,8 +1440,8 @@ and with CAP near VMID its open switches see almost no voltage. The cell
 instantiates weight_hold (LINE, W, SEL) and synapse_control, which makes
 PUP\_, PUP, PDN and PDN\_ from IN, WSIGN, CLK and CLKD, and defines neither.
 
-The weight line writes W so that MN1 carries a tenth of IW, 40 nA at the
-full-scale IW of 400 nA, where W sits at 0.58 V (ff_hot) to 0.66 V (ff_cold),
+The weight line writes W so that MN1 carries a twelfth of IW, 40 nA at the
+full-scale IW of 480 nA, where W sits at 0.58 V (ff_hot) to 0.66 V (ff_cold),
 below the 0.8 V of the weight range. The synapse sources or sinks from the
 end of the reset pulse until the delayed IN edge or the falling clock edge,
 and the stop latch of synapse_control keeps a second IN edge from starting
@@ -1333,8 +1583,8 @@ The write bench runs one period from the low phase. It holds four synapses
 on four weight lines, all on one SEL that falls 20 ns before the rising edge,
 so the opening of each weight switch injects the same charge. One written
 line is held at VSS by an ideal switch at the operating point, so its weight
-capacitor starts at VSS, and its IW steps from 0 to 400 nA as the low phase
-starts. The other written line steps from 400 to 40 nA. Each has a reference
+capacitor starts at VSS, and its IW steps from 0 to 480 nA as the low phase
+starts. The other written line steps from 480 to 48 nA. Each has a reference
 synapse on its own line that carries the final IW from the operating point.
 In the high phase all four source at Din = +1, and the mean current of each
 from 1 µs after the rising edge to 1 µs before the end of the run is compared
@@ -1343,7 +1593,7 @@ per cent of the reference.
 
 The two_edges bench runs one period from the low phase and 1 µs past the
 falling edge, with one reset_pulse making CLKD and 1 ns edges on CLK and IN.
-Six synapses share one weight line at 400 nA from the operating point, and
+Six synapses share one weight line at 480 nA from the operating point, and
 their weight switches open 1 µs before the rising edge. In each of four cases
 IN changes at 2 µs and changes back at 5 µs, from low and from high, with
 WSIGN low and high, so two cases source and two sink. Two reference synapses
@@ -1355,7 +1605,7 @@ window_error_ns is the largest difference of a window from tin, 2 µs.
 
 The synapse_current bench runs one and a half periods from the low phase,
 with the bias cell on an ideal 1 µA IBIAS and one reset_pulse. Two synapses
-on one weight line at 400 nA source and sink through the high phase, with IN
+on one weight line at 480 nA source and sink through the high phase, with IN
 high and low and WSIGN low. Two feedback cells on the bias run through the
 following low phase with COMP held high in one, which sinks, and low in the
 other, which sources, so neither stop latch sets. The bench prints source_na
@@ -1396,12 +1646,12 @@ they fail a feedback mirror at twice its width, which halves the ratio.
 Results
 ~~~~~~~
 
-Schematic synapse and weight line with the extracted reset_pulse, from
-``signoff sim signoff/neuron.toml write --corner C`` and ``signoff sim
-signoff/neuron.toml two_edges --corner C`` for each corner C, ss_hot and
-ff_hot of both benches run together as ``signoff sim signoff/neuron.toml
-two_edges write -j 2``. The write row is judged at ss_hot and ff_hot, and the
-bench was also run at tt and ff_cold.
+Schematic synapse and weight line of twelve units with the extracted
+reset_pulse and the mended weight_hold. The write figures come from
+``signoff sim signoff/neuron.toml write --corner tt,ss_hot,ff_cold,ff_hot
+--samples 0``, and the two_edges figures from the two-core run of commit
+1d9b27c (Sign-off run time). The write row is judged at ss_hot and ff_hot,
+and the bench was also run at tt and ff_cold.
 
 .. list-table:: write and two_edges
    :header-rows: 1
@@ -1411,68 +1661,69 @@ bench was also run at tt and ff_cold.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - written from VSS, 400 nA (nA)
-     - 39.401
-     - 39.607
-     - 39.182
-     - 39.740
-   * - written from 400 nA, 40 nA (nA)
-     - 3.9403
-     - 3.9765
-     - 3.9230
-     - 4.0501
+   * - written from VSS, 480 nA (nA)
+     - 39.058
+     - 39.350
+     - 38.691
+     - 39.352
+   * - written from 480 nA, 48 nA (nA)
+     - 3.8634
+     - 3.9231
+     - 3.8353
+     - 3.9782
    * - its reference (nA)
-     - 3.9327
-     - 3.9559
-     - 3.9189
-     - 4.0117
+     - 3.8604
+     - 3.9131
+     - 3.8339
+     - 3.9595
    * - write_error_pct
-     - 0.193
-     - 0.521
-     - 0.104
-     - 0.956
+     - 0.078
+     - 0.255
+     - 0.036
+     - 0.472
    * - source_na
-     - 39.462
-     - 39.651
-     - 39.263
-     - 39.757
+     - 39.147
+     - 39.427
+     - 38.842
+     - 39.380
    * - sink_na
-     - 39.596
-     - 39.676
-     - 39.463
-     - 39.559
+     - 39.279
+     - 39.451
+     - 39.040
+     - 39.180
    * - window, IN rises, sinking (ns)
-     - 1978.1
-     - 1966.9
-     - 1988.6
-     - 1984.6
+     - 1977.6
+     - 1968.5
+     - 1983.7
+     - 1979.0
    * - window, IN rises, sourcing (ns)
-     - 1978.1
-     - 1966.8
-     - 1988.7
-     - 1984.7
+     - 1977.6
+     - 1968.6
+     - 1983.8
+     - 1979.1
    * - window, IN falls, sourcing (ns)
-     - 1978.1
-     - 1966.8
-     - 1988.7
-     - 1976.8
+     - 1977.6
+     - 1952.2
+     - 1988.9
+     - 1971.6
    * - window, IN falls, sinking (ns)
-     - 1978.1
-     - 1966.9
-     - 1988.6
-     - 1976.8
+     - 1977.6
+     - 1952.2
+     - 1988.8
+     - 1971.5
    * - window_error_ns
-     - 21.9
-     - 33.2
-     - 11.4
-     - 23.2
+     - 22.4
+     - 47.8
+     - 16.3
+     - 28.5
 
-The write from VSS settles to its reference, and the write from 400 to 40 nA
-leaves the error. In a probe of the ff_hot run the line still decayed with a
-time constant of about 2 µs near the end of the low phase, and W ended
-0.59 mV above the reference when the switch opened. The same run at a
-maximum step of 10 ns read 0.956 % again. Finding D12 gave 1.0 %
-at ff_hot for this case, so the margin is small.
+The write from VSS settles to its reference, and the write from 480 to 48 nA
+leaves the error. With ten units and IW to 400 nA a probe of the ff_hot run
+found the line still decaying with a time constant of about 2 µs near the
+end of the low phase, and W ended 0.59 mV above the reference when the
+switch opened. The twelve units shorten that time constant by about a
+sixth. With them and the mended weight_hold, write_error at ff_hot reads
+0.472 %, against 0.968 % in the run of commit 2774079.
 
 Every window is short, and by the same time for a source and a sink, so the
 shortfall comes from the control and not from the current sources. A probe
@@ -1483,20 +1734,16 @@ schematic synapse is its schematic, whose replica delay lacks the wiring and jun
 of the layout and is shorter. The window bench, with both cells extracted,
 read 6.4 ns at ss_hot in a run made for this comparison.
 
-The table above was run before the schematic devices carried junction areas
-and before the reset switch load of the benches went back to 45 fF. In the
-sign-off run of commit dd8ecdf (Sign-off run time) write_error reads
-0.532 % at ss_hot and 0.968 % at ff_hot, and two_edges 22.4 ns (tt),
-47.8 ns (ss_hot), 16.3 ns (ff_cold) and 28.5 ns (ff_hot), with 47.8 ns at
-ss_hot_passives as well. At ss_hot two_edges read 44.7 ns with the 30 fF
-load and junction areas, against 33.2 ns without them, in study runs of the
-integrator work. Why the junctions move the window by about 11 ns has not
-been traced, and two_edges now keeps only 2.2 ns of its 50 ns at the slow
-hot points.
+two_edges reads the same as before the weight line and weight_hold changed,
+22.4 ns (tt), 47.8 ns (ss_hot), 16.3 ns (ff_cold) and 28.5 ns (ff_hot), with
+47.8 ns at ss_hot_passives as well. At ss_hot two_edges read 44.7 ns with the
+30 fF load and junction areas, against 33.2 ns without them, in study runs of
+the integrator work. Why the junctions move the window by about 11 ns has not
+been traced, and two_edges now keeps only 2.2 ns of its 50 ns at the slow hot
+points.
 
-The synapse_current bench, run as ``signoff sim signoff/neuron.toml
-synapse_current -j 2`` with the schematic feedback and bias cells, read the
-following at the four corners.
+The synapse_current bench, with the schematic feedback and bias cells, read
+the following at the four corners in the two-core run of commit 1d9b27c.
 
 .. list-table:: synapse_current
    :header-rows: 1
@@ -1509,41 +1756,41 @@ following at the four corners.
    * - weight_v (V)
      - 0.650
      - 0.645
-     - 0.656
-     - 0.581
+     - 0.655
+     - 0.580
    * - source_na
-     - 39.47
-     - 39.65
-     - 39.29
-     - 39.79
+     - 39.16
+     - 39.43
+     - 38.87
+     - 39.42
    * - sink_na
-     - 39.60
-     - 39.68
-     - 39.49
-     - 39.59
+     - 39.29
+     - 39.46
+     - 39.07
+     - 39.22
    * - feedback_source_na
      - 126.84
-     - 126.65
+     - 126.66
      - 128.94
-     - 134.39
+     - 134.40
    * - feedback_sink_na
      - 127.85
-     - 125.97
+     - 125.98
      - 130.75
-     - 130.09
+     - 130.10
    * - ratio_source
+     - 1.235
      - 1.245
-     - 1.252
-     - 1.219
-     - 1.184
+     - 1.206
+     - 1.173
    * - ratio_sink
-     - 1.239
-     - 1.260
-     - 1.208
-     - 1.217
+     - 1.229
+     - 1.253
+     - 1.195
+     - 1.206
 
 The feedback carries 126 to 134 nA where the plan has 120 nA, so the ratios
-sit 0.07 to 0.15 below the 1.33 of the plan and 0.08 above the lower limit
+sit 0.08 to 0.16 below the 1.33 of the plan and 0.07 above the lower limit
 at worst (ratio_source at ff_hot).
 
 MN1 alone
@@ -1553,17 +1800,21 @@ tests/test_synapse.py runs the synapse_current deck with the schematic
 synapse, weight line, weight_hold, synapse_control, reset_pulse and bias and
 a stand-in feedback at tt and ss_hot, then simulates MN1 alone at 0.42/18 with
 its gate at the printed weight_v and its drain at VMID. The test requires the
-two currents to agree within 3 %, so a factor of 2 fails. In the runs of this
-section they read 39.604 against 39.602 nA at tt and 39.679 against
-39.678 nA at ss_hot.
+two currents to agree within 3 %, so a factor of 2 fails. With the twelve
+units and the mended weight_hold the test's two runs read 39.286 against
+39.286 nA at tt and 39.454 against 39.435 nA at ss_hot.
 
 Write at the crossing of ss and high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss, 125 °C, 1.62 V with the kit's high resistor and capacitor corner
-(ss_hot_passives in signoff/crossings.toml) the write bench reads
-write_error_pct of 1.289 against the 1 % of write_error. The case that fails
-is the write from 400 to 40 nA. The figures of this section come from
+(ss_hot_passives in signoff/crossings.toml) the write bench read
+write_error_pct of 1.289 against the 1 % of write_error while the weight
+line had ten units and IW ran to 400 nA (finding D23). The case that failed
+was the write from 400 to 40 nA. This section keeps that study and its three
+attempts, after which the row was first recorded out of reach, and ends with
+the line of twelve units that the design now has. The figures of the study
+come from
 ``signoff sim signoff/crossings.toml write --corner C --samples 0 --out DIR``
 for each point C, with the deck of that run repeated with measures of W
 added, and from small-signal and noise decks that use the model lines of the
@@ -1706,8 +1957,8 @@ Each write figure comes from ``signoff sim signoff/crossings.toml write
 other rows from ``signoff sim signoff/neuron.toml two_edges synapse_current
 -j 2 --samples 0 --out DIR`` at the four locked corners. Attempts 2 and 3 give
 weight_line the ports IW, LINE, NBIAS, VDD and VSS, and the synapse benches
-a bias cell where they had none. Every attempt leaves weight_hold as it is,
-so hold_droop, hold_droop_low and hold_droop_high keep the figures of
+a bias cell where they had none. Every attempt left weight_hold as it was,
+so hold_droop, hold_droop_low and hold_droop_high kept the figures of
 ``signoff sim signoff/neuron.toml hold hold_low hold_high --corner C -j 2
 --samples 0``, 1.220, 0.193 and 1.222 mV at ss_hot and 0.929, 1.278 and
 0.954 mV at ff_hot. They were not run again on the attempts.
@@ -1715,19 +1966,83 @@ so hold_droop, hold_droop_low and hold_droop_high keep the figures of
 The follower of attempts 2 and 3 puts its own channel noise and that of its
 sink on the line, and in the study decks even 30 by 30 µm of compensation,
 with write_error at 5.6 %, left 137 µV. Attempt 1 missed write_error and
-attempts 2 and 3 the noise, so the synapse and the weight line stay as they
-are and ss_hot_passives stays out of reach at 1.289 %.
+attempts 2 and 3 the noise.
 
 A line of twelve units of MN1's size, with IW from 0 to 480 nA, gives the
-line a fifth more gm at every weight for 3 % more capacitance. It was run as
-a study with the synapse benches at 480 and 48 nA. It reads 0.232 %
-(ss_hot), 0.447 % (ff_hot), 0.636 % (ss_hot_passives) and 0.459 %
-(ff_hot_1v62), with two_edges, ratio_source and ratio_sink as in the design
-to the third decimal and the noise on W at 77.3 µV at 48 nA and 90.0 µV at
-480 nA. Eleven units with IW to 440 nA read 0.900 % at ss_hot_passives. Both
-change the weight line and the IW range of the architecture, the twelve units
-take 80 nA more at full scale, and the neuron benches were not run with
-either. Neither is in the design.
+line a fifth more gm at every weight for 3 % more capacitance. In the study,
+run with the synapse benches at 480 and 48 nA, it read 0.232 % (ss_hot),
+0.447 % (ff_hot), 0.636 % (ss_hot_passives) and 0.459 % (ff_hot_1v62), with
+two_edges, ratio_source and ratio_sink as with ten units to the third
+decimal, and the noise on W at 77.3 µV at 48 nA and 90.0 µV at 480 nA.
+Eleven units with IW to 440 nA read 0.900 % at ss_hot_passives. A row with a
+known fix is not out of reach, so the design takes the twelve units and IW
+to 480 nA, which draws 80 nA more at full scale, and write_error_passives
+carries no out_of_reach records.
+
+With the twelve units and the mended weight_hold (cap_n 0.55/1.0, weight_hold,
+Hold at the skew corners) ``signoff sim signoff/neuron.toml write --corner
+tt,ss_hot,ff_cold,ff_hot,ss_hot_passives --samples 0`` reads the write error
+below. The table of the crossing points gives the other points.
+
+.. list-table:: Write with twelve units, schematic with junction areas
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_hot_passives
+   * - written from 480 nA, 48 nA (nA)
+     - 3.8634
+     - 3.9231
+     - 3.8353
+     - 3.9782
+     - 3.9689
+   * - its reference (nA)
+     - 3.8604
+     - 3.9131
+     - 3.8339
+     - 3.9595
+     - 3.9418
+   * - write_error_pct
+     - 0.078
+     - 0.255
+     - 0.036
+     - 0.472
+     - 0.688
+
+The noise on W below is for the noise sizing study. It comes from a .noise
+run of one selected synapse on its own weight line, with CLK low, SEL high
+and IW at 48 or 480 nA, integrated from 10 kHz to 1 GHz, on the cells and
+model lines of each corner's write run above. At ss_hot_passives the same
+deck with twelve units and weight_hold before its mend read 77.2 and 89.9 µV,
+against the 77.3 and 90.0 µV of the study above.
+
+.. list-table:: Noise on W of one selected synapse, twelve units (µV rms)
+   :header-rows: 1
+
+   * - IW
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_hot_passives
+   * - 48 nA
+     - 71.1
+     - 86.1
+     - 58.1
+     - 76.9
+     - 77.1
+   * - 480 nA
+     - 81.5
+     - 98.0
+     - 67.0
+     - 91.7
+     - 88.5
+
+All lie above the 64 µV that the jitter budget takes for a weight, as they
+did with ten units, and the noise sizing study takes them up.
 
 Special cases
 ~~~~~~~~~~~~~
@@ -1742,13 +2057,16 @@ weight_line
 -----------
 
 weight_line is the diode that turns IW into the weight voltage for the
-synapses. It is ten nfets of MN1's size, 0.42/18 µm, each with drain and gate
-on IW and source on VSS, written as ten instances so that each matches MN1
-as drawn. MN1 on the same voltage carries a tenth of IW, so IW of 0 to
-400 nA sets synapse currents of 0 to 40 nA. The diode is as slow as its
-smallest current. The weight capacitor of one synapse on the line settles
-within 1 % in one 10 µs low phase from 400 to 40 nA at the locked corners,
-but not at ss with high passives (the write bench and its crossing above).
+synapses. It is twelve nfets of MN1's size, 0.42/18 µm, each with drain and
+gate on IW and source on VSS, written as twelve instances so that each
+matches MN1 as drawn. MN1 on the same voltage carries a twelfth of IW, so IW
+of 0 to 480 nA sets synapse currents of 0 to 40 nA. The diode is as slow as
+its smallest current, and the twelve units give it a fifth more gm at every
+weight than the ten of the first design, for 3 % more capacitance on the
+line. The weight capacitor of one synapse on the line then settles within
+1 % in one 10 µs low phase from 480 to 48 nA at every corner and crossing
+point, ss with high passives among them (synapse, Write at the crossing of
+ss and high passives).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1758,7 +2076,7 @@ but not at ss with high passives (the write bench and its crossing above).
      - Function
    * - IW
      - analog input
-     - weight current, 0 to 400 nA sunk into the diode, and the weight line
+     - weight current, 0 to 480 nA sunk into the diode, and the weight line
    * - VSS
      - supply
      - ground
@@ -1770,7 +2088,7 @@ but not at ss with high passives (the write bench and its crossing above).
      - Model
      - W/L (µm)
      - Connection
-   * - DIODE0 to DIODE9
+   * - DIODE0 to DIODE11
      - nfet_01v8
      - 0.42/18
      - drain and gate IW, source and bulk VSS
@@ -3304,6 +3622,177 @@ a time, so in the run of commit 2774079 the sum, 2056.1 s, is 1.97 times the
      - 1.2
      - 0.1 %
 
+Runs of the weight-path issue
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The weight-path issue asks for a whole run of at most 30 minutes on two
+cores. The machine of its runs was slower than that of the runs above. The
+residue deck of commit 2612f1b at tt, which the run-cost issue timed at
+60.9 s on one core, took 105 s on an otherwise idle core, and the first
+two-core ``.ci/run`` of commit 1d9b27c took 43 min 27 s while study runs
+used two to three of the other cores. Commits 2612f1b,
+the last of the run-cost issue, and 1d9b27c, which holds every change of
+this issue to the build and the benches, were therefore run side by side as
+a pair, each a whole ``.ci/run`` in a fresh clone with an empty HOME, one
+pinned with ``taskset`` to cores 0 and 1 and the other to cores 2 and 3, with
+no other work on the machine.
+
+.. list-table:: Two-core runs of ``.ci/run`` on the machine of the weight-path issue
+   :header-rows: 1
+
+   * - Commit
+     - Whole run
+     - Tests
+     - Neuron spec
+     - Neuron faults
+     - Primitives spec
+   * - 1d9b27c, first run
+     - 2607 s
+     - 221 s
+     - 2036 s
+     - 299 s
+     - 16 s
+   * - 2612f1b, in the pair
+     - 2124 s
+     - 256 s
+     - 1607 s
+     - 214 s
+     - 12 s
+   * - 1d9b27c, in the pair
+     - 2236 s
+     - 247 s
+     - 1711 s
+     - 231 s
+     - 12 s
+
+All three ended with SIGNOFF OPEN for the neuron, every failure on
+signoff/pending, and SIGNOFF PASS for the primitives, and each caught all six
+faults. The first run of 1d9b27c and its run in the pair differ by 6 min
+11 s with the same code, from the study runs beside the first and the spread
+of this machine from hour to hour.
+In the pair the last commit of the run-cost issue took 35 min 24 s, 1.52
+times its 23 min 20 s above, and this issue's commit took 37 min 16 s, 112 s
+more. Neither meets the 30 minutes on this machine, and this issue's run time
+is a listed miss.
+
+.. list-table:: Bench times of the neuron's sign-off in the pair (s)
+   :header-rows: 1
+
+   * - Bench
+     - Runs, 2612f1b
+     - 2612f1b
+     - Runs, 1d9b27c
+     - 1d9b27c
+   * - residue
+     - 9
+     - 778.4
+     - 9
+     - 819.9
+   * - offset
+     - 123
+     - 729.9
+     - 123
+     - 756.6
+   * - chain
+     - 4
+     - 289.0
+     - 5
+     - 422.2
+   * - droop
+     - 2
+     - 357.0
+     - 2
+     - 376.2
+   * - window
+     - 4
+     - 178.0
+     - 4
+     - 165.6
+   * - comparator
+     - 14
+     - 159.5
+     - 14
+     - 159.1
+   * - late_edge
+     - 11
+     - 123.4
+     - 11
+     - 128.1
+   * - race
+     - 11
+     - 99.2
+     - 11
+     - 93.5
+   * - fullscale
+     - 11
+     - 74.0
+     - 11
+     - 84.9
+   * - two_edges
+     - 11
+     - 67.4
+     - 11
+     - 83.5
+   * - synapse_current
+     - 11
+     - 63.4
+     - 11
+     - 79.6
+   * - comparator_offset
+     - 30
+     - 61.6
+     - 30
+     - 64.0
+   * - supply
+     - 11
+     - 57.4
+     - 11
+     - 47.2
+   * - reset
+     - 11
+     - 34.0
+     - 11
+     - 41.0
+   * - cap_leakage
+     - 7
+     - 34.4
+     - 7
+     - 33.4
+   * - integrator_reset
+     - 14
+     - 12.9
+     - 14
+     - 11.4
+   * - write
+     - 3
+     - 11.6
+     - 3
+     - 10.5
+   * - hold_high
+     - 2
+     - 1.4
+     - 6
+     - 6.2
+   * - hold_low
+     - 2
+     - 1.4
+     - 6
+     - 3.9
+   * - hold
+     - 2
+     - 1.3
+     - 6
+     - 3.9
+
+The benches took 3390.6 s against 3135.2 s. chain gained 133.2 s, since it
+steps at 30 ns and runs once more for chain_cold, 84.4 s a run against
+72.3 s at 50 ns. The hold benches gained 10.3 s for their twelve runs at the
+skew corners. The other benches moved by −10 to +16 s each, 112 s in all,
+which is within the spread of the machine, since their decks differ only in
+IW and in weight_hold's two devices. In the units of the run of commit
+2774079 above, chain's change is 167.5 s × 422.2/289.0 − 167.5 s = 77 s
+and the hold runs' about 6 s.
+
 Short forms
 ~~~~~~~~~~~
 
@@ -3507,6 +3996,16 @@ At 100 ns residue ran 1.42 times and chain 1.39 times faster at tt. With a
 latch that holds there, those three benches save 433 CPU seconds today, and
 the final run comes to 52.9 minutes at 1.8 and 42.0 at 1.36. At 1.8 one
 more lever would still be needed, and none is measured yet.
+
+The weight-path issue added chain at 30 ns with the row chain_cold and the
+hold rows at the skew corners, 77 s and 6 s of CPU in the units of the
+table (Runs of the weight-path issue). Priced the same way, chain at the
+extraction factor and the hold runs as benches on a laid-out cell, they add
+56 s at 1.36 and 73 s at 1.8, and the final run comes to 47.9 and 60.7
+minutes. The table is in the units of the run of commit 2774079. On the
+machine of the weight-path issue the same code took 1.52 times as long, and
+at that factor the priced final run would pass CI's 60 minutes at either
+extraction factor, 72.8 and 92.3 minutes.
 
 The budget leaves some things out. The jitter bench has mid-phase output
 edges too, so it may need a 50 ns step as well, and then costs more than the
