@@ -7,8 +7,9 @@ from neuron.weight_line import DEFAULTS as WEIGHT_LINE
 
 TEMPLATES = Path(__file__).parent / "benches"
 
-# IW that writes the full-scale synapse current of 40 nA
-FULL_WEIGHT = WEIGHT_LINE["units"] * 40e-9
+# the full-scale synapse current, and the IW that writes it
+FULL_SCALE = 40e-9
+FULL_WEIGHT = WEIGHT_LINE["units"] * FULL_SCALE
 
 HOLD_WRITE = 1e-6
 HOLD_OPEN = 10e-6
@@ -146,7 +147,7 @@ COMPARATOR_OFFSET = {"span": 25e-3, "steps": [2e-3, 0.1e-3, 10e-6], "bias_curren
 # capacitance that the feedback cell adds to CAP.
 LATE_OFFSET = 5e-9
 LATE_CAPACITANCE = 2e-12
-LATE_CURRENT = 40e-9
+LATE_CURRENT = FULL_SCALE
 LATE_DELAY = 60e-9
 LATE_APPROACH = 0.1e-3
 
