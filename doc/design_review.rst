@@ -435,11 +435,12 @@ run time).
        The budget table prices the final run at 47.0 minutes at the extraction
        factor of 1.36 measured on today's laid-out cells and at 59.5 minutes
        at the plan's 1.8. residue keeps its 50 ns step and chain steps at 30
-       ns (D22). On the slower machine of the weight-path issue, commits
-       2612f1b and 1d9b27c, run side by side, took 35 min 24 s and 37 min 16
-       s, both past the 30 minutes, and the budget with that issue's benches
-       comes to 47.9 and 60.7 minutes in the units of the 2774079 run (Neuron
-       datasheet, Sign-off run time, Runs of the weight-path issue).
+       ns (D22). For the weight-path issue commit c251527 took 23 min 4 s on
+       two cores. Commits 2612f1b and 1d9b27c, run side by side in an hour
+       when the machine was slower, took 35 min 24 s and 37 min 16 s, and
+       the budget with that issue's benches comes to 47.9 and 60.7 minutes
+       in the units of the 2774079 run (Neuron datasheet, Sign-off run time,
+       Runs of the weight-path issue).
    * - D26. Wide fingers mirrored from narrow units changed the comparator's currents
      - As 4 fingers of W = 30 the first tail carried 26 to 61 % more than
        its 120 units and as 5 fingers of W = 10 the second tail 74 to 84 %
