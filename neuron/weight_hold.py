@@ -119,22 +119,18 @@ class WeightHold:
             lay.via1(x, y)
             reach.setdefault(track, []).append(x)
 
-        # inverter output jumper between the two SELB tracks
-        inverter, neighbour = placed[1][0], placed[2][0]
-        jumper = snap((inverter.x + neighbour.x) / 2)
-        lay.wire("m1", jumper, below["SELB"], jumper, above["SELB_HIGH"], STUB)
-        lay.via1(jumper, below["SELB"])
-        lay.via1(jumper, above["SELB_HIGH"])
-        reach["SELB"].append(jumper)
-        reach["SELB_HIGH"].append(jumper)
+        # m1 jumpers from a track below to its copy above
+        def jumper(x, net):
+            lay.wire("m1", x, below[net], x, above[f"{net}_HIGH"], STUB)
+            lay.via1(x, below[net])
+            lay.via1(x, above[f"{net}_HIGH"])
+            reach[net].append(x)
+            reach[f"{net}_HIGH"].append(x)
 
-        # VMID jumper between leak_p and the right dummy
+        inverter, neighbour = placed[1][0], placed[2][0]
+        jumper(snap((inverter.x + neighbour.x) / 2), "SELB")
         leak, neighbour = placed[-2][0], placed[-1][0]
-        jumper = snap((leak.terminal("right").cx + neighbour.terminal("left").cx) / 2)
-        lay.wire("m1", jumper, below["VMID"], jumper, above["VMID_HIGH"], STUB)
-        lay.via1(jumper, below["VMID"])
-        lay.via1(jumper, above["VMID_HIGH"])
-        reach["VMID_HIGH"].append(jumper)
+        jumper(snap((leak.terminal("right").cx + neighbour.terminal("left").cx) / 2), "VMID")
 
         port_x = snap(pring.outer.x2 + 1.5)
         tracks = dict(below, **above)
