@@ -411,8 +411,9 @@ run time).
      - The hold rows at sf and fs, from the weight-path issue.
      - Met. At a 0.1 V weight the channel of the capacitor-side nfet passed
        1.7 to 1.8 pA into W at sf against 0.2 to 0.3 pA at ss and fs, and the
-       balancing pfet 0.6 to 0.8 pA more at 1.98 V by gate-induced drain
-       leakage. weight_hold now has cap_n at 0.55/1.0 and leak_p's gate and
+       balancing pfet 0.6 to 0.8 pA more at 1.98 V, outside its channel,
+       which points to gate-induced drain leakage. weight_hold now has cap_n
+       at 0.55/1.0 and leak_p's gate and
        source on VMID, clean in DRC, LVS and the ring check. hold_droop,
        hold_droop_low and hold_droop_high hold at ss_hot, ff_hot and the four
        skew corners of signoff/neuron.toml, and in the sign-off run read at
