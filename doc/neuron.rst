@@ -66,7 +66,8 @@ ROW/schematic until the top cell is laid out.
        every bench
    * - VMID
      - analog input
-     - analog ground, VDD/2
+     - analog ground, VDD/2, from a source of at most 1 kΩ (every figure
+       here is measured with 1 kΩ)
    * - VDD, VSS
      - supply
      - 1.8 V and ground
